@@ -1,0 +1,123 @@
+"""Band edges, integrated noise, CMRR and sine fits from ngspice wrdata files."""
+import math
+import sys
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` value columns, each after its own scale column."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    rows = []
+    for number, fields in enumerate(lines, 1):
+        if len(fields) != 2 * columns:
+            raise MeasureError(f"{path}:{number}: expected {2 * columns} fields, got {len(fields)}")
+        try:
+            rows.append([float(value) for value in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+    data = np.array(rows)
+    return data[:, 0], data[:, 1::2]
+
+
+def _crossing(freq, gain_db, level, indices):
+    for first, second in indices:
+        if (gain_db[first] - level) * (gain_db[second] - level) <= 0 and gain_db[first] != gain_db[second]:
+            share = (level - gain_db[first]) / (gain_db[second] - gain_db[first])
+            logf = math.log10(freq[first]) + share * (math.log10(freq[second]) - math.log10(freq[first]))
+            return 10 ** logf
+    return None
+
+
+def band_edges(freq, gain_db, midband_hz):
+    """Midband gain and the -3 dB corners below and above midband_hz."""
+    freq = np.asarray(freq, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    if freq.size < 3 or freq.size != gain_db.size:
+        raise MeasureError("band_edges needs matching frequency and gain arrays")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must rise")
+    middle = int(np.argmin(abs(np.log10(freq) - math.log10(midband_hz))))
+    midband = gain_db[middle]
+    level = midband - 3.0
+    below = [(index, index - 1) for index in range(middle, 0, -1)]
+    above = [(index, index + 1) for index in range(middle, freq.size - 1)]
+    f_low = _crossing(freq, gain_db, level, below)
+    f_high = _crossing(freq, gain_db, level, above)
+    if f_low is None:
+        raise MeasureError("the response never falls 3 dB below midband at low frequency")
+    if f_high is None:
+        raise MeasureError("the response never falls 3 dB below midband at high frequency")
+    return midband, f_low, f_high
+
+
+def integrated_noise(freq, density, f_start, f_stop):
+    """RMS of a noise density (per root hertz) between f_start and f_stop, by trapezoids."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.size < 2 or freq[0] > f_start or freq[-1] < f_stop:
+        raise MeasureError("the noise sweep does not cover the band")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise MeasureError("noise density must be finite and positive")
+    grid = np.logspace(math.log10(f_start), math.log10(f_stop), 2000)
+    power = np.interp(np.log10(grid), np.log10(freq), np.log10(np.maximum(density, 1e-300) ** 2))
+    return math.sqrt(np.trapezoid(10 ** power, grid))
+
+
+def cmrr_db(differential_gain, common_gain):
+    """Differential gain over common-mode gain, in dB, from complex or magnitude gains."""
+    common = abs(common_gain)
+    if common == 0:
+        raise MeasureError("common-mode gain is zero")
+    return 20 * math.log10(abs(differential_gain) / common)
+
+
+def worst(values, lowest=True):
+    """The worst of several figures: the lowest for a minimum bound, the highest for a maximum."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values")
+    return min(values) if lowest else max(values)
+
+
+def fit_sine(time, signal, frequency):
+    """Least-squares amplitude, phase (degrees, cosine reference) and offset of a tone."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 8:
+        raise MeasureError("too few points for a sine fit")
+    omega = 2 * math.pi * frequency
+    basis = np.column_stack([np.cos(omega * time), np.sin(omega * time), np.ones_like(time)])
+    (cosine, sine, offset), *_ = np.linalg.lstsq(basis, signal, rcond=None)
+    return math.hypot(cosine, sine), math.degrees(math.atan2(-sine, cosine)), offset
+
+
+def main(argv):
+    """Print the figures of one wrdata file: `measure.py band FILE MIDBAND PREFIX` or `noise FILE PREFIX`."""
+    if len(argv) < 3:
+        raise SystemExit("usage: measure.py band FILE MIDBAND_HZ PREFIX | noise FILE PREFIX")
+    if argv[0] == "band":
+        freq, data = read_wrdata(argv[1], 1)
+        midband, f_low, f_high = band_edges(freq, data[:, 0], float(argv[2]))
+        print(f"{argv[3]}gain_db = {midband:.4f}")
+        print(f"{argv[3]}f_low_hz = {f_low:.5g}")
+        print(f"{argv[3]}f_high_khz = {f_high / 1e3:.5g}")
+    elif argv[0] == "noise":
+        freq, data = read_wrdata(argv[1], 1)
+        print(f"{argv[2]}irn_uvrms = {integrated_noise(freq, data[:, 0], 10, 10e3) * 1e6:.4f}")
+    else:
+        raise SystemExit(f"unknown measurement {argv[0]}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

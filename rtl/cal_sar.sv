@@ -1,0 +1,70 @@
+// Bias calibration search for the LNA. A rising en starts an MSB-first
+// successive-approximation search from code 128, four clock cycles a bit, with
+// the comparator decision taken through a two-flop synchroniser. Eight settle
+// cycles follow, then cal falls at cycle 40 and the code is held until en falls.
+// en asserts reset asynchronously and releases it on the clock.
+`timescale 1ns/1ps
+module cal_sar (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       cmp,
+    output logic [7:0] code,
+    output logic       cal,
+    output logic       done
+);
+
+    localparam logic [5:0] SEARCH_CYCLES = 6'd32;
+    localparam logic [5:0] LAST_CYCLE = 6'd39;
+
+    // reset synchroniser
+    logic reset_meta, run;
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            reset_meta <= 1'b0;
+            run <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            run <= reset_meta;
+        end
+    end
+
+    // comparator synchroniser
+    logic cmp_meta, cmp_sync;
+    always_ff @(posedge clk or negedge run) begin
+        if (!run) begin
+            cmp_meta <= 1'b0;
+            cmp_sync <= 1'b0;
+        end else begin
+            cmp_meta <= cmp;
+            cmp_sync <= cmp_meta;
+        end
+    end
+
+    // search
+    logic [5:0] cycle;
+    logic [2:0] bit_index;
+    logic       decide;
+    assign bit_index = 3'd7 - cycle[4:2];
+    assign decide = (cycle < SEARCH_CYCLES) && (cycle[1:0] == 2'd3);
+
+    always_ff @(posedge clk or negedge run) begin
+        if (!run) begin
+            cycle <= '0;
+            code <= 8'd128;
+            cal <= 1'b1;
+            done <= 1'b0;
+        end else if (cal) begin
+            cycle <= cycle + 6'd1;
+            if (decide) begin
+                code[bit_index] <= ~cmp_sync;
+                if (bit_index != 3'd0)
+                    code[bit_index - 3'd1] <= 1'b1;
+            end
+            if (cycle == LAST_CYCLE) begin
+                cal <= 1'b0;
+                done <= 1'b1;
+            end
+        end
+    end
+
+endmodule

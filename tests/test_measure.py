@@ -1,0 +1,83 @@
+import math
+
+import numpy as np
+import pytest
+
+from clinicfront import measure
+
+
+def bandpass_db(freq, f_low, f_high, gain):
+    s = 1j * freq
+    response = gain * (s / f_low) / (1 + s / f_low) / (1 + s / f_high)
+    return 20 * np.log10(abs(response))
+
+
+def test_first_order_band_edges():
+    freq = np.logspace(-2, 6, 801)
+    midband, f_low, f_high = measure.band_edges(freq, bandpass_db(freq, 0.7, 25e3, 1000), 1e3)
+    assert midband == pytest.approx(60.0, abs=0.01)
+    assert f_low == pytest.approx(0.7, rel=0.01)
+    assert f_high == pytest.approx(25e3, rel=0.01)
+
+
+def test_second_order_upper_edge():
+    freq = np.logspace(0, 7, 701)
+    s = 1j * freq / 40e3
+    response = 100 / (1 + math.sqrt(2) * s + s * s) * (1j * freq / 2) / (1 + 1j * freq / 2)
+    _, f_low, f_high = measure.band_edges(freq, 20 * np.log10(abs(response)), 1e3)
+    assert f_high == pytest.approx(40e3, rel=0.01)
+    assert f_low == pytest.approx(2.0, rel=0.02)
+
+
+def test_no_crossing_raises():
+    freq = np.logspace(0, 4, 41)
+    with pytest.raises(measure.MeasureError):
+        measure.band_edges(freq, np.full(freq.size, 20.0), 100)
+
+
+def test_integrated_noise_known_integral():
+    freq = np.logspace(0, 5, 501)
+    white = 10e-9
+    flicker = 50e-9 ** 2
+    density = np.sqrt(white ** 2 + flicker / freq)
+    expected = math.sqrt(white ** 2 * (10e3 - 10) + flicker * math.log(10e3 / 10))
+    assert measure.integrated_noise(freq, density, 10, 10e3) == pytest.approx(expected, rel=0.01)
+
+
+def test_noise_band_not_covered_raises():
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise(np.logspace(2, 5, 31), np.ones(31), 10, 10e3)
+
+
+def test_cmrr_known_answer():
+    assert measure.cmrr_db(1000, 1000 / 10 ** (58 / 20)) == pytest.approx(58.0, abs=1e-9)
+    assert measure.cmrr_db(1000, 3.0 + 4.0j) == pytest.approx(20 * math.log10(200), abs=1e-9)
+
+
+def test_worst_both_orders():
+    assert measure.worst([55.0, 52.0]) == 52.0
+    assert measure.worst([52.0, 55.0]) == 52.0
+    assert measure.worst([3.1, 4.2], lowest=False) == 4.2
+    assert measure.worst([4.2, 3.1], lowest=False) == 4.2
+
+
+def test_sine_fit_amplitude_and_phase():
+    time = np.linspace(0, 3e-3, 3000, endpoint=False)
+    signal = 0.05 * np.cos(2 * math.pi * 1e3 * time - math.radians(30)) + 0.9
+    amplitude, phase, offset = measure.fit_sine(time, signal, 1e3)
+    assert amplitude == pytest.approx(0.05, rel=1e-6)
+    assert phase == pytest.approx(-30.0, abs=1e-4)
+    assert offset == pytest.approx(0.9, abs=1e-9)
+
+
+def test_missing_empty_and_garbled_files(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.dat", 1)
+    empty = tmp_path / "empty.dat"
+    empty.write_text("")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(empty, 1)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("1 2\n3 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(garbled, 1)
