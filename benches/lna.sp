@@ -1,0 +1,120 @@
+LNA block bench
+.option num_threads=1
+.include spice/lna.spice
+
+* supplies and biases
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vbn vbn 0 0.45
+* vcn leaves 0.16 to 0.24 V on the NMOS input drain; vcp follows vdd so the PMOS input keeps 0.3 V at ss_cold.
+Vcn vcn 0 0.85
+Vcp vcp 0 {vdd-1.5}
+Vcal cal 0 {vdd}
+Vcalb calb 0 0
+Vpga pga 0 0.7
+
+* differential input through matched electrodes
+Vin vx 0 dc 0 ac 1
+Ep ep 0 vx 0 0.5
+En en 0 vx 0 -0.5
+R1p ep e1p 10k noisy=0
+R2p e1p inp 10meg noisy=0
+C1p e1p inp 1n
+R1n en e1n 10k noisy=0
+R2n e1n inn 10meg noisy=0
+C1n e1n inn 1n
+
+* device under test, loaded by the PGA input arrays
+XLNA inp inn outp outn vbn vcn vcp cal calb vdd vss lna
+CLp outp pga 4p
+CLn outn pga 4p
+
+* open loop copy, gates driven through 1 F and held at DC by 1e9 H
+Vddol vddol 0 {vdd}
+XOL gnol gpol outol gnol2 gpol2 outol2 vbn vcn vcp cal calb vddol vss lna_core
+Vt vt 0 dc 0 ac 1
+CTn vt gnol 1
+CTp vt gpol 1
+LTn gnol vbn 1e9
+LTp gpol outol 1e9
+LTn2 gnol2 vbn 1e9
+LTp2 gpol2 outol2 1e9
+* 4 pF of PGA input plus the two C2 units
+CLol outol pga 4.4p
+CLol2 outol2 pga 4.4p
+
+* pseudo-resistor with 10 mV across it
+Vra ra 0 0.45
+Vrb ra rb 10m
+XR ra rb pseudo_res
+
+.control
+set num_threads=1
+save all
+* vbn search for 3.0 uA per side, switches closed
+set lo = 0.25
+set hi = 0.65
+let k = 0
+while k < 16
+  let mid = ($lo + $hi)/2
+  alter vbn dc = $&mid
+  op
+  let iside = -i(vdd)/2
+  if iside > 3e-6
+    set hi = "$&mid"
+  else
+    set lo = "$&mid"
+  end
+  let k = k + 1
+end
+let vbnset = ($lo + $hi)/2
+echo "lna_vbn_v = $&vbnset"
+alter vbn dc = $&vbnset
+op
+let vddv = v(vdd)
+let ical = -i(vdd)*1e6
+let rp = abs(10m/i(vrb))/1e9
+echo "lna_cal_supply_ua = $&ical"
+echo "lna_rpseudo_gohm = $&rp"
+set vddval = "$&vddv"
+* release
+alter vcal dc = 0
+alter vcalb dc = $vddval
+op
+let isupply = -i(vdd)*1e6
+let gnoff = (v(xlna.gnp) - v(vbn))*1e3
+let gpoff = (v(xlna.gpp) - v(outp))*1e3
+let gnoffn = (v(xlna.gnn) - v(vbn))*1e3
+let gpoffn = (v(xlna.gpn) - v(outn))*1e3
+let vop = v(outp)
+let vxn = v(xlna.xcore.xnp)
+let vxp = v(xlna.xcore.xpp)
+echo "lna_supply_ua = $&isupply"
+echo "lna_gn_offset_mv = $&gnoff"
+echo "lna_gp_offset_mv = $&gpoff"
+echo "lna_gn_offset_n_mv = $&gnoffn"
+echo "lna_gp_offset_n_mv = $&gpoffn"
+echo "lna_out_v = $&vop"
+echo "lna_nmos_drain_v = $&vxn"
+echo "lna_pmos_drain_v = $&vxp"
+let ol1=v(outol)
+let ol2=v(xol.xpp)
+let ol3=v(xol.xnp)
+let ol4=v(gpol)
+ac dec 20 1e-4 1e7
+let vd = db(v(outp) - v(outn))
+let vol = db(v(outol))
+meas ac lna_gain_db find vd at=1e3
+meas ac lna_aol_db find vol at=1e3
+let lvl = lna_gain_db - 3
+meas ac flow when vd=lvl rise=1
+meas ac fhigh when vd=lvl fall=last
+let fhk = fhigh/1e3
+echo "lna_f_low_hz = $&flow"
+echo "lna_f_high_khz = $&fhk"
+noise v(outp,outn) vin dec 20 10 10k
+let irn = inoise_total*1e6
+echo "lna_irn_uvrms = $&irn"
+.endc
+.end
+
