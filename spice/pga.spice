@@ -1,0 +1,76 @@
+* pga: capacitive-feedback programmable gain stage, 26 dB
+.subckt pga inp inn outp outn vocm ibias cal calb vdd vss
+
+XOTA gp gn outp outn cmfb ibias vdd vss pga_ota
+XCMFB outp outn vocm cmfb ibias vdd vss pga_cmfb
+
+* C3, 20 units of 200 fF each side
+XC3P1 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3P2 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3P3 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3P4 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3P5 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3P6 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3P7 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3P8 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3P9 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3P10 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3P11 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3P12 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3P13 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3P14 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3P15 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3P16 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3P17 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3P18 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3P19 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3P20 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N1 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N2 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N3 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N4 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N5 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N6 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N7 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N8 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N9 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N10 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N11 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N12 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N13 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N14 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N15 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N16 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N17 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N18 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N19 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC3N20 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* C4, one 200 fF unit each side
+XC4P gp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC4N gn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* feedback resistors, two pseudo-resistors in series
+* Each well sits on the end away from the gate, so the gate node sees no junction bias.
+XRP1 outn midp pseudo_res
+XRP2 midp gp pseudo_res
+XRN1 outp midn pseudo_res
+XRN2 midn gn pseudo_res
+
+* well diodes of the pseudo-resistors, about 24 um2 of well each
+XDWP1 vss outn sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
+XDWP2 vss midp sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
+XDWN1 vss outp sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
+XDWN2 vss midn sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
+
+* shorting switches, closed while cal is high
+* Long channel keeps the off leakage far below the pseudo-resistor current at ff_hot.
+XSWP gp cal outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSWN gn cal outp vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* wire loads, about 1 fF per 10 um of route across the arrays
+C1 gp vss 5f
+C2 gn vss 5f
+C3 midp vss 1f
+C4 midn vss 1f
+.ends

@@ -29,3 +29,11 @@ The bias_dac follower moves vbn by 0.45 mV at tt and 0.59 mV at ss_cold when cal
 ## Comparator replica and DAC centre
 
 cal_comp's replica was sized as half of a 250/4 NMOS input. The LNA's input is 10 x 100/1 and needs vbn of 0.399 V at tt, 0.447 V at ss_cold and 0.332 V at ff_hot for 3.0 uA a side (lna bench). The DAC puts code 128 at 0.479 V at tt (bias bench), so the LNA's own code would sit near 80 at every corner. That is inside the 16 to 239 window but far from 128. The replica must become a half-size copy of the LNA side, and the DAC's diode moved down, before the channel is assembled. The replica's NMOS input also has only 0.140 V of drain at tt and 0.128 V at ss_cold, below 0.15 V.
+
+## PGA operating point at ss_cold
+
+With cal low, the pga bench's operating point at ss_cold does not solve. Gmin and source stepping both fail, and ngspice keeps a false state (gate at 1.0 V, supply -7 uA), so every ss_cold figure of that bench is invalid. A nodeset near vocm, rshunt=1e20 and more stepping did not help. The likely cause is the two series pseudo-resistors, which are extremely high at ss_cold. That is not confirmed. The next tries are one pseudo_res a side, or reaching the released state with a short transient.
+
+## PGA released gate offset
+
+After release, each PGA input gate sits 80 mV (tt) to 123 mV (ff_hot) from its output (pga bench), against the 3 mV wanted. The gate and midpoint nodes sit mid-rail and the series pseudo-resistors are near 2e14 ohm at tt, so junction and well-diode leakage drops a large voltage. The loop still works because both gates move together. The bench sets abstol=1e-17, because the default 1 pA current tolerance is larger than the pseudo-resistor currents.
