@@ -18,7 +18,7 @@ logic: $(VL)/cal_sar_cosim.so
 
 $(VL)/cal_sar_cosim.so: rtl/cal_sar.sv rtl/cal_sar_cosim.v
 	rm -rf $(VL) && mkdir -p $(VL)
-	cd $(VL) && ngspice vlnggen -Wall -I../../rtl ../../rtl/cal_sar_cosim.v ../../rtl/cal_sar.sv
+	cd $(VL) && ngspice -- vlnggen -Wall -I../../rtl ../../rtl/cal_sar_cosim.v ../../rtl/cal_sar.sv
 	test -f $@
 
 test:

@@ -46,7 +46,7 @@ CLol2 outol2 pga 4.4p
 * pseudo-resistor with 10 mV across it
 Vra ra 0 0.45
 Vrb ra rb 10m
-XR ra rb pseudo_res
+XR ra rb ra pseudo_res
 
 .control
 set num_threads=1

@@ -19,8 +19,8 @@ for s in "pn":
     for i in range(1,21):
         L.append(dev(f"XMP{s}{i}",f"xp{s}",f"gp{s}","vdd","vdd","pfet_01v8",100,0.5))
     L.append("* gate bias, wells on the driven end")
-    L.append(f"XRN{s} vbn gn{s} pseudo_res")
-    L.append(f"XRP{s} out{s} gp{s} pseudo_res")
+    L.append(f"XRN{s} vbn gn{s} vbn pseudo_res")
+    L.append(f"XRP{s} out{s} gp{s} out{s} pseudo_res")
     L.append(f"XDWN{s} vss vbn sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20")
     L.append(f"XDWP{s} vss out{s} sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20")
     L.append("* shorting switches, long channel for off leakage")

@@ -52,10 +52,10 @@ XC4N gn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * feedback resistors, two pseudo-resistors in series
 * Each well sits on the end away from the gate, so the gate node sees no junction bias.
-XRP1 outn midp pseudo_res
-XRP2 midp gp pseudo_res
-XRN1 outp midn pseudo_res
-XRN2 midn gn pseudo_res
+XRP1 outn midp outn pseudo_res
+XRP2 midp gp outn pseudo_res
+XRN1 outp midn outp pseudo_res
+XRN2 midn gn outp pseudo_res
 
 * well diodes of the pseudo-resistors, about 24 um2 of well each
 XDWP1 vss outn sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
