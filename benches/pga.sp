@@ -2,6 +2,8 @@ pga block bench
 .option num_threads=1
 * The default 1 pA current tolerance exceeds the pseudo-resistor currents and leaves the released gates anywhere.
 .option abstol=1e-17
+* The released solve near 1e15 ohm needs more Newton steps than the default 100 before it gives up.
+.option itl1=10000
 .include spice/pga.spice
 .param calhigh=1
 
@@ -23,30 +25,72 @@ Rn srcn inn 100k noisy=0
 
 XPGA inp inn outp outn vocm ibias cal calb vdd vss pga
 
-* The released gate nodes hang on 1e12 to 1e15 ohm, so the operating point needs a start near vocm.
-.nodeset v(outp)=0.7 v(outn)=0.7 v(xpga.gp)=0.7 v(xpga.gn)=0.7 v(xpga.midp)=0.7 v(xpga.midn)=0.7
-
 * sampling capacitors
 Clp outp 0 2p
 Cln outn 0 2p
 
+* switch leakage against two pseudo-resistors, 10 mV across each
+* The switch source has its own supply, so the channel current reads apart from the drain junction's.
+Vra ra 0 0.7
+Vrr ra rr 10m
+Vrs ra rs 10m
+Vrc rc 0 0.7
+XTR1 ra rm ra pseudo_res
+XTR2 rm rr ra pseudo_res
+XTS rs 0 rc ra sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* seeds for the released solve, copied from the cal state
+.param seedop=0.7 seedon=0.7 seedgp=0.7 seedgn=0.7 seedmp=0.7 seedmn=0.7
+.nodeset v(outp)={seedop} v(outn)={seedon} v(xpga.gp)={seedgp} v(xpga.gn)={seedgn} v(xpga.midp)={seedmp} v(xpga.midn)={seedmn}
+* The pseudo-resistors' inner nodes float as high as their ends and sit at the output they hang from.
+.nodeset v(xpga.xrp1.k1)={seedon} v(xpga.xrp1.m)={seedon} v(xpga.xrp1.k2)={seedon} v(xpga.xrp2.k1)={seedon} v(xpga.xrp2.m)={seedon} v(xpga.xrp2.k2)={seedon}
+.nodeset v(xpga.xrn1.k1)={seedop} v(xpga.xrn1.m)={seedop} v(xpga.xrn1.k2)={seedop} v(xpga.xrn2.k1)={seedop} v(xpga.xrn2.m)={seedop} v(xpga.xrn2.k2)={seedop}
+.nodeset v(rm)=0.695 v(xtr1.k1)=0.7 v(xtr1.m)=0.7 v(xtr1.k2)=0.7 v(xtr2.k1)=0.69 v(xtr2.m)=0.69 v(xtr2.k2)=0.69
+
 .control
 set num_threads=1
+
+* cal state
 op
 let calocm = ((v(outp)+v(outn))/2-v(vocm))*1e3
-echo "pga_cal_ocm_mv = $&calocm"
 let calsupply = -i(vvdd)*1e6
+echo "pga_cal_ocm_mv = $&calocm"
 echo "pga_cal_supply_ua = $&calsupply"
+set calsupply = "$&calsupply"
+let vop = v(outp)
+let von = v(outn)
+let vgp = v(xpga.gp)
+let vgn = v(xpga.gn)
+let vmp = v(xpga.midp)
+let vmn = v(xpga.midn)
+alterparam seedop = $&vop
+alterparam seedon = $&von
+alterparam seedgp = $&vgp
+alterparam seedgn = $&vgn
+alterparam seedmp = $&vmp
+alterparam seedmn = $&vmn
+
+* released
 alterparam calhigh=0
 reset
 op
 let ocm = ((v(outp)+v(outn))/2-v(vocm))*1e3
 let supply = -i(vvdd)*1e6
+let supplyerr = (supply/$calsupply - 1)*100
 echo "pga_ocm_mv = $&ocm"
 echo "pga_supply_ua = $&supply"
-let offset = (v(xpga.gp)-v(outn))*1e3
-echo "pga_gate_offset_mv = $&offset"
-ac dec 20 1e-4 10meg
+echo "pga_supply_error_pct = $&supplyerr"
+let offsetp = (v(xpga.gp)-v(outn))*1e3
+let offsetn = (v(xpga.gn)-v(outp))*1e3
+echo "pga_gate_offset_p_mv = $&offsetp"
+echo "pga_gate_offset_n_mv = $&offsetn"
+let leak = i(vrc)/i(vrr)*100
+let junction = (i(vrs)-i(vrc))/i(vrr)*100
+echo "pga_switch_leak_pct = $&leak"
+echo "pga_switch_junction_pct = $&junction"
+
+* gain and band
+ac dec 20 1e-5 10meg
 let gdb = db(v(outp)-v(outn))
 meas ac pga_gain_db find gdb at=1e3
 let g3 = pga_gain_db - 3
@@ -54,9 +98,10 @@ meas ac fl when gdb=$&g3 rise=1
 meas ac fh when gdb=$&g3 fall=last
 let pga_f_low_hz = fl
 let pga_f_high_khz = fh/1e3
-echo "pga_gain_db = $&pga_gain_db"
 echo "pga_f_high_khz = $&pga_f_high_khz"
 echo "pga_f_low_hz = $&pga_f_low_hz"
+
+* input-referred noise, 10 Hz to 10 kHz
 noise v(outp,outn) vin dec 20 10 10k
 let pga_irn_uvrms = inoise_total*1e6
 echo "pga_irn_uvrms = $&pga_irn_uvrms"

@@ -90,6 +90,34 @@ def worst(values, lowest=True):
     return min(values) if lowest else max(values)
 
 
+def phase_margin(freq, loop_gain):
+    """Phase margin (degrees) and unity-gain frequency of a complex loop gain T, closed loop A/(1+T).
+
+    The phase is unwrapped from the frequency of the largest |T| and taken at the last fall through |T| = 1.
+    """
+    freq = np.asarray(freq, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if freq.size < 3 or freq.size != loop_gain.size:
+        raise MeasureError("phase_margin needs matching frequency and loop-gain arrays")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must rise")
+    magnitude_db = 20 * np.log10(np.maximum(abs(loop_gain), 1e-300))
+    peak = int(np.argmax(magnitude_db))
+    if magnitude_db[peak] <= 0:
+        raise MeasureError("the loop gain never exceeds 1")
+    falls = [index for index in range(peak, freq.size - 1) if magnitude_db[index] > 0 >= magnitude_db[index + 1]]
+    if not falls:
+        raise MeasureError("the loop gain never falls through 1")
+    index = falls[-1]
+    phase = np.unwrap(np.angle(loop_gain[peak:]))
+    phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
+    share = magnitude_db[index] / (magnitude_db[index] - magnitude_db[index + 1])
+    local = index - peak
+    crossing_phase = phase[local] + share * (phase[local + 1] - phase[local])
+    logf = math.log10(freq[index]) + share * (math.log10(freq[index + 1]) - math.log10(freq[index]))
+    return 180 + math.degrees(crossing_phase), 10 ** logf
+
+
 def fit_sine(time, signal, frequency):
     """Least-squares amplitude, phase (degrees, cosine reference) and offset of a tone."""
     time = np.asarray(time, dtype=float)
@@ -103,18 +131,35 @@ def fit_sine(time, signal, frequency):
 
 
 def main(argv):
-    """Print the figures of one wrdata file: `measure.py band FILE MIDBAND PREFIX` or `noise FILE PREFIX`."""
-    if len(argv) < 3:
-        raise SystemExit("usage: measure.py band FILE MIDBAND_HZ PREFIX | noise FILE PREFIX")
+    """Print the figures of one wrdata file: `band FILE MIDBAND_HZ [PREFIX]` or `noise FILE [NAME ...]`, one name a column, `cmrr FILE`, or `margin FILE NAME ...` (real and imaginary loop gain, one name a pair)."""
+    if len(argv) < 2:
+        raise SystemExit("usage: measure.py band FILE MIDBAND_HZ [PREFIX] | noise FILE [NAME ...] | cmrr FILE | margin FILE NAME ...")
     if argv[0] == "band":
+        if len(argv) < 3:
+            raise SystemExit("usage: measure.py band FILE MIDBAND_HZ [PREFIX]")
+        prefix = argv[3] if len(argv) > 3 else ""
         freq, data = read_wrdata(argv[1], 1)
         midband, f_low, f_high = band_edges(freq, data[:, 0], float(argv[2]))
-        print(f"{argv[3]}gain_db = {midband:.4f}")
-        print(f"{argv[3]}f_low_hz = {f_low:.5g}")
-        print(f"{argv[3]}f_high_khz = {f_high / 1e3:.5g}")
+        print(f"{prefix}gain_db = {midband:.4f}")
+        print(f"{prefix}f_low_hz = {f_low:.5g}")
+        print(f"{prefix}f_high_khz = {f_high / 1e3:.5g}")
     elif argv[0] == "noise":
-        freq, data = read_wrdata(argv[1], 1)
-        print(f"{argv[2]}irn_uvrms = {integrated_noise(freq, data[:, 0], 10, 10e3) * 1e6:.4f}")
+        names = argv[2:] or ["irn"]
+        freq, data = read_wrdata(argv[1], len(names))
+        for column, name in enumerate(names):
+            print(f"{name}_uvrms = {integrated_noise(freq, data[:, column], 10, 10e3) * 1e6:.4f}")
+    elif argv[0] == "cmrr":
+        freq, data = read_wrdata(argv[1], 2)
+        print(f"cmrr_db = {worst(cmrr_db(row[0], row[1]) for row in data):.3f}")
+    elif argv[0] == "margin":
+        names = argv[2:]
+        if not names:
+            raise SystemExit("usage: measure.py margin FILE NAME ...")
+        freq, data = read_wrdata(argv[1], 2 * len(names))
+        for column, name in enumerate(names):
+            margin, unity = phase_margin(freq, data[:, 2 * column] + 1j * data[:, 2 * column + 1])
+            print(f"{name}_pm_deg = {margin:.2f}")
+            print(f"{name}_unity_khz = {unity / 1e3:.4g}")
     else:
         raise SystemExit(f"unknown measurement {argv[0]}")
 

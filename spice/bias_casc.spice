@@ -1,10 +1,8 @@
 * bias_casc
-.subckt bias_casc iref vcn vcp ipga vocm idac icomp vdd vss
+.subckt bias_casc iref vcn vcp ipga vocm idac vdd vss
 * reference, low-voltage cascode so every mirror output sees the same drain
 XMref ref iref vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 as=8.7 ad=8.7 ps=60.58 pd=60.58   $ 1.5 uA, 50 nA/um
 XMrefc iref vcn ref vss sky130_fd_pr__nfet_01v8 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
-* icomp is the reference gate: cal_comp copies XMref and XMrefc one to one
-Ricomp iref icomp 1
 * pga bias sink
 XMpga pga1 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58   $ 0.5 uA
 XMpgac ipga vcn pga1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58

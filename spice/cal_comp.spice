@@ -1,5 +1,5 @@
 * cal_comp
-.subckt cal_comp vbn vcn vcp icomp cal calb cmp vdd vss
+.subckt cal_comp vbn vcn vcp iref cal calb cmp vdd vss
 * half-size replica of one lna side
 XNin1 x1 vbn s1 vss sky130_fd_pr__nfet_01v8 w=62.5 l=4 as=18.125 ad=18.125 ps=125.58 pd=125.58
 XNin2 x1 vbn s1 vss sky130_fd_pr__nfet_01v8 w=62.5 l=4 as=18.125 ad=18.125 ps=125.58 pd=125.58
@@ -14,7 +14,7 @@ XPm1 x3 rout vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=4 as=18.125 ad=18.125 ps=1
 XPm2 x3 rout vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=4 as=18.125 ad=18.125 ps=125.58 pd=125.58
 XPmc node vcp x3 vdd sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 * nmos mirror, copy of the reference in bias_casc
-XNm x4 icomp vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XNm x4 iref vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 as=8.7 ad=8.7 ps=60.58 pd=60.58
 XNmc node vcn x4 vss sky130_fd_pr__nfet_01v8 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
 * clamp, node held low while cal is low
 XNclamp node calb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

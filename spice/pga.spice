@@ -51,7 +51,8 @@ XC4P gp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC4N gn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * feedback resistors, two pseudo-resistors in series
-* Each well sits on the end away from the gate, so the gate node sees no junction bias.
+* Both wells go to the driven output, never the floating midpoint, so no junction on the path is biased.
+* The gate-side junctions then sit straight across C4, which sets the resistance at 70 C near 2e11 ohm.
 XRP1 outn midp outn pseudo_res
 XRP2 midp gp outn pseudo_res
 XRN1 outp midn outp pseudo_res
@@ -59,14 +60,16 @@ XRN2 midn gn outp pseudo_res
 
 * well diodes of the pseudo-resistors, about 24 um2 of well each
 XDWP1 vss outn sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
-XDWP2 vss midp sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
+XDWP2 vss outn sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
 XDWN1 vss outp sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
-XDWN2 vss midn sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
+XDWN2 vss outp sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
 
 * shorting switches, closed while cal is high
-* Long channel keeps the off leakage far below the pseudo-resistor current at ff_hot.
-XSWP gp cal outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XSWN gn cal outp vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* Each switch sits in its own p-well over deep n-well with its body on the driven output, so its
+* junction on the gate has no bias. Long channel keeps the channel leakage under 1% of the pseudo-resistor
+* current, but the zero-bias drain junction conducts about as much as the pseudo-resistors at 70 C.
+XSWP gp cal outn outn sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSWN gn cal outp outp sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * wire loads, about 1 fF per 10 um of route across the arrays
 C1 gp vss 5f

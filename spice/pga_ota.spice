@@ -17,15 +17,15 @@ XPINN2 foldp inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 as=8.7 ad=8.7 ps=
 XNSINKP foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=26 l=4 as=7.54 ad=7.54 ps=52.58 pd=52.58
 XNSINKN foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=26 l=4 as=7.54 ad=7.54 ps=52.58 pd=52.58
 
-* NMOS cascodes
-XNCASP outp vcn foldp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XNCASN outn vcn foldn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* NMOS cascodes, length 2 for output resistance at 0.15 uA
+XNCASP outp vcn foldp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XNCASN outn vcn foldn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* PMOS loads, 0.15 uA each
+* PMOS loads, 0.15 uA each, with length-2 cascodes
 XPLOADP topp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 as=4.35 ad=4.35 ps=30.58 pd=30.58
 XPLOADN topn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XPCASP outp vcp topp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XPCASN outn vcp topn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XPCASP outp vcp topp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XPCASN outn vcp topn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * cascode biases, 0.1 uA each
 * The vcn diode is a weak standard-threshold device over a strong low-threshold cascode,

@@ -81,3 +81,60 @@ def test_missing_empty_and_garbled_files(tmp_path):
     garbled.write_text("1 2\n3 x\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(garbled, 1)
+
+
+def two_pole_margin(gain, pole1, pole2):
+    freq = np.logspace(0, 8, 20001)
+    magnitude = gain / np.sqrt((1 + (freq / pole1) ** 2) * (1 + (freq / pole2) ** 2))
+    unity = freq[np.argmin(abs(magnitude - 1))]
+    return 180 - math.degrees(math.atan(unity / pole1) + math.atan(unity / pole2)), unity
+
+
+def test_phase_margin_two_poles():
+    freq = np.logspace(0, 8, 801)
+    s = 1j * freq
+    loop_gain = 1e4 / ((1 + s / 100) * (1 + s / 2e6))
+    margin, unity = measure.phase_margin(freq, loop_gain)
+    expected, expected_unity = two_pole_margin(1e4, 100, 2e6)
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert unity == pytest.approx(expected_unity, rel=0.01)
+    assert 20 < margin < 70
+
+
+def test_phase_margin_with_ac_coupling_and_sign():
+    freq = np.logspace(-2, 8, 1001)
+    s = 1j * freq
+    coupled = 300 * (s / 0.5) / (1 + s / 0.5) / ((1 + s / 1e3) * (1 + s / 5e5))
+    margin, _ = measure.phase_margin(freq, coupled)
+    assert margin == pytest.approx(two_pole_margin(300, 1e3, 5e5)[0], abs=0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, 0.5 * coupled / 300)
+
+
+def test_phase_margin_unstable_loop_reads_negative():
+    freq = np.logspace(0, 8, 801)
+    s = 1j * freq
+    loop_gain = 1e6 / ((1 + s / 10) * (1 + s / 1e3) * (1 + s / 1e4))
+    margin, _ = measure.phase_margin(freq, loop_gain)
+    assert margin < 0
+
+
+def test_main_prints_cmrr_and_noise_columns(tmp_path, capsys):
+    cmrr_file = tmp_path / "cmrr.dat"
+    cmrr_file.write_text("1000 1000 1000 0.316227766\n")
+    measure.main(["cmrr", str(cmrr_file)])
+    assert "cmrr_db = 70.000" in capsys.readouterr().out
+    noise_file = tmp_path / "noise.dat"
+    freq = np.logspace(0, 5, 101)
+    noise_file.write_text("".join(f"{f} 1e-8 {f} 2e-8\n" for f in freq))
+    measure.main(["noise", str(noise_file), "irn", "part"])
+    output = capsys.readouterr().out
+    assert f"irn_uvrms = {1e-8 * math.sqrt(9990) * 1e6:.4f}" in output
+    assert f"part_uvrms = {2e-8 * math.sqrt(9990) * 1e6:.4f}" in output
+
+
+def test_main_refuses_a_short_file(tmp_path):
+    cmrr_file = tmp_path / "cmrr.dat"
+    cmrr_file.write_text("1000 316.2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.main(["cmrr", str(cmrr_file)])

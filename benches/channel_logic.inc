@@ -1,0 +1,53 @@
+* channel harness of the transient benches: supply ramp, calibration logic through d_cosim, kit buffers
+.include spice/lna.spice
+.include spice/pga.spice
+.include spice/channel.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param tramp=5u tclock=10u ten=20u ttone=1 vtone=0
+
+* channel supply, its reference, and the logic's own supply
+Vlg vlg 0 pwl(0 0 {tramp} {vdd})
+Ilgref vlg lgiref 1.5u
+Vlgd vlgd 0 pwl(0 0 {tramp} {vdd})
+
+* clock, 1 MHz with 5 ns edges through 1 kohm, off until tclock
+Vclock clocksource 0 pulse(0 {vdd} {tclock} 5n 5n 495n 1u)
+Rclock clocksource clockpin 1k
+Ven ensource 0 pwl(0 0 {ten} 0 {ten+5n} {vdd})
+Ren ensource enpin 1k
+Xclockbuffer clockpin 0 0 vlgd vlgd clockin sky130_fd_sc_hd__buf_1
+Xenbuffer enpin 0 0 vlgd vlgd enin sky130_fd_sc_hd__buf_1
+
+* calibration logic; d_cosim fills its vectors from the most significant bit
+aadc [clockin enin lgcmp] [dclock den dcmp] adc_in
+.model adc_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
+alogic [dcmp den dclock] [ddone dcal dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] cal_sar
+.model cal_sar d_cosim simulation="$ROOT/build/vl/cal_sar_cosim.so"
+adac [ddone dcal dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [qdone qcal q7 q6 q5 q4 q3 q2 q1 q0] dac_out
+.model dac_out dac_bridge(out_low=0 out_high={vdd} t_rise=5n t_fall=5n)
+
+* kit buffers drive the channel's logic pins
+Xbcal qcal 0 0 vlgd vlgd lgcal sky130_fd_sc_hd__buf_2
+Xb0 q0 0 0 vlgd vlgd lgd0 sky130_fd_sc_hd__buf_1
+Xb1 q1 0 0 vlgd vlgd lgd1 sky130_fd_sc_hd__buf_1
+Xb2 q2 0 0 vlgd vlgd lgd2 sky130_fd_sc_hd__buf_1
+Xb3 q3 0 0 vlgd vlgd lgd3 sky130_fd_sc_hd__buf_1
+Xb4 q4 0 0 vlgd vlgd lgd4 sky130_fd_sc_hd__buf_1
+Xb5 q5 0 0 vlgd vlgd lgd5 sky130_fd_sc_hd__buf_1
+Xb6 q6 0 0 vlgd vlgd lgd6 sky130_fd_sc_hd__buf_1
+Xb7 q7 0 0 vlgd vlgd lgd7 sky130_fd_sc_hd__buf_1
+
+* differential tone through matched electrodes, from ttone on
+Vtone lgtone 0 sin(0 {vtone} 1k {ttone})
+Etp lgep 0 lgtone 0 0.5
+Etn lgen 0 lgtone 0 -0.5
+R1lgp lgep lge1p 10k
+R2lgp lge1p lginp 10meg
+C1lgp lge1p lginp 1n
+R1lgn lgen lge1n 10k
+R2lgn lge1n lginn 10meg
+C1lgn lge1n lginn 1n
+
+Xlg lginp lginn lgoutp lgoutn lgiref lgd0 lgd1 lgd2 lgd3 lgd4 lgd5 lgd6 lgd7 lgcal lgcmp vlg 0 channel
+Clgp lgoutp 0 2p
+Clgn lgoutn 0 2p

@@ -1,0 +1,46 @@
+* channel harness of the small-signal benches: static code and cal, matched electrodes, ADC load
+.include spice/lna.spice
+.include spice/pga.spice
+.include spice/channel.spice
+.param code=128 calhigh=1 vdiff=1 vcommon=0
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iref vdd iref 1.5u
+
+* trim code and cal, set by alterparam during the search
+Vd0 d0 0 {vdd*(code-2*floor(code/2))}
+Vd1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vd2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vd3 d3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vd4 d4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+Vd5 d5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+Vd6 d6 0 {vdd*(floor(code/64)-2*floor(code/128))}
+Vd7 d7 0 {vdd*floor(code/128)}
+Vcal cal 0 {vdd*calhigh}
+
+* differential or common-mode drive through matched electrodes, noiseless
+Vin vx 0 dc 0 ac 1
+Ep ep 0 vx 0 {vcommon+vdiff/2}
+En en 0 vx 0 {vcommon-vdiff/2}
+R1p ep e1p 10k noisy=0
+R2p e1p inp 10meg noisy=0
+C1p e1p inp 1n
+R1n en e1n 10k noisy=0
+R2n e1n inn 10meg noisy=0
+C1n e1n inn 1n
+
+Xch inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 d7 cal cmp vdd vss channel
+Clp outp 0 2p
+Cln outn 0 2p
+
+* Released nodes hang on 1e13 to 1e15 ohm, so their solve starts from the cal-state voltages.
+.param ns_gnp=0.4 ns_gpp=1 ns_gnn=0.4 ns_gpn=1 ns_lnap=1 ns_lnan=1 ns_gp=0.7 ns_gn=0.7 ns_outp=0.7 ns_outn=0.7
+.nodeset v(xch.xlna.gnp)={ns_gnp} v(xch.xlna.gpp)={ns_gpp} v(xch.xlna.gnn)={ns_gnn} v(xch.xlna.gpn)={ns_gpn}
+.nodeset v(xch.lnap)={ns_lnap} v(xch.lnan)={ns_lnan} v(outp)={ns_outp} v(outn)={ns_outn}
+.nodeset v(xch.xlna.xcore.xrnp.k1)={ns_gnp} v(xch.xlna.xcore.xrnp.m)={ns_gnp} v(xch.xlna.xcore.xrnp.k2)={ns_gnp}
+.nodeset v(xch.xlna.xcore.xrnn.k1)={ns_gnn} v(xch.xlna.xcore.xrnn.m)={ns_gnn} v(xch.xlna.xcore.xrnn.k2)={ns_gnn}
+.nodeset v(xch.xlna.xcore.xrpp.k1)={ns_gpp} v(xch.xlna.xcore.xrpp.m)={ns_gpp} v(xch.xlna.xcore.xrpp.k2)={ns_gpp}
+.nodeset v(xch.xlna.xcore.xrpn.k1)={ns_gpn} v(xch.xlna.xcore.xrpn.m)={ns_gpn} v(xch.xlna.xcore.xrpn.k2)={ns_gpn}
+.nodeset v(xch.xpga.gp)={ns_gp} v(xch.xpga.gn)={ns_gn} v(xch.xpga.midp)={ns_outn} v(xch.xpga.midn)={ns_outp}

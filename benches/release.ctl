@@ -1,0 +1,58 @@
+* release from the seeded cal state at the searched code
+.control
+* cal state at the final code
+alterparam code = $&code
+reset
+op
+let cal_supply = -i(vdd)
+set cal_supply = "$&cal_supply"
+let node = v(xch.xlna.gnp)
+alterparam ns_gnp = $&node
+let node = v(xch.xlna.gpp)
+alterparam ns_gpp = $&node
+let node = v(xch.xlna.gnn)
+alterparam ns_gnn = $&node
+let node = v(xch.xlna.gpn)
+alterparam ns_gpn = $&node
+let node = v(xch.lnap)
+alterparam ns_lnap = $&node
+let node = v(xch.lnan)
+alterparam ns_lnan = $&node
+let node = v(xch.xpga.gp)
+alterparam ns_gp = $&node
+let node = v(xch.xpga.gn)
+alterparam ns_gn = $&node
+let node = v(outp)
+alterparam ns_outp = $&node
+let node = v(outn)
+alterparam ns_outn = $&node
+
+* released
+alterparam calhigh = 0
+reset
+op
+let supply_ua = -i(vdd)*1e6
+let cal_supply_ua = $cal_supply*1e6
+let supply_shift_pct = (-i(vdd)/$cal_supply - 1)*100
+let lna_side_p_ua = @m.xch.xlna.xcore.xmcnp.msky130_fd_pr__nfet_01v8[id]*1e6
+let lna_side_n_ua = @m.xch.xlna.xcore.xmcnn.msky130_fd_pr__nfet_01v8[id]*1e6
+let gn_offset_p_mv = (v(xch.xlna.gnp) - v(xch.vbn))*1e3
+let gn_offset_n_mv = (v(xch.xlna.gnn) - v(xch.vbn))*1e3
+let gp_offset_p_mv = (v(xch.xlna.gpp) - v(xch.lnap))*1e3
+let gp_offset_n_mv = (v(xch.xlna.gpn) - v(xch.lnan))*1e3
+let pga_offset_p_mv = (v(xch.xpga.gp) - v(outn))*1e3
+let pga_offset_n_mv = (v(xch.xpga.gn) - v(outp))*1e3
+let out_cm_mv = ((v(outp) + v(outn))/2 - v(xch.vocm))*1e3
+echo "cal_supply_ua = $&cal_supply_ua"
+echo "supply_ua = $&supply_ua"
+echo "supply_shift_pct = $&supply_shift_pct"
+echo "lna_side_p_ua = $&lna_side_p_ua"
+echo "lna_side_n_ua = $&lna_side_n_ua"
+echo "gn_offset_p_mv = $&gn_offset_p_mv"
+echo "gn_offset_n_mv = $&gn_offset_n_mv"
+echo "gp_offset_p_mv = $&gp_offset_p_mv"
+echo "gp_offset_n_mv = $&gp_offset_n_mv"
+echo "pga_offset_p_mv = $&pga_offset_p_mv"
+echo "pga_offset_n_mv = $&pga_offset_n_mv"
+echo "out_cm_mv = $&out_cm_mv"
+.endc
