@@ -34,9 +34,9 @@ check: logic test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# whole channel at typical: power-up, calibration with the logic, 1 kHz tone
 demo: logic
-	@echo "demo: the function bench is not built yet (see signoff/pending, channel_assembly)" >&2
-	@exit 1
+	signoff sim signoff/channel.toml function --corner tt
 
 clean:
 	rm -rf build

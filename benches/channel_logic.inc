@@ -3,15 +3,18 @@
 .include spice/pga.spice
 .include spice/channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param tramp=5u tclock=10u ten=20u ttone=1 vtone=0
+.param tramp=5u tclock=10u ten=20u cycles=60 ttone=1 vtone=0
 
 * channel supply, its reference, and the logic's own supply
+* The reference leaves compliance as a real source does: an ideal 1.5 uA into the reference diode
+* before the cascode bias is up drives the node far above the ramping supply and stops the solve.
 Vlg vlg 0 pwl(0 0 {tramp} {vdd})
-Ilgref vlg lgiref 1.5u
+Blgref vlg lgiref i = 1.5u*(1 - exp(-max(v(vlg, lgiref), 0)/0.05))
 Vlgd vlgd 0 pwl(0 0 {tramp} {vdd})
 
-* clock, 1 MHz with 5 ns edges through 1 kohm, off until tclock
-Vclock clocksource 0 pulse(0 {vdd} {tclock} 5n 5n 495n 1u)
+* clock, 1 MHz with 5 ns edges through 1 kohm, from tclock for the calibration cycles only
+* The logic holds the code with the clock stopped, and the long benches run far faster without its edges.
+Vclock clocksource 0 pulse(0 {vdd} {tclock} 5n 5n 495n 1u {cycles})
 Rclock clocksource clockpin 1k
 Ven ensource 0 pwl(0 0 {ten} 0 {ten+5n} {vdd})
 Ren ensource enpin 1k

@@ -6,6 +6,13 @@ reset
 op
 let cal_supply = -i(vdd)
 set cal_supply = "$&cal_supply"
+
+* LNA and PGA current, which cal does not switch: a false released solution shows here
+let core = @m.xch.xlna.xcore.xmcnp.msky130_fd_pr__nfet_01v8[id] + @m.xch.xlna.xcore.xmcnn.msky130_fd_pr__nfet_01v8[id]
+let core = core + @m.xch.xpga.xota.xnsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xch.xpga.xota.xnsinkn.msky130_fd_pr__nfet_01v8[id]
+let core = core + @m.xch.xpga.xcmfb.xncmfb.msky130_fd_pr__nfet_01v8[id] + @m.xch.xpga.xcmfb.xndump.msky130_fd_pr__nfet_01v8[id]
+set cal_core = "$&core"
+
 let node = v(xch.xlna.gnp)
 alterparam ns_gnp = $&node
 let node = v(xch.xlna.gpp)
@@ -33,7 +40,12 @@ reset
 op
 let supply_ua = -i(vdd)*1e6
 let cal_supply_ua = $cal_supply*1e6
-let supply_shift_pct = (-i(vdd)/$cal_supply - 1)*100
+let core = @m.xch.xlna.xcore.xmcnp.msky130_fd_pr__nfet_01v8[id] + @m.xch.xlna.xcore.xmcnn.msky130_fd_pr__nfet_01v8[id]
+let core = core + @m.xch.xpga.xota.xnsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xch.xpga.xota.xnsinkn.msky130_fd_pr__nfet_01v8[id]
+let core = core + @m.xch.xpga.xcmfb.xncmfb.msky130_fd_pr__nfet_01v8[id] + @m.xch.xpga.xcmfb.xndump.msky130_fd_pr__nfet_01v8[id]
+let core_ua = core*1e6
+let cal_core_ua = $cal_core*1e6
+let core_shift_pct = (core/$cal_core - 1)*100
 let lna_side_p_ua = @m.xch.xlna.xcore.xmcnp.msky130_fd_pr__nfet_01v8[id]*1e6
 let lna_side_n_ua = @m.xch.xlna.xcore.xmcnn.msky130_fd_pr__nfet_01v8[id]*1e6
 let gn_offset_p_mv = (v(xch.xlna.gnp) - v(xch.vbn))*1e3
@@ -45,7 +57,9 @@ let pga_offset_n_mv = (v(xch.xpga.gn) - v(outp))*1e3
 let out_cm_mv = ((v(outp) + v(outn))/2 - v(xch.vocm))*1e3
 echo "cal_supply_ua = $&cal_supply_ua"
 echo "supply_ua = $&supply_ua"
-echo "supply_shift_pct = $&supply_shift_pct"
+echo "cal_core_ua = $&cal_core_ua"
+echo "core_ua = $&core_ua"
+echo "core_shift_pct = $&core_shift_pct"
 echo "lna_side_p_ua = $&lna_side_p_ua"
 echo "lna_side_n_ua = $&lna_side_n_ua"
 echo "gn_offset_p_mv = $&gn_offset_p_mv"

@@ -130,10 +130,29 @@ def fit_sine(time, signal, frequency):
     return math.hypot(cosine, sine), math.degrees(math.atan2(-sine, cosine)), offset
 
 
+def settle_time(time, signal, tolerance):
+    """Time after which a signal stays within tolerance (a share) of its final value.
+
+    The last tenth of the record must lie inside the band, or the signal counts as unsettled.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 2 or time.size != signal.size:
+        raise MeasureError("settle_time needs matching time and signal arrays")
+    final = signal[-1]
+    outside = np.nonzero(abs(signal - final) > tolerance * abs(final))[0]
+    if outside.size == 0:
+        return time[0]
+    settled = time[outside[-1] + 1]
+    if settled > time[0] + 0.9 * (time[-1] - time[0]):
+        raise MeasureError("the signal has not settled within the first 90% of the run")
+    return settled
+
+
 def main(argv):
-    """Print the figures of one wrdata file: `band FILE MIDBAND_HZ [PREFIX]` or `noise FILE [NAME ...]`, one name a column, `cmrr FILE`, or `margin FILE NAME ...` (real and imaginary loop gain, one name a pair)."""
+    """Print the figures of one wrdata file: `band FILE MIDBAND_HZ [PREFIX]` or `noise FILE [NAME ...]`, one name a column, `cmrr FILE`, `margin FILE NAME ...` (real and imaginary loop gain, one name a pair), `sine FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S`, or `settle FILE RAMP_END_S TOLERANCE [COLUMNS]`."""
     if len(argv) < 2:
-        raise SystemExit("usage: measure.py band FILE MIDBAND_HZ [PREFIX] | noise FILE [NAME ...] | cmrr FILE | margin FILE NAME ...")
+        raise SystemExit("usage: measure.py band FILE MIDBAND_HZ [PREFIX] | noise FILE [NAME ...] | cmrr FILE | margin FILE NAME ... | sine FILE ... | settle FILE ...")
     if argv[0] == "band":
         if len(argv) < 3:
             raise SystemExit("usage: measure.py band FILE MIDBAND_HZ [PREFIX]")
@@ -160,6 +179,21 @@ def main(argv):
             margin, unity = phase_margin(freq, data[:, 2 * column] + 1j * data[:, 2 * column + 1])
             print(f"{name}_pm_deg = {margin:.2f}")
             print(f"{name}_unity_khz = {unity / 1e3:.4g}")
+    elif argv[0] == "sine":
+        if len(argv) < 5:
+            raise SystemExit("usage: measure.py sine FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S [PREFIX]")
+        prefix = argv[5] if len(argv) > 5 else ""
+        time, data = read_wrdata(argv[1], 1)
+        keep = time >= float(argv[4])
+        amplitude, _, _ = fit_sine(time[keep], data[keep, 0], float(argv[2]))
+        print(f"{prefix}gain_db = {20 * math.log10(amplitude / float(argv[3])):.4f}")
+    elif argv[0] == "settle":
+        if len(argv) < 4:
+            raise SystemExit("usage: measure.py settle FILE RAMP_END_S TOLERANCE [COLUMNS]")
+        columns = int(argv[4]) if len(argv) > 4 else 1
+        time, data = read_wrdata(argv[1], columns)
+        latest = max(settle_time(time, data[:, column], float(argv[3])) for column in range(columns))
+        print(f"settle_us = {max(latest - float(argv[2]), 0) * 1e6:.4g}")
     else:
         raise SystemExit(f"unknown measurement {argv[0]}")
 

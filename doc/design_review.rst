@@ -1,10 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before design work. Each fault below is covered by the test or run named beside it. Where that test or run is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan, and later the first block cuts joined together, were reviewed for faults that a concrete case can show. Each finding below names its fix and the bench or run that covers it. Rows of our own in ``signoff/channel.toml`` hold the figures named here, and anything still unmet stands in ``signoff/pending``.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
+   :widths: 5 40 8 25 22
 
    * - #
      - Failing case
@@ -15,29 +19,100 @@ The plan was reviewed before design work. Each fault below is covered by the tes
      - With ngspice's default gmin of 1e-12 S the released LNA gates sit at a gmin divider after ``.op`` (0.1 V against 0.45 V), and the ac gain reads tens of dB low.
      - critical
      - ``gmin=1e-18`` in every configuration and deck, junction areas on every device.
-     - The ac bench printing the released gate offsets and the LNA supply current, with rows of our own at 3 mV. Not built yet.
+     - The ac bench prints each released gate offset and the LNA side currents, and rows ``gate_offset_*`` hold the offsets within 3 mV at every corner. The default-gmin reading is in ``doc/design_notes.md``.
    * - R2
      - A 2 uA follower into 21 to 27 pF on vbn settles too slowly for a decision two cycles after the code change, so about one search in ten ends outside 10%.
      - critical
      - The follower runs at 10 uA or more while cal is high and moves under 0.5 mV at release.
-     - The cal bench (vbn error at each decision, follower shift at release, logic code against control-block code), and a make target sweeping iref. Not built yet.
+     - The cal bench prints the vbn error at each decision (``vbn_error_mv``), the follower shift at release and the logic's code beside the control block's, with rows ``vbn_settle`` and ``follower_shift``. The iref sweep is not built yet.
    * - R3
      - Flicker noise forces 1000 to 1500 um² input devices, whose gate capacitance lowers the feedback factor and raises the noise.
      - major
      - Flicker budgeted with device area, gate capacitance carried into the feedback factor.
-     - The noise bench printing flicker and thermal parts of the input devices, and the lna block bench's own noise. Not built yet.
+     - The noise bench prints the flicker and thermal parts of the four input arrays (``input_flicker_uvrms``, ``input_thermal_uvrms``), and the lna block bench its own noise.
    * - R4
      - Power-up charges the C1 arrays through the electrode, a 14 mV common-mode step that the LNA amplifies by 50 after an early release.
      - critical
-     - en rises at least 50 ms after the supply, and the datasheet states the wait.
-     - The function bench holding en low for 50 ms and printing the input common mode at the fall of cal and the output common-mode drift. Not built yet.
+     - en rises at least 50 ms after the supply.
+     - The function bench holds en low with the clock off for 50 ms and prints the input common mode at the fall of cal and the LNA output common-mode drift over the tone.
    * - R5
      - With a 100 fF C4 the PGA sets the lower corner and its MIM mismatch brings CMRR near 53 dB.
      - major
-     - C4 of 200 fF, C3 of 4 pF, PGA pseudo-resistors of at least twice the LNA's resistance.
-     - The lna and pga block benches printing each block's lower corner, and the cmrr bench's 20 samples. Not built yet.
+     - C4 of 200 fF, C3 of 4 pF, two stacked pseudo-resistors in the PGA.
+     - The lna and pga block benches print each block's lower corner, and the cmrr bench runs its 20 samples.
    * - R6
      - Comparator mirror drain mismatch, PMOS leakage on NMOS gates, short switches, asynchronous en release, a floating comparator node and fixed bridge levels.
      - minor
      - Cascoded mirrors, NMOS switches only on NMOS gates, long switches, synchronised en release, a clamped comparator node, bridges at {vdd} through the kit's buffer cells.
-     - The logic's reset test, the cal bench at ff_hot and the power bench. Not built yet. The en synchroniser is in ``rtl/cal_sar.sv``.
+     - The cal bench at every corner and the power bench, which averages its current from 0.2 to 1.2 ms after release. The logic's reset test is not built yet.
+
+Review of the first block cuts
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The logic read all zero under d_cosim, because d_cosim fills a vector from its most significant bit and the instance listed clk first.
+     - critical
+     - The instance lists ``[dcmp den dclock]`` and ``[ddone dcal dd7 ... dd0]``, most significant first.
+     - The cal, power and function benches, which run the logic through d_cosim.
+   * - B2
+     - The replica (2 x 62.5/4) was no copy of an LNA side, so the calibrated LNA would draw about 40 uA.
+     - critical
+     - The replica is half of one side, built from the LNA's own unit devices with half-width cascodes on the same vcn and vcp.
+     - The cal bench prints the LNA side current after release against twice iref, held within 10% by row ``lna_side``.
+   * - B3
+     - The cascode biases starved the input devices (72 to 87 mV of NMOS drain).
+     - major
+     - vcn and vcp copy each LNA cascode's own gate-source voltage plus a small drop.
+     - The lna block bench takes vcn and vcp from bias_casc and prints both input devices' drain voltages, held at 0.15 V or more by rows ``lna_nmos_vds`` and ``lna_pmos_vsd``.
+   * - B4
+     - Bias start-up took 41 us with a 1.05 V overshoot of vbn.
+     - critical
+     - A stronger idac branch built from copies of the unit device.
+     - The startup bench at every corner, from a 0 V supply with the real bias blocks.
+   * - B5
+     - The released operating point fell back to a transient op without an error and printed nonsense near 1e15 ohm.
+     - critical
+     - Every released solve is seeded with ``.nodeset`` from the cal-state solution, with a raised itl1.
+     - Each small-signal bench prints the LNA and PGA current released against the cal state (``core_shift_pct``), held within 1% by rows ``core_shift_*`` at every corner and at 0 C.
+   * - B6
+     - The PGA's released gates sat 81 to 149 mV from the outputs, because a pseudo-resistor well and the switch bodies sat on floating or gate nodes.
+     - major
+     - Every well of the feedback path and each switch's body go to the driven output.
+     - The ac bench's PGA gate offsets and the pga block bench, within 3 mV at every corner and at ss 70 C 1.6 V.
+   * - B7
+     - An ideal 1 ohm resistor passed iref to the comparator, the follower moved 0.59 mV at release at ss_cold, a simulator log was committed, and vlnggen's flags reached ngspice.
+     - minor
+     - The comparator takes the reference gate through a port, the follower segments are matched, logs are ignored, and the Makefile passes the flags after ``--``.
+     - The cal bench's follower shift at every corner (row ``follower_shift``).
+
+Cases from a second review of the plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The calibration budget left out vbn settling and comparator delay at the sampling instant, so a trial 4% below the reference could read high and end 10.5% low.
+     - major
+     - The comparator's reference sits 2.5% above iref, half a step, which centres the quantization error. vbn settling and comparator delay together stay under 2% of current at the sampling instant.
+     - The cal bench's vbn error at each decision, and the comparator bench's flip time for a 2% imbalance. The sweep over 21 values of iref is not built yet.
+   * - C2
+     - Leakage times pseudo-resistance is worst at slow process and 70 C, where a released NMOS gate 36 mV low would cost about 60% of the LNA current.
+     - major
+     - Every junction on a released path sits at zero bias, with wells and switch bodies on the driven end.
+     - Rows ``gate_offset_*_ss70`` hold the released gate offsets within 3 mV at ss 70 C 1.6 V. The LNA current 10 ms after release at ss 70 C is not built yet.

@@ -138,3 +138,37 @@ def test_main_refuses_a_short_file(tmp_path):
     cmrr_file.write_text("1000 316.2\n")
     with pytest.raises(measure.MeasureError):
         measure.main(["cmrr", str(cmrr_file)])
+
+
+def test_settle_time_after_overshoot_and_from_below():
+    time = np.linspace(0, 50e-6, 5001)
+    overshoot = 0.5 * (1 - np.exp(-time / 2e-6) * np.cos(2 * math.pi * time / 8e-6))
+    rising = 0.7 * (1 - np.exp(-time / 3e-6))
+    expected_rising = -3e-6 * math.log(0.01)
+    assert measure.settle_time(time, rising, 0.01) == pytest.approx(expected_rising, abs=0.05e-6)
+    settled = measure.settle_time(time, overshoot, 0.01)
+    assert 5e-6 < settled < 10e-6
+    assert measure.settle_time(time, overshoot, 0.01) > measure.settle_time(time, overshoot, 0.1)
+
+
+def test_settle_time_refuses_an_unsettled_signal():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, np.sin(2 * math.pi * time / 3e-6) + 1, 0.01)
+
+
+def test_main_sine_gain_and_settle(tmp_path, capsys):
+    time = np.linspace(0, 4e-3, 4001)
+    output = 50e-3 * np.sin(2 * math.pi * 1e3 * time + 0.3) + 0.01
+    sine_file = tmp_path / "tone.dat"
+    sine_file.write_text("".join(f"{t} {v}\n" for t, v in zip(time, output)))
+    measure.main(["sine", str(sine_file), "1000", "50e-6", "1e-3"])
+    assert "gain_db = 60.0000" in capsys.readouterr().out
+    ramp = tmp_path / "ramp.dat"
+    slow = 1 - np.exp(-time / 1e-4)
+    fast = 1 - np.exp(-time / 1e-5)
+    ramp.write_text("".join(f"{t} {a} {t} {b}\n" for t, a, b in zip(time, fast, slow)))
+    measure.main(["settle", str(ramp), "0", "0.01", "2"])
+    name, value = capsys.readouterr().out.split(" = ")
+    assert name == "settle_us"
+    assert float(value) == pytest.approx(-1e-4 * math.log(0.01) * 1e6, abs=1.0)
