@@ -1,90 +1,195 @@
 bias block bench
 .option num_threads=1
-Vdd vdd 0 {vdd}
-Vddc vddc 0 {vdd}
-Iref vdd iref 1.5u
-Xcasc iref vcn vcp ipga vocm idac icomp vdd 0 bias_casc
+
+* supplies, reference and code sources
+Vdd vdd 0 pwl(0 {vdd} 1 {vdd})
+Iref vdd iref pwl(0 1.5u 1 1.5u)
 Vpga vdd ipga 0
-Vd0 d0 0 0
-Vd1 d1 0 0
-Vd2 d2 0 0
-Vd3 d3 0 0
-Vd4 d4 0 0
-Vd5 d5 0 0
-Vd6 d6 0 pwl(0 0 1u 0 1.005u {vdd})
-Vd7 d7 0 {vdd}
-Vcal cal 0 {vdd}
+Vd0 d0 0 pwl(0 0 1 0)
+Vd1 d1 0 pwl(0 0 1 0)
+Vd2 d2 0 pwl(0 0 1 0)
+Vd3 d3 0 pwl(0 0 1 0)
+Vd4 d4 0 pwl(0 0 1 0)
+Vd5 d5 0 pwl(0 0 1 0)
+Vd6 d6 0 pwl(0 0 1 0)
+Vd7 d7 0 pwl(0 {vdd} 1 {vdd})
+Vcal cal 0 pwl(0 {vdd} 1 {vdd})
 Vcalb calb 0 0
+
+* devices under test
+Xcasc iref vcn vcp ipga vocm idac vdd 0 bias_casc
 Xdac d0 d1 d2 d3 d4 d5 d6 d7 cal calb idac vbn vdd 0 bias_dac
-Cload vbn 0 25p
-Xcmp vbn vcn vcp icomp cal calb cmp vdd 0 cal_comp
-* comparator driven from an ideal gate source
-Vsweep vbs 0 0.45
-Vcalt calt 0 {vdd}
-Vcalbt calbt 0 0
-Xcmpt vbs vcn vcp icomp calt calbt cmpt vddc 0 cal_comp
+
+* lna gates, their C1, C2 and gate capacitance at the high end
+Cload vbn 0 27p
+
 .control
 set num_threads=1
-save vbn cmpt vcn vcp vocm idac iref vdd ipga vddc#branch vdd#branch vpga#branch xdac.dio xdac.top xcmpt.x1 xcmpt.x2 @m.xcmpt.xnsw.msky130_fd_pr__nfet_01v8[id]
+save vdd vbn vcn vcp vocm idac iref vdd#branch xdac.top xdac.dio
 op
 let vh0 = v(vdd)
 set vh = $&vh0
-print v(vcn) v(vcp) v(vocm) v(idac) v(iref) i(vpga) v(xdac.dio) v(xdac.top)
+let vcnv = v(vcn)
+let vcpv = v(vcp)
+let vocmv = v(vocm)
+let idacv = v(idac)
+let diov = v(xdac.dio)
+echo "bias_vcn_v = $&vcnv"
+echo "bias_vcp_v = $&vcpv"
+echo "bias_vocm_v = $&vocmv"
+echo "bias_idac_v = $&idacv"
+echo "bias_dio_v = $&diov"
+let cal_ua = -i(vdd)*1e6
+echo "bias_cal_ua = $&cal_ua"
+
+* dac range and step
 let b0 = v(vbn)*1000
-set b = $&b0
-alter vd7 dc=0
+set vb128 = $&b0
+alter vd7 pwl = [ 0 0 1 0 ]
 op
 let a0 = v(vbn)*1000
-set a = $&a0
-foreach k vd0 vd1 vd2 vd3 vd4 vd5 vd7
-  alter $k dc=$vh
+set vb0 = $&a0
+foreach k vd0 vd1 vd2 vd3 vd4 vd5 vd6 vd7
+  alter $k pwl = [ 0 $vh 1 $vh ]
 end
-alter vd6 pwl=[ 0 $vh 1 $vh ]
 op
 let c0 = v(vbn)*1000
-set c = $&c0
-let st = ( $c - $a )/255
-echo "bias_vbn0_mv = $a"
-echo "bias_vbn128_mv = $b"
-echo "bias_vbn255_mv = $c"
-echo "bias_step_mv = $&st"
-* settle 128 to 192
+set vb255 = $&c0
+let stepmv = ($vb255 - $vb0)/255
+set step = $&stepmv
+echo "bias_vbn0_mv = $vb0"
+echo "bias_vbn128_mv = $vb128"
+echo "bias_vbn255_mv = $vb255"
+echo "bias_step_mv = $step"
+let q0 = stepmv/4000
+set quarter = $&q0
+
+* settling to a quarter step after a code change at 1 us, 27 pF
+* 128 to 192
 foreach k vd0 vd1 vd2 vd3 vd4 vd5
-  alter $k dc=0
+  alter $k pwl = [ 0 0 1 0 ]
 end
-alter vd6 pwl=[ 0 0 1u 0 1.005u $vh ]
-tran 10n 5u
-let fin = v(vbn)[length(v(vbn))-1]
-let lo = fin-0.375m
-meas tran tset when v(vbn)=lo cross=last
-let su = (tset-1u)*1e6
+alter vd6 pwl = [ 0 0 1u 0 1.005u $vh ]
+tran 2n 5u
+let vb = v(vbn)
+let tm = time
+let n = length(vb)
+let fin = vb[n-1]
+let k = n - 1
+while k > 0
+  if abs(vb[k] - fin) > $quarter
+    break
+  end
+  let k = k - 1
+end
+let su = (tm[k] - 1u)*1e6
 echo "bias_settle_us = $&su"
-* release at code 192
-alter vd6 pwl=[ 0 $vh 1 $vh ]
-op
-let vhi0 = v(vbn)
-set vhi = $&vhi0
-alter vcal dc=0
-alter vcalb dc=$vh
-op
-let sh = (v(vbn)-$vhi)*1000
-let idle = -i(vdd)*1e6
-echo "bias_release_shift_mv = $&sh"
-echo "bias_idle_ua = $&idle"
-* comparator trip
-dc vsweep 0.3 0.7 0.5m
-let half = $vh/2
-meas dc vtrip when v(cmpt)=half cross=1
-let vt = vtrip*1000
-echo "comp_trip_mv = $&vt"
-let irep = @m.xcmpt.xnsw.msky130_fd_pr__nfet_01v8[id]
-meas dc itrip find irep when v(cmpt)=half cross=1
-let err = (itrip/1.5u-1)*100
-echo "comp_error_pct = $&err"
-meas dc vdsn find v(xcmpt.x1) when v(cmpt)=half cross=1
-meas dc vsdp find v(xcmpt.x2) when v(cmpt)=half cross=1
-let vsdp2 = $vh - vsdp
-echo "comp_replica_vds_n = $&vdsn"
-echo "comp_replica_vsd_p = $&vsdp2"
+* 128 to 64
+alter vd7 pwl = [ 0 $vh 1u $vh 1.005u 0 ]
+alter vd6 pwl = [ 0 0 1u 0 1.005u $vh ]
+tran 2n 5u
+let vb = v(vbn)
+let tm = time
+let n = length(vb)
+let fin = vb[n-1]
+let k = n - 1
+while k > 0
+  if abs(vb[k] - fin) > $quarter
+    break
+  end
+  let k = k - 1
+end
+let sd = (tm[k] - 1u)*1e6
+echo "bias_settle_us = $&sd"
+echo "bias_settle_down_us = $&sd"
+* 0 to 255
+foreach k vd0 vd1 vd2 vd3 vd4 vd5 vd6 vd7
+  alter $k pwl = [ 0 0 1u 0 1.005u $vh ]
+end
+tran 2n 5u
+let vb = v(vbn)
+let tm = time
+let n = length(vb)
+let fin = vb[n-1]
+let k = n - 1
+while k > 0
+  if abs(vb[k] - fin) > $quarter
+    break
+  end
+  let k = k - 1
+end
+let sf = (tm[k] - 1u)*1e6
+echo "bias_settle_full_us = $&sf"
+
+* release at codes 64, 128 and 192
+set worst = 0
+foreach code 64 128 192
+  foreach k vd0 vd1 vd2 vd3 vd4 vd5 vd6 vd7
+    alter $k pwl = [ 0 0 1 0 ]
+  end
+  if $code = 64
+    alter vd6 pwl = [ 0 $vh 1 $vh ]
+  end
+  if $code = 128
+    alter vd7 pwl = [ 0 $vh 1 $vh ]
+  end
+  if $code = 192
+    alter vd6 pwl = [ 0 $vh 1 $vh ]
+    alter vd7 pwl = [ 0 $vh 1 $vh ]
+  end
+  alter vcal pwl = [ 0 $vh 1 $vh ]
+  alter vcalb dc = 0
+  op
+  let vh1 = v(vbn)
+  set vcalhi = $&vh1
+  alter vcal pwl = [ 0 0 1 0 ]
+  alter vcalb dc = $vh
+  op
+  let sh = (v(vbn) - $vcalhi)*1000
+  if abs(sh) > abs($worst)
+    set worst = $&sh
+  end
+  if $code = 128
+    let idle0 = -i(vdd)*1e6
+    set idle = $&idle0
+  end
+end
+echo "bias_release_shift_mv = $worst"
+echo "bias_idle_ua = $idle"
+
+* start-up from 0 V, supply and reference ramped over 5 us, code 128, cal high, 25 pF
+alter cload c = 25p
+alter vcalb dc = 0
+foreach k vd0 vd1 vd2 vd3 vd4 vd5 vd6
+  alter $k pwl = [ 0 0 1 0 ]
+end
+alter vdd pwl = [ 0 0 5u $vh ]
+alter vd7 pwl = [ 0 0 5u $vh ]
+alter vcal pwl = [ 0 0 5u $vh ]
+alter iref pwl = [ 0 0 5u 1.5u ]
+tran 10n 60u uic
+let tm = time
+set tlast = 0
+foreach node vbn vcn vcp vocm
+  let vb = v($node)
+  let n = length(vb)
+  let fin = vb[n-1]
+  let k = n - 1
+  while k > 0
+    if abs(vb[k] - fin) > 0.01*fin
+      break
+    end
+    let k = k - 1
+  end
+  let tk = tm[k]
+  if tk > $tlast
+    set tlast = $&tk
+  end
+end
+let su = $tlast*1e6
+echo "bias_startup_us = $&su"
+let vb = v(vbn)
+let pk = (vecmax(vb) - vb[length(vb)-1])*1000
+echo "bias_startup_overshoot_mv = $&pk"
 .endc
 .end

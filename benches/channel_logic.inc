@@ -8,8 +8,10 @@
 * channel supply, its reference, and the logic's own supply
 * The reference leaves compliance as a real source does: an ideal 1.5 uA into the reference diode
 * before the cascode bias is up drives the node far above the ramping supply and stops the solve.
+* Its 1 Gohm output resistance (0.09% of its current at tt) keeps the node solvable at zero current.
 Vlg vlg 0 pwl(0 0 {tramp} {vdd})
 Blgref vlg lgiref i = 1.5u*(1 - exp(-max(v(vlg, lgiref), 0)/0.05))
+Rlgref vlg lgiref 1g
 Vlgd vlgd 0 pwl(0 0 {tramp} {vdd})
 
 * clock, 1 MHz with 5 ns edges through 1 kohm, from tclock for the calibration cycles only

@@ -7,7 +7,8 @@
 * supply and reference
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Iref vdd iref 1.5u
+* The reference keeps its compliance, as in the transient harness, so stepping cannot push iref past vdd.
+Biref vdd iref i = 1.5u*(1 - exp(-max(v(vdd, iref), 0)/0.05))
 
 * trim code and cal, set by alterparam during the search
 Vd0 d0 0 {vdd*(code-2*floor(code/2))}
@@ -34,6 +35,10 @@ C1n e1n inn 1n
 Xch inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 d7 cal cmp vdd vss channel
 Clp outp 0 2p
 Cln outn 0 2p
+
+* The bias loop also has a solution with no current, so every solve starts near the biased one.
+.nodeset v(iref)=0.54 v(xch.vcn)=0.9 v(xch.vcp)={vdd-1.39} v(xch.idac)={vdd-0.9} v(xch.vocm)=0.68 v(xch.vbn)=0.4
+.nodeset v(xch.ipga)={vdd-0.4} v(xch.xpga.xota.vcn)=0.66 v(xch.xpga.xota.vcp)={vdd-0.88} v(xch.xpga.cmfb)=0.5
 
 * Released nodes hang on 1e13 to 1e15 ohm, so their solve starts from the cal-state voltages.
 .param ns_gnp=0.4 ns_gpp=1 ns_gnn=0.4 ns_gpn=1 ns_lnap=1 ns_lnan=1 ns_gp=0.7 ns_gn=0.7 ns_outp=0.7 ns_outn=0.7

@@ -6,9 +6,12 @@ LNA block bench
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vbn vbn 0 0.45
-* vcn leaves 0.16 to 0.24 V on the NMOS input drain; vcp follows vdd so the PMOS input keeps 0.3 V at ss_cold.
-Vcn vcn 0 0.85
-Vcp vcp 0 {vdd-1.5}
+
+* cascode biases from bias_casc, on a supply of its own so the lna current reads alone
+Vddb vddb 0 {vdd}
+Iref vddb iref 1.5u
+Vipga vddb ipga 0
+XBIAS iref vcn vcp ipga vocm idac vddb vss bias_casc
 Vcal cal 0 {vdd}
 Vcalb calb 0 0
 Vpga pga 0 0.7
@@ -76,6 +79,19 @@ let ical = -i(vdd)*1e6
 let rp = abs(10m/i(vrb))/1e9
 echo "lna_cal_supply_ua = $&ical"
 echo "lna_rpseudo_gohm = $&rp"
+* input and cascode drain voltages, taken with the switches closed
+let nvds = v(xlna.xcore.xnp)
+let pvsd = v(vdd) - v(xlna.xcore.xpp)
+let ncvds = v(outp) - v(xlna.xcore.xnp)
+let pcvsd = v(xlna.xcore.xpp) - v(outp)
+echo "lna_nmos_vds_v = $&nvds"
+echo "lna_pmos_vsd_v = $&pvsd"
+echo "lna_ncasc_vds_v = $&ncvds"
+echo "lna_pcasc_vsd_v = $&pcvsd"
+let vcnb = v(vcn)
+let vcpb = v(vcp)
+echo "lna_vcn_v = $&vcnb"
+echo "lna_vcp_v = $&vcpb"
 set vddval = "$&vddv"
 * release
 alter vcal dc = 0

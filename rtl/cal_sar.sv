@@ -2,7 +2,9 @@
 // successive-approximation search from code 128, four clock cycles a bit, with
 // the comparator decision taken through a two-flop synchroniser. Eight settle
 // cycles follow, then cal falls at cycle 40 and the code is held until en falls.
-// en asserts reset asynchronously and releases it on the clock.
+// en asserts reset asynchronously and releases it on the clock. While reset is held the
+// outputs show their reset values (code 128, cal high) whatever the flops hold, so they
+// are defined from power-up even before en or the clock has had an edge.
 `timescale 1ns/1ps
 module cal_sar (
     input  logic       clk,
@@ -47,24 +49,32 @@ module cal_sar (
     assign bit_index = 3'd7 - cycle[4:2];
     assign decide = (cycle < SEARCH_CYCLES) && (cycle[1:0] == 2'd3);
 
+    logic [7:0] code_q;
+    logic       cal_q, done_q;
+
     always_ff @(posedge clk or negedge run) begin
         if (!run) begin
             cycle <= '0;
-            code <= 8'd128;
-            cal <= 1'b1;
-            done <= 1'b0;
-        end else if (cal) begin
+            code_q <= 8'd128;
+            cal_q <= 1'b1;
+            done_q <= 1'b0;
+        end else if (cal_q) begin
             cycle <= cycle + 6'd1;
             if (decide) begin
-                code[bit_index] <= ~cmp_sync;
+                code_q[bit_index] <= ~cmp_sync;
                 if (bit_index != 3'd0)
-                    code[bit_index - 3'd1] <= 1'b1;
+                    code_q[bit_index - 3'd1] <= 1'b1;
             end
             if (cycle == LAST_CYCLE) begin
-                cal <= 1'b0;
-                done <= 1'b1;
+                cal_q <= 1'b0;
+                done_q <= 1'b1;
             end
         end
     end
+
+    // outputs at their reset values while reset is held
+    assign code = run ? code_q : 8'd128;
+    assign cal = run ? cal_q : 1'b1;
+    assign done = run & done_q;
 
 endmodule
