@@ -14,6 +14,10 @@ A digital-only deck read every output of the logic at 0 V. d_cosim fills a vecto
 
 The transient benches stopped at about 0.36 us into the supply ramp with a timestep too small on a node of bias_casc. An ideal 1.5 uA source into iref drives the reference diode's node far above the ramping supply while vcn is still near 0 V and the cascode is off. A real reference cannot leave its compliance, so the benches feed iref from a source whose current falls to zero as its headroom goes (`Blgref` in `benches/channel_logic.inc`). The ramp then completes at every corner.
 
+## What the default gmin does to the ac bench
+
+The ac bench at tt was run once by hand with `gmin=1e-18` taken out of its deck, so that ngspice's default of 1e-12 S sat across every junction. The gain read 59.55 dB either way and the released gates stayed within 0.02 mV of their cal-state voltages, because the released solve starts from them. The lower corner read 1.80 Hz against 0.042 Hz, since gmin then conducts far more than the pseudo-resistors. Every configuration and deck keeps `gmin=1e-18`.
+
 ## Released current against the cal state
 
 A false released operating point shows as a wrong supply current, but the total supply is no test, because cal switches off the comparator and most of the follower current (42 uA with cal high against 11 uA released at tt, ac bench). The small-signal benches therefore compare the current of the LNA sides, the PGA sinks and the CMFB loads, which cal does not switch, between the cal state and the released solve (`core_shift_pct`).
@@ -48,9 +52,13 @@ With `abstol=1e-17` the loop bench's released LNA never converged at ss_cold and
 
 Verilator starts every flop at zero and evaluates an asynchronous reset only on an edge. With en low from power-up and the clock still off, as in the startup bench, no edge came, so the logic drove code 0 with cal low while the supply ramped. In silicon the reset is level-sensitive and the flops would sit at 128 with cal high. The logic now shows its reset values on its outputs while the reset synchroniser holds it, so code and cal are defined from power-up in simulation too.
 
-## Iref node singular at 0 C
+## Operating points at 0 C
 
-At tt and ff 0 C the operating points of the small-signal benches failed their gmin and source stepping with a singular iref node, and the transient op that ngspice falls back on landed on a false point (vcn 0.56 V, vbn 0.11 V, 195 uA from the supply). With vcn at zero the reference cascode is off and the iref node has no conductance but the junctions at 1e-18 S. A 1 Gohm output resistance on the bench's reference source, 0.09% of its current, makes the node solvable, and the same op then converges by dynamic gmin stepping to the biased point.
+At tt and ff 0 C the small-signal benches fail their gmin and source stepping, and the transient op that ngspice falls back on lands on a false point. At tt 0 C even the cal-state solve went wrong (vcn 0.56 V, vbn 0.11 V, 195 uA from the supply), with a singular iref node: with vcn at zero the reference cascode is off and the node has no conductance but the junctions at 1e-18 S. A 1 Gohm output resistance on the bench's reference source (0.09% of its current) let that cal-state solve converge by gmin stepping, but the released solve at ss_cold then failed where it had converged before, so the small-signal harness keeps the plain source and the transient harness, where it helps the ramp, keeps the resistor. A tighter current tolerance set from the control block changed nothing. The released solve at 0 C on tt and ff models is open, and rows f_low and core_shift_ac_cold list it.
+
+## Follower offset at release under mismatch
+
+The follower runs 64 small segments while cal is high and keeps one after release. Nominally vbn moves by under 0.01 mV (bias bench), but under mismatch vbn moves by the offset of that one segment against the mean of 64, and the cmrr bench's 20 samples show the LNA current moving by -30% to +53% at release. Keeping every segment in the loop and scaling the tail gate line down by 64 at release was tried: the systematic offset then changed between moderate and weak inversion and vbn moved by 11.6 mV at tt with no mismatch (bias bench), so that change was reverted. A follower whose offset is set by large matched devices in both modes, or a sampled correction of vbn at release, is the next step. This is open.
 
 ## Wide devices are not copies of the unit
 
