@@ -39,14 +39,19 @@ def _crossing(freq, gain_db, level, indices):
     return None
 
 
-def band_edges(freq, gain_db, midband_hz):
-    """Midband gain and the -3 dB corners below and above midband_hz."""
+def _sweep(freq, values, kind, name):
     freq = np.asarray(freq, dtype=float)
-    gain_db = np.asarray(gain_db, dtype=float)
-    if freq.size < 3 or freq.size != gain_db.size:
-        raise MeasureError("band_edges needs matching frequency and gain arrays")
+    values = np.asarray(values, dtype=kind)
+    if freq.size < 3 or freq.size != values.size:
+        raise MeasureError(f"{name} needs matching frequency and value arrays of three points or more")
     if np.any(np.diff(freq) <= 0):
         raise MeasureError("frequencies must rise")
+    return freq, values
+
+
+def band_edges(freq, gain_db, midband_hz):
+    """Midband gain and the -3 dB corners below and above midband_hz."""
+    freq, gain_db = _sweep(freq, gain_db, float, "band_edges")
     middle = int(np.argmin(abs(np.log10(freq) - math.log10(midband_hz))))
     midband = gain_db[middle]
     level = midband - 3.0
@@ -95,12 +100,7 @@ def phase_margin(freq, loop_gain):
 
     The phase is unwrapped from the frequency of the largest |T| and taken at the last fall through |T| = 1.
     """
-    freq = np.asarray(freq, dtype=float)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    if freq.size < 3 or freq.size != loop_gain.size:
-        raise MeasureError("phase_margin needs matching frequency and loop-gain arrays")
-    if np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequencies must rise")
+    freq, loop_gain = _sweep(freq, loop_gain, complex, "phase_margin")
     magnitude_db = 20 * np.log10(np.maximum(abs(loop_gain), 1e-300))
     peak = int(np.argmax(magnitude_db))
     if magnitude_db[peak] <= 0:

@@ -12,19 +12,30 @@ clinicfront is a fully differential neural recording channel for SKY130. It carr
         cal_comp (replica, mirrors, inverter chain) --cmp--> cal_sar (1 MHz clk, en) --code, cal-->
 ```
 
+## Operation
+
+After the supply comes up, en must stay low for at least 50 ms, five time constants of the electrode (10 kohm in series with 1 nF parallel to 10 Mohm), so that the charge drawn by the C1 arrays has decayed before the switches open. While en is low the logic holds code 128 with cal high. A rising en starts the search on the 1 MHz clock: four cycles a bit, MSB first, then eight settle cycles, and cal falls 40 cycles after the search starts. The code is then held until en falls, and the clock may stop.
+
+The small-signal benches reach the calibrated state with the same search in their control block (`benches/search.ctl`), then open the switches and solve again from the cal-state voltages (`benches/release.ctl`), because the released nodes hang on up to 1e15 ohm. The cal, power and function benches run the logic through d_cosim and the kit's buffer cells.
+
 ## Results
 
-No figure of the channel has been measured yet. The blocks exist as first cuts and the channel-level benches are not built, so every row of the specification stands open in `signoff/pending`.
+Figures from `signoff run signoff/channel.toml` on 2026-12-22, all on the schematic (no block is drawn yet), over tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (2.0 V, 70 C) unless a row says otherwise. The result is the worst corner, with tt beside it.
 
 | Figure | Specification | Result | Source |
 |---|---|---|---|
-| Midband gain | 60 dB within 1.5 dB | not measured | none yet |
-| Input noise, 10 Hz to 10 kHz | at most 6 uVrms | not measured | none yet |
-| Upper corner | at least 10 kHz | not measured | none yet |
-| Lower corner | at most 10 Hz | not measured | none yet |
-| Calibration error | within 10% | not measured | none yet |
-| CMRR at 1 kHz, worst of 20 | at least 50 dB | not measured | none yet |
-| Power at 1.8 V, 27 C | at most 30 uW | not measured | none yet |
+| Midband gain | 60 dB within 1.5 dB | 59.54 dB worst (ss_cold), 59.55 dB at tt | ac bench, schematic |
+| Input noise, 10 Hz to 10 kHz | at most 6 uVrms | 3.56 uVrms worst (ff_hot), 3.24 uVrms at tt | noise bench, schematic |
+| Upper corner | at least 10 kHz | 22.1 kHz worst (ss_cold), 23.8 kHz at tt | ac bench, schematic |
+| Lower corner, also at 0 and 70 C | at most 10 Hz | 4.99 Hz worst (ff_hot 70 C), 0.042 Hz at tt; not measured at tt 0 C and ff 0 C (pending) | ac bench, schematic |
+| Calibration error | within 10% | 2.58% worst (tt) | cal bench with the logic, schematic |
+| CMRR at 1 kHz, worst of 20 | at least 50 dB | 57.4 dB at tt | cmrr bench, schematic (the LNA current moves at release under mismatch, see pending) |
+| Power at 1.8 V, 27 C | at most 30 uW | 22.7 uW worst (ff process), 22.6 uW at tt | power bench with the logic, schematic |
+| Gain in transient with the logic | 60 dB within 1.5 dB | 59.53 dB worst (ss_cold), 59.54 dB at tt | function bench, schematic |
+| Phase margin, LNA, PGA, CMFB | at least 45 degrees | 114, 111 and 57 degrees worst | loop bench, schematic |
+| Start-up from a 0 V supply | at most 20 us | 9.7 us worst (ss_cold) | startup bench, schematic |
+
+Rows that are not met, and every part of the specification that is not built yet, stand in `signoff/pending` with their reasons. The design failures met so far are in `doc/design_notes.md`, and the review findings with the bench that covers each are in `doc/design_review.rst`.
 
 ## Tools
 
@@ -35,10 +46,10 @@ The project needs ngspice (with d_cosim), Verilator, Python 3 with NumPy and pyt
 | Command | What it does |
 |---|---|
 | `make check` | builds the Verilator library for d_cosim, runs pytest, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
-| `make demo` | runs the whole channel at typical (the function bench); it fails until the channel is assembled |
+| `make demo` | runs the whole channel at typical: supply ramp, 50 ms with en low, calibration by the logic through d_cosim, and a 1 kHz tone (the function bench) |
 | `make gmid` | regenerates the gm/ID tables in `gmid/` from ngspice sweeps |
 
-CI runs `bash .ci/run`, which installs NumPy and pytest and calls `make check`.
+CI runs `bash .ci/run`, which installs NumPy and pytest and calls `make check`. On 8 cores the whole of it took 13 minutes on 2026-12-22, and its `signoff run` ended SIGNOFF OPEN.
 
 ## Layout of the repository
 
@@ -46,7 +57,7 @@ CI runs `bash .ci/run`, which installs NumPy and pytest and calls `make check`.
 |---|---|
 | `spice/` | one subcircuit a file |
 | `rtl/` | `cal_sar.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks: the channel benches (ac, noise, cmrr, cal, power, function, startup, loop) with their shared harnesses and control blocks, and the block benches (lna, pga, pga_loop, bias, comp) |
 | `clinicfront/` | `measure.py`, the band-edge, noise, CMRR and sine-fit code that the benches run as post scripts |
 | `gmid/` | the gm/ID generator and the tables it wrote |
 | `signoff/` | the locked limits copy, the configuration and the pending list |
