@@ -19,12 +19,12 @@ Review of the plan
      - With ngspice's default gmin of 1e-12 S the released LNA gates sit at a gmin divider after ``.op`` (0.1 V against 0.45 V), and the ac gain reads tens of dB low.
      - critical
      - ``gmin=1e-18`` in every configuration and deck, junction areas on every device.
-     - The ac bench prints each released gate offset and the LNA side currents, and rows ``gate_offset_*`` hold the offsets within 3 mV at every corner. The default-gmin reading is in ``doc/design_notes.md``.
+     - The ac bench prints each released gate offset and the LNA side currents, and rows ``gate_offset_*`` hold the offsets within 3 mV at every corner. The ac gain (59.55 dB) and the function gain (59.54 dB) agree at tt. The default-gmin reading is in ``doc/design_notes.md``.
    * - R2
      - A 2 uA follower into 21 to 27 pF on vbn settles too slowly for a decision two cycles after the code change, so about one search in ten ends outside 10%.
      - critical
      - The follower runs at 10 uA or more while cal is high and moves under 0.5 mV at release.
-     - The cal bench prints the vbn error at each decision (``vbn_error_mv``), the follower shift at release and the logic's code beside the control block's, with rows ``vbn_settle`` and ``follower_shift``. The iref sweep is not built yet.
+     - The cal bench prints the vbn error at each decision (``vbn_error_mv``), the follower shift at release and the logic's code beside the control block's, with rows ``vbn_settle`` and ``follower_shift``, both unmet in the channel and listed in ``signoff/pending``. The iref sweep is not built yet.
    * - R3
      - Flicker noise forces 1000 to 1500 um² input devices, whose gate capacitance lowers the feedback factor and raises the noise.
      - major
@@ -82,7 +82,7 @@ Review of the first block cuts
      - The released operating point fell back to a transient op without an error and printed nonsense near 1e15 ohm.
      - critical
      - Every released solve is seeded with ``.nodeset`` from the cal-state solution, with a raised itl1.
-     - Each small-signal bench prints the LNA and PGA current released against the cal state (``core_shift_pct``), held within 1% by rows ``core_shift_*`` at every corner and at 0 C.
+     - Each small-signal bench prints the LNA and PGA current released against the cal state (``core_shift_pct``), held within 1% by rows ``core_shift_*`` at every corner and at 0 C. The released solve still fails at tt 0 C and ff 0 C, and under mismatch the follower moves vbn at release, so rows ``core_shift_ac_cold`` and ``core_shift_cmrr`` stand in ``signoff/pending``.
    * - B6
      - The PGA's released gates sat 81 to 149 mV from the outputs, because a pseudo-resistor well and the switch bodies sat on floating or gate nodes.
      - major
@@ -92,7 +92,7 @@ Review of the first block cuts
      - An ideal 1 ohm resistor passed iref to the comparator, the follower moved 0.59 mV at release at ss_cold, a simulator log was committed, and vlnggen's flags reached ngspice.
      - minor
      - The comparator takes the reference gate through a port, the follower segments are matched, logs are ignored, and the Makefile passes the flags after ``--``.
-     - The cal bench's follower shift at every corner (row ``follower_shift``).
+     - The cal bench's follower shift at every corner (row ``follower_shift``, unmet at ss_cold and listed in ``signoff/pending``).
 
 Cases from a second review of the plan
 --------------------------------------
