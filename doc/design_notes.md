@@ -91,3 +91,11 @@ The four-device pseudo_res reads 4.0e13 ohm at tt, 1.6e15 at ss_cold and 3.7e11 
 ## Comparator mismatch
 
 Over 20 seeds at tt the comparator's replica error has a mean of 2.55% and a standard deviation of 1.33% (comp bench, run outside CI), about 4% at three sigma against the 3% budget. About 1.0% comes from its NMOS mirror against the reference diode in bias_casc and 0.9% from the PMOS arrays, whose size the LNA unit fixes. A reference diode and mirror of more area and lower gm/ID would halve the first part. This is open.
+
+## vbn in the channel during and after the search
+
+Joined to the LNA, vbn misses two rows that the bias bench alone meets. At the sampling instant, 2 us after a code change, it is still 1.3 to 3.0 mV from the value it reaches 2 us later (cal bench, 0.4 mV wanted), and at release it moves -0.50 mV at tt and -0.94 mV at ss_cold (0.5 mV wanted). Alone into 27 pF the follower settles to a quarter step in 1.1 to 1.4 us and moves under 0.01 mV at release. The likely causes are the LNA gates charging through the long closed switches, which keeps drawing on vbn after the follower has settled, and the switches' channel charge at release. Neither is confirmed, and both rows stand in `signoff/pending`. The calibration error itself is 0.8 to 2.6%, and the logic's code equals the control block's at tt.
+
+## Common-mode loop margin
+
+The PGA's common-mode loop has 57 to 61 degrees of phase margin over the corners (loop bench), above the 45 degree limit but short of the 60 degree target.
