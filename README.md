@@ -49,7 +49,7 @@ The project needs ngspice (with d_cosim), Verilator, Python 3 with NumPy and pyt
 | `make demo` | runs the whole channel at typical: supply ramp, 50 ms with en low, calibration by the logic through d_cosim, and a 1 kHz tone (the function bench) |
 | `make gmid` | regenerates the gm/ID tables in `gmid/` from ngspice sweeps |
 
-CI runs `bash .ci/run`, which installs NumPy and pytest and calls `make check`. On 8 cores the whole of it took 13 minutes on 2026-12-22, and its `signoff run` ended SIGNOFF OPEN.
+CI runs `bash .ci/run`, which installs NumPy and pytest and calls `make check`. On 8 cores the whole of it took 13 and 17 minutes in two runs on fresh clones on 2026-12-22, and its `signoff run` ended SIGNOFF OPEN both times.
 
 ## Layout of the repository
 
