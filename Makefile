@@ -1,11 +1,12 @@
 # clinicfront build and checks
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VL := build/vl
 
-.PHONY: all check demo gmid logic test signoff clean
+.PHONY: all check demo gmid layout logic plot test signoff crossings cal-sweep clean
 
 all: logic
 
@@ -21,10 +22,18 @@ $(VL)/cal_sar_cosim.so: rtl/cal_sar.sv rtl/cal_sar_cosim.v
 	cd $(VL) && ngspice -- vlnggen -Wall -I../../rtl ../../rtl/cal_sar_cosim.v ../../rtl/cal_sar.sv
 	test -f $@
 
+# lna_core drawing for DRC, LVS and extraction
+layout:
+	$(PYTHON) layout/lna_core.py
+
+# picture of the drawn core, with KLayout's Python module
+plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py
+
 test:
 	$(PYTHON) -m pytest -v tests
 
-signoff: logic
+signoff: logic layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -37,6 +46,14 @@ check: logic test signoff
 # whole channel at typical: power-up, calibration with the logic, 1 kHz tone
 demo: logic
 	signoff sim signoff/channel.toml function --corner tt
+
+# block benches at the crossings of supply, temperature and passives, outside CI
+crossings:
+	$(PYTHON) sweeps/crossings.py
+
+# calibration over 21 reference currents at each corner, outside CI
+cal-sweep: logic
+	$(PYTHON) sweeps/cal_sweep.py
 
 clean:
 	rm -rf build

@@ -1,12 +1,10 @@
 clinicfront cal bench: trim search with the logic, replica against the reference
 .option num_threads=1
 .include benches/channel_logic.inc
-.include benches/channel_static.inc
-.include benches/search.ctl
 
 .control
-save v(vlg) v(lgcal) v(xlg.vbn) v(lgd0) v(lgd1) v(lgd2) v(lgd3) v(lgd4) v(lgd5) v(lgd6) v(lgd7)
-save @m.xlg.xcmp.xnrc.msky130_fd_pr__nfet_01v8[id] @m.xlg.xlna.xcore.xmcnp.msky130_fd_pr__nfet_01v8[id] @m.xlg.xlna.xcore.xmcnn.msky130_fd_pr__nfet_01v8[id]
+save i(vlgsense) v(vlg) v(lgcal) v(xlg.vbn) v(lgd0) v(lgd1) v(lgd2) v(lgd3) v(lgd4) v(lgd5) v(lgd6) v(lgd7)
+save @m.xlg.xcmp.xnrc.msky130_fd_pr__nfet_01v8[id] i(v.xlg.xlna.vcore)
 tran 10n 90u
 let half = v(vlg)[length(v(vlg))-1]/2
 meas tran calfall when v(lgcal)=half fall=1
@@ -24,7 +22,8 @@ end
 echo "logic_code = $&code"
 let before = calfall - 0.1u
 meas tran replica find @m.xlg.xcmp.xnrc.msky130_fd_pr__nfet_01v8[id] at=before
-let signed_error_pct = (replica/1.5u - 1)*100
+meas tran reference find i(vlgsense) at=before
+let signed_error_pct = (replica/reference - 1)*100
 let error_pct = abs(signed_error_pct)
 echo "signed_error_pct = $&signed_error_pct"
 echo "error_pct = $&error_pct"
@@ -53,9 +52,8 @@ meas tran vbnafter find v(xlg.vbn) at=after
 let follower_shift_mv = (vbnafter - vbnbefore)*1e3
 echo "follower_shift_mv = $&follower_shift_mv"
 let late = calfall + 20u
-meas tran sidep find @m.xlg.xlna.xcore.xmcnp.msky130_fd_pr__nfet_01v8[id] at=late
-meas tran siden find @m.xlg.xlna.xcore.xmcnn.msky130_fd_pr__nfet_01v8[id] at=late
-let lna_side_error_pct = ((sidep + siden)/6u - 1)*100
+meas tran sides find i(v.xlg.xlna.vcore) at=late
+let lna_side_error_pct = (sides/(4*reference) - 1)*100
 echo "lna_side_error_pct = $&lna_side_error_pct"
 .endc
 .end

@@ -10,7 +10,8 @@
 * before the cascode bias is up drives the node far above the ramping supply and stops the solve.
 * Its 1 Gohm output resistance (0.09% of its current at tt) keeps the node solvable at zero current.
 Vlg vlg 0 pwl(0 0 {tramp} {vdd})
-Blgref vlg lgiref i = 1.5u*(1 - exp(-max(v(vlg, lgiref), 0)/0.05))
+Blgref vlg lgirefsense i = {iref}*(1 - exp(-max(v(vlg, lgirefsense), 0)/0.05))
+Vlgsense lgirefsense lgiref 0
 Rlgref vlg lgiref 1g
 Vlgd vlgd 0 pwl(0 0 {tramp} {vdd})
 

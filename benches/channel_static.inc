@@ -2,13 +2,19 @@
 .include spice/lna.spice
 .include spice/pga.spice
 .include spice/channel.spice
-.param code=128 calhigh=1 vdiff=1 vcommon=0
+.param code=128 calhigh=1 vdiff=1 vcommon=0 trelease=1
+
+* The released gates hang on up to 1e15 ohm, and Newton solves at 1e-18 S of gmin fail at 0 C, in the cal state too.
+* Every junction on a released node sits on its driven end, so 1e-14 S of gmin only parallels the pseudo-resistors
+* there: it moves no released gate, and it raises the lower corner where they exceed 1e13 ohm, at 27 C and below.
+.option gmin=1e-14
 
 * supply and reference
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 * The reference keeps its compliance, as in the transient harness, so stepping cannot push iref past vdd.
-Biref vdd iref i = 1.5u*(1 - exp(-max(v(vdd, iref), 0)/0.05))
+Biref vdd irefsense i = {iref}*(1 - exp(-max(v(vdd, irefsense), 0)/0.05))
+Virefsense irefsense iref 0
 
 * trim code and cal, set by alterparam during the search
 Vd0 d0 0 {vdd*(code-2*floor(code/2))}
@@ -19,7 +25,8 @@ Vd4 d4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 Vd5 d5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 Vd6 d6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 Vd7 d7 0 {vdd*floor(code/128)}
-Vcal cal 0 {vdd*calhigh}
+* cal stays at its level unless a transient bench brings trelease forward
+Vcal cal 0 pwl(0 {vdd*calhigh} {trelease} {vdd*calhigh} {trelease+20n} 0)
 
 * differential or common-mode drive through matched electrodes, noiseless
 Vin vx 0 dc 0 ac 1
@@ -44,8 +51,8 @@ Cln outn 0 2p
 .param ns_gnp=0.4 ns_gpp=1 ns_gnn=0.4 ns_gpn=1 ns_lnap=1 ns_lnan=1 ns_gp=0.7 ns_gn=0.7 ns_outp=0.7 ns_outn=0.7
 .nodeset v(xch.xlna.gnp)={ns_gnp} v(xch.xlna.gpp)={ns_gpp} v(xch.xlna.gnn)={ns_gnn} v(xch.xlna.gpn)={ns_gpn}
 .nodeset v(xch.lnap)={ns_lnap} v(xch.lnan)={ns_lnan} v(outp)={ns_outp} v(outn)={ns_outn}
-.nodeset v(xch.xlna.xcore.xrnp.k1)={ns_gnp} v(xch.xlna.xcore.xrnp.m)={ns_gnp} v(xch.xlna.xcore.xrnp.k2)={ns_gnp}
-.nodeset v(xch.xlna.xcore.xrnn.k1)={ns_gnn} v(xch.xlna.xcore.xrnn.m)={ns_gnn} v(xch.xlna.xcore.xrnn.k2)={ns_gnn}
-.nodeset v(xch.xlna.xcore.xrpp.k1)={ns_gpp} v(xch.xlna.xcore.xrpp.m)={ns_gpp} v(xch.xlna.xcore.xrpp.k2)={ns_gpp}
-.nodeset v(xch.xlna.xcore.xrpn.k1)={ns_gpn} v(xch.xlna.xcore.xrpn.m)={ns_gpn} v(xch.xlna.xcore.xrpn.k2)={ns_gpn}
+.nodeset v(xch.xlna.xcore.xrnp_k1)={ns_gnp} v(xch.xlna.xcore.xrnp_m)={ns_gnp} v(xch.xlna.xcore.xrnp_k2)={ns_gnp}
+.nodeset v(xch.xlna.xcore.xrnn_k1)={ns_gnn} v(xch.xlna.xcore.xrnn_m)={ns_gnn} v(xch.xlna.xcore.xrnn_k2)={ns_gnn}
+.nodeset v(xch.xlna.xcore.xrpp_k1)={ns_gpp} v(xch.xlna.xcore.xrpp_m)={ns_gpp} v(xch.xlna.xcore.xrpp_k2)={ns_gpp}
+.nodeset v(xch.xlna.xcore.xrpn_k1)={ns_gpn} v(xch.xlna.xcore.xrpn_m)={ns_gpn} v(xch.xlna.xcore.xrpn_k2)={ns_gpn}
 .nodeset v(xch.xpga.gp)={ns_gp} v(xch.xpga.gn)={ns_gn} v(xch.xpga.midp)={ns_outn} v(xch.xpga.midn)={ns_outp}

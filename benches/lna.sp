@@ -93,9 +93,10 @@ let vcpb = v(vcp)
 echo "lna_vcn_v = $&vcnb"
 echo "lna_vcp_v = $&vcpb"
 set vddval = "$&vddv"
-* release
+* release, with gmin as in the channel benches (benches/channel_static.inc)
 alter vcal dc = 0
 alter vcalb dc = $vddval
+option gmin=1e-14
 op
 let isupply = -i(vdd)*1e6
 let gnoff = (v(xlna.gnp) - v(vbn))*1e3

@@ -178,10 +178,10 @@ Icm 0 cmfb dc 0 ac 0
 .nodeset v(xlna.gnp)={ns_gnp} v(xlna.gpp)={ns_gpp} v(xlna.gnn)={ns_gnn} v(xlna.gpn)={ns_gpn} v(lnap)={ns_lnap} v(lnan)={ns_lnan}
 .nodeset v(xpga.gp)={ns_gp} v(xpga.gn)={ns_gn} v(xpga.midp)={ns_midp} v(xpga.midn)={ns_midn} v(outp)={ns_outp} v(outn)={ns_outn}
 * The pseudo-resistors' inner nodes take the voltage of their released end.
-.nodeset v(xlna.xcore.xrnp.k1)={ns_gnp} v(xlna.xcore.xrnp.m)={ns_gnp} v(xlna.xcore.xrnp.k2)={ns_gnp}
-.nodeset v(xlna.xcore.xrnn.k1)={ns_gnn} v(xlna.xcore.xrnn.m)={ns_gnn} v(xlna.xcore.xrnn.k2)={ns_gnn}
-.nodeset v(xlna.xcore.xrpp.k1)={ns_gpp} v(xlna.xcore.xrpp.m)={ns_gpp} v(xlna.xcore.xrpp.k2)={ns_gpp}
-.nodeset v(xlna.xcore.xrpn.k1)={ns_gpn} v(xlna.xcore.xrpn.m)={ns_gpn} v(xlna.xcore.xrpn.k2)={ns_gpn}
+.nodeset v(xlna.xcore.xrnp_k1)={ns_gnp} v(xlna.xcore.xrnp_m)={ns_gnp} v(xlna.xcore.xrnp_k2)={ns_gnp}
+.nodeset v(xlna.xcore.xrnn_k1)={ns_gnn} v(xlna.xcore.xrnn_m)={ns_gnn} v(xlna.xcore.xrnn_k2)={ns_gnn}
+.nodeset v(xlna.xcore.xrpp_k1)={ns_gpp} v(xlna.xcore.xrpp_m)={ns_gpp} v(xlna.xcore.xrpp_k2)={ns_gpp}
+.nodeset v(xlna.xcore.xrpn_k1)={ns_gpn} v(xlna.xcore.xrpn_m)={ns_gpn} v(xlna.xcore.xrpn_k2)={ns_gpn}
 .nodeset v(xpga.xrp1.k1)={ns_midp} v(xpga.xrp1.m)={ns_midp} v(xpga.xrp1.k2)={ns_midp}
 .nodeset v(xpga.xrp2.k1)={ns_gp} v(xpga.xrp2.m)={ns_gp} v(xpga.xrp2.k2)={ns_gp}
 .nodeset v(xpga.xrn1.k1)={ns_midn} v(xpga.xrn1.m)={ns_midn} v(xpga.xrn1.k2)={ns_midn}

@@ -8,7 +8,7 @@ let cal_supply = -i(vdd)
 set cal_supply = "$&cal_supply"
 
 * LNA and PGA current, which cal does not switch: a false released solution shows here
-let core = @m.xch.xlna.xcore.xmcnp.msky130_fd_pr__nfet_01v8[id] + @m.xch.xlna.xcore.xmcnn.msky130_fd_pr__nfet_01v8[id]
+let core = i(v.xch.xlna.vcore)
 let core = core + @m.xch.xpga.xota.xnsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xch.xpga.xota.xnsinkn.msky130_fd_pr__nfet_01v8[id]
 let core = core + @m.xch.xpga.xcmfb.xncmfb.msky130_fd_pr__nfet_01v8[id] + @m.xch.xpga.xcmfb.xndump.msky130_fd_pr__nfet_01v8[id]
 set cal_core = "$&core"
@@ -40,14 +40,14 @@ reset
 op
 let supply_ua = -i(vdd)*1e6
 let cal_supply_ua = $cal_supply*1e6
-let core = @m.xch.xlna.xcore.xmcnp.msky130_fd_pr__nfet_01v8[id] + @m.xch.xlna.xcore.xmcnn.msky130_fd_pr__nfet_01v8[id]
+let core = i(v.xch.xlna.vcore)
 let core = core + @m.xch.xpga.xota.xnsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xch.xpga.xota.xnsinkn.msky130_fd_pr__nfet_01v8[id]
 let core = core + @m.xch.xpga.xcmfb.xncmfb.msky130_fd_pr__nfet_01v8[id] + @m.xch.xpga.xcmfb.xndump.msky130_fd_pr__nfet_01v8[id]
 let core_ua = core*1e6
 let cal_core_ua = $cal_core*1e6
 let core_shift_pct = (core/$cal_core - 1)*100
-let lna_side_p_ua = @m.xch.xlna.xcore.xmcnp.msky130_fd_pr__nfet_01v8[id]*1e6
-let lna_side_n_ua = @m.xch.xlna.xcore.xmcnn.msky130_fd_pr__nfet_01v8[id]*1e6
+let lna_sides_ua = i(v.xch.xlna.vcore)*1e6/2
+let lna_side_error_pct = (lna_sides_ua/(2e6*i(virefsense)) - 1)*100
 let gn_offset_p_mv = (v(xch.xlna.gnp) - v(xch.vbn))*1e3
 let gn_offset_n_mv = (v(xch.xlna.gnn) - v(xch.vbn))*1e3
 let gp_offset_p_mv = (v(xch.xlna.gpp) - v(xch.lnap))*1e3
@@ -60,8 +60,8 @@ echo "supply_ua = $&supply_ua"
 echo "cal_core_ua = $&cal_core_ua"
 echo "core_ua = $&core_ua"
 echo "core_shift_pct = $&core_shift_pct"
-echo "lna_side_p_ua = $&lna_side_p_ua"
-echo "lna_side_n_ua = $&lna_side_n_ua"
+echo "lna_sides_ua = $&lna_sides_ua"
+echo "lna_side_error_pct = $&lna_side_error_pct"
 echo "gn_offset_p_mv = $&gn_offset_p_mv"
 echo "gn_offset_n_mv = $&gn_offset_n_mv"
 echo "gp_offset_p_mv = $&gp_offset_p_mv"

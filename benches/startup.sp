@@ -14,5 +14,10 @@ let vcp = v(xlg.vcp)
 let vocm = v(xlg.vocm)
 linearize vbn vcn vcp vocm output_cm
 wrdata startup.dat vbn vcn vcp vocm output_cm
+
+* vbn peak over its final value
+let vbnlast = vbn[length(vbn)-1]
+let overshoot = (vecmax(vbn) - vbnlast)*1000
+echo "vbn_overshoot_mv = $&overshoot"
 .endc
 .end

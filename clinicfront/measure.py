@@ -79,6 +79,24 @@ def integrated_noise(freq, density, f_start, f_stop):
     return math.sqrt(np.trapezoid(10 ** power, grid))
 
 
+def flicker_split(freq, density, f_start, f_stop):
+    """Fit density squared to white squared plus k/f over the band; return the RMS of each part and the corner."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    band = (freq >= f_start) & (freq <= f_stop)
+    if np.count_nonzero(band) < 3:
+        raise MeasureError("the noise sweep holds too few points in the band to fit")
+    power = density[band] ** 2
+    basis = np.column_stack([np.ones(power.size), 1 / freq[band]]) / power[:, None]
+    (white_power, k), *_ = np.linalg.lstsq(basis, np.ones(power.size), rcond=None)
+    if white_power <= 0 or k < -1e-9 * white_power * f_start:
+        raise MeasureError("the noise density does not fit a white floor with a 1/f part")
+    k = max(k, 0.0)
+    flicker_rms = math.sqrt(k * math.log(f_stop / f_start))
+    white_rms = math.sqrt(white_power * (f_stop - f_start))
+    return flicker_rms, white_rms, k / white_power
+
+
 def cmrr_db(differential_gain, common_gain):
     """Differential gain over common-mode gain, in dB, from complex or magnitude gains."""
     common = abs(common_gain)
@@ -150,7 +168,7 @@ def settle_time(time, signal, tolerance):
 
 
 def main(argv):
-    """Print the figures of one wrdata file: `band FILE MIDBAND_HZ [PREFIX]` or `noise FILE [NAME ...]`, one name a column, `cmrr FILE`, `margin FILE NAME ...` (real and imaginary loop gain, one name a pair), `sine FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S`, or `settle FILE RAMP_END_S TOLERANCE [COLUMNS]`."""
+    """Print the figures of one wrdata file: `band FILE MIDBAND_HZ [PREFIX]` or `noise FILE [NAME ...]`, one name a column, the first also split into its 1/f and white parts, `cmrr FILE`, `margin FILE NAME ...` (real and imaginary loop gain, one name a pair), `sine FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S`, or `settle FILE RAMP_END_S TOLERANCE [COLUMNS]`."""
     if len(argv) < 2:
         raise SystemExit("usage: measure.py band FILE MIDBAND_HZ [PREFIX] | noise FILE [NAME ...] | cmrr FILE | margin FILE NAME ... | sine FILE ... | settle FILE ...")
     if argv[0] == "band":
@@ -167,6 +185,10 @@ def main(argv):
         freq, data = read_wrdata(argv[1], len(names))
         for column, name in enumerate(names):
             print(f"{name}_uvrms = {integrated_noise(freq, data[:, column], 10, 10e3) * 1e6:.4f}")
+        flicker_rms, white_rms, corner = flicker_split(freq, data[:, 0], 10, 10e3)
+        print(f"{names[0]}_flicker_uvrms = {flicker_rms * 1e6:.4f}")
+        print(f"{names[0]}_white_uvrms = {white_rms * 1e6:.4f}")
+        print(f"{names[0]}_corner_hz = {corner:.5g}")
     elif argv[0] == "cmrr":
         freq, data = read_wrdata(argv[1], 2)
         print(f"cmrr_db = {worst(cmrr_db(row[0], row[1]) for row in data):.3f}")

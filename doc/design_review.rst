@@ -18,18 +18,18 @@ Review of the plan
    * - R1
      - With ngspice's default gmin of 1e-12 S the released LNA gates sit at a gmin divider after ``.op`` (0.1 V against 0.45 V), and the ac gain reads tens of dB low.
      - critical
-     - ``gmin=1e-18`` in every configuration and deck, junction areas on every device.
-     - The ac bench prints each released gate offset and the LNA side currents, and rows ``gate_offset_*`` hold the offsets within 3 mV at every corner. The ac gain (59.55 dB) and the function gain (59.54 dB) agree at tt. The default-gmin reading is in ``doc/design_notes.md``.
+     - ``gmin=1e-18`` in the configuration, junction areas on every device, and every junction on a released node on its driven end. The small-signal benches solve at 1e-14 S (``benches/channel_static.inc``), which then only parallels the pseudo-resistors.
+     - The ac bench prints each released gate offset and the LNA side currents, and rows ``gate_offset_*`` hold the offsets within 3 mV at every corner. The ac gain and the function gain agree at tt. The default-gmin reading is in ``doc/design_notes.md``.
    * - R2
      - A 2 uA follower into 21 to 27 pF on vbn settles too slowly for a decision two cycles after the code change, so about one search in ten ends outside 10%.
      - critical
      - The follower runs at 10 uA or more while cal is high and moves under 0.5 mV at release.
-     - The cal bench prints the vbn error at each decision (``vbn_error_mv``), the follower shift at release and the logic's code beside the control block's, with rows ``vbn_settle`` and ``follower_shift``, both unmet in the channel and listed in ``signoff/pending``. The iref sweep is not built yet.
+     - The cal bench prints the vbn error at each decision (``vbn_error_mv``), and the follower shift at release, with rows ``vbn_settle`` and ``follower_shift``, both unmet in the channel and listed in ``signoff/pending``. The iref sweep is not built yet.
    * - R3
      - Flicker noise forces 1000 to 1500 um² input devices, whose gate capacitance lowers the feedback factor and raises the noise.
      - major
      - Flicker budgeted with device area, gate capacitance carried into the feedback factor.
-     - The noise bench prints the flicker and thermal parts of the four input arrays (``input_flicker_uvrms``, ``input_thermal_uvrms``), and the lna block bench its own noise.
+     - The noise bench splits the input noise into its 1/f and white parts by a fit of the density (``irn_flicker_uvrms``, ``irn_white_uvrms``, ``irn_corner_hz``), and the lna block bench prints its own noise.
    * - R4
      - Power-up charges the C1 arrays through the electrode, a 14 mV common-mode step that the LNA amplifies by 50 after an early release.
      - critical
@@ -43,7 +43,7 @@ Review of the plan
    * - R6
      - Comparator mirror drain mismatch, PMOS leakage on NMOS gates, short switches, asynchronous en release, a floating comparator node and fixed bridge levels.
      - minor
-     - Cascoded mirrors, NMOS switches only on NMOS gates, long switches, synchronised en release, a clamped comparator node, bridges at {vdd} through the kit's buffer cells.
+     - Cascoded mirrors, NMOS switches only on NMOS gates, long switches in the PGA (the LNA's are w=1 l=1, with both ends at one voltage once released), synchronised en release, a clamped comparator node, bridges at {vdd} through the kit's buffer cells.
      - The cal bench at every corner and the power bench, which averages its current from 0.2 to 1.2 ms after release. The logic's reset test is not built yet.
 
 Review of the first block cuts
@@ -76,18 +76,18 @@ Review of the first block cuts
    * - B4
      - Bias start-up took 41 us with a 1.05 V overshoot of vbn.
      - critical
-     - A stronger idac branch built from copies of the unit device.
-     - The startup bench at every corner, from a 0 V supply with the real bias blocks.
+     - A stronger idac branch built from copies of the unit device, a DAC sink cascoded on vcn, and a start-up pull-down on idac that stops short of the operating point.
+     - The startup bench at every corner, from a 0 V supply with the real bias blocks: row ``startup`` and row ``vbn_overshoot`` (50 mV).
    * - B5
      - The released operating point fell back to a transient op without an error and printed nonsense near 1e15 ohm.
      - critical
-     - Every released solve is seeded with ``.nodeset`` from the cal-state solution, with a raised itl1.
-     - Each small-signal bench prints the LNA and PGA current released against the cal state (``core_shift_pct``), held within 1% by rows ``core_shift_*`` at every corner and at 0 C. The released solve still fails at tt 0 C and ff 0 C, and under mismatch the follower moves vbn at release, so rows ``core_shift_ac_cold`` and ``core_shift_cmrr`` stand in ``signoff/pending``.
+     - Every released solve is seeded with ``.nodeset`` from the cal-state solution, and the small-signal benches solve at 1e-14 S of gmin, which only parallels the pseudo-resistors; at 1e-18 S no seeding, iteration limit or ngspice homotopy converged at 0 C (``doc/design_notes.md``).
+     - Each small-signal bench prints the LNA and PGA current released against the cal state (``core_shift_pct``), held within 1% by rows ``core_shift_*`` at every corner, at 0 C and over the cmrr bench's 20 mismatch samples. Row ``hold_ss70`` holds the LNA current 10 ms after release at ss 70 C 1.6 V within 10% (hold bench, a transient from the cal state).
    * - B6
      - The PGA's released gates sat 81 to 149 mV from the outputs, because a pseudo-resistor well and the switch bodies sat on floating or gate nodes.
      - major
      - Every well of the feedback path and each switch's body go to the driven output.
-     - The ac bench's PGA gate offsets and the pga block bench, within 3 mV at every corner and at ss 70 C 1.6 V.
+     - The ac bench's PGA gate offsets and the pga block bench, within 3 mV at every corner and at ss 70 C 1.6 V. The planted fault ``tests/faults/pga_switch_body_on_vss.patch`` puts one switch body back on vss, and row ``pga_gate_offset_p_ss70`` catches it.
    * - B7
      - An ideal 1 ohm resistor passed iref to the comparator, the follower moved 0.59 mV at release at ss_cold, a simulator log was committed, and vlnggen's flags reached ngspice.
      - minor
@@ -110,9 +110,9 @@ Cases from a second review of the plan
      - The calibration budget left out vbn settling and comparator delay at the sampling instant, so a trial 4% below the reference could read high and end 10.5% low.
      - major
      - The comparator's reference sits 2.5% above iref, half a step, which centres the quantization error. vbn settling and comparator delay together stay under 2% of current at the sampling instant.
-     - The cal bench's vbn error at each decision, and the comparator bench's flip time for a 2% imbalance. The sweep over 21 values of iref is not built yet.
+     - The cal bench's vbn error at each decision, and the comparator bench's flip time for a 2% imbalance. ``make cal-sweep`` runs the cal bench over 21 values of iref from 0.8 to 1.2 times nominal at each corner, recorded in ``doc/calibration.md``.
    * - C2
      - Leakage times pseudo-resistance is worst at slow process and 70 C, where a released NMOS gate 36 mV low would cost about 60% of the LNA current.
      - major
      - Every junction on a released path sits at zero bias, with wells and switch bodies on the driven end.
-     - Rows ``gate_offset_*_ss70`` hold the released gate offsets within 3 mV at ss 70 C 1.6 V. The LNA current 10 ms after release at ss 70 C is not built yet.
+     - Rows ``gate_offset_*_ss70`` hold the released gate offsets within 3 mV at ss 70 C 1.6 V, rows ``mismatch_*_offset_*`` over 20 mismatch samples, and row ``hold_ss70`` the LNA current 10 ms after release at ss 70 C within 10%. ``make crossings`` runs the block benches at ss 70 C 1.6 V, ff 0 C 2.0 V, ff 70 C 1.6 V and with the passives against the transistors, recorded in ``doc/crossings.md``.

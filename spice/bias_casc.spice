@@ -2,18 +2,19 @@
 .subckt bias_casc iref vcn vcp ipga vocm idac vdd vss
 
 * reference, copied one to one by the comparator
-XMref ref iref vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 as=8.7 ad=8.7 ps=60.58 pd=60.58   $ 1.5 uA, 50 nA/um
-XMrefc iref vcn ref vss sky130_fd_pr__nfet_01v8 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XMref ref iref vss vss sky130_fd_pr__nfet_01v8 w=60 l=8 as=17.4 ad=17.4 ps=120.58 pd=120.58   $ 1.5 uA, 25 nA/um; 480 um2 for the comparator's match
+XMrefc iref vcn ref vss sky130_fd_pr__nfet_01v8 w=60 l=1 as=17.4 ad=17.4 ps=120.58 pd=120.58
 
 * pga bias sink
-XMpga pga1 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58   $ 0.5 uA
+XMpga pga1 iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 as=5.8 ad=5.8 ps=40.58 pd=40.58   $ 0.5 uA
 XMpgac ipga vcn pga1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* dac gate line, 0.4 uA into 100 dac units
-* The sink is left uncascoded: with vcn on a cascode here, idac charged only at 0.4 uA
-* during the supply ramp and start-up took 24 us.
-XMdac idac iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ 0.4 uA
-XPdac1 idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ the dac unit, 4 nA
+* dac gate line, 0.42 uA into 100 dac units
+* The sink is cascoded. Uncascoded, it followed iref's overshoot during the supply ramp, pulled idac
+* far below its operating point and drove vbn 200 to 600 mV over its final value.
+XMdac dacs iref vss vss sky130_fd_pr__nfet_01v8 w=17 l=8 as=4.93 ad=4.93 ps=34.58 pd=34.58   $ 0.42 uA, 4.2 nA a unit
+XMdacc idac vcn dacs vss sky130_fd_pr__nfet_01v8 w=17 l=1 as=4.93 ad=4.93 ps=34.58 pd=34.58
+XPdac1 idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ the dac unit, 4.2 nA
 XPdac2 idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPdac3 idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPdac4 idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -153,8 +154,39 @@ XRvcn20 rn19 vss vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=49
 * start-up, lifts vcn while idac is still at vdd, off once idac sits a Vsg below vdd
 XMst vdd idac vcn vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* idac start-up pull-down
+* While the dac units at idac carry less than about 1 nA each, det is low and kick pulls idac down
+* through a 2 uA sink. The pull-down stops about 45 mV of Vsg short of the operating point and the
+* 0.4 uA sink finishes, so the units never carry more than their final current on the way.
+XPdet1 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ copies of the dac unit
+XPdet2 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPdet3 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPdet4 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPdet5 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPdet6 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPdet7 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPdet8 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPdet9 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPdet10 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPdet11 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPdet12 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPdet13 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPdet14 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPdet15 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPdet16 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPdet17 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPdet18 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPdet19 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPdet20 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMdet det iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ 19 nA, 1 nA a detector unit
+XPkick kick det vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNkick kick det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMpd idac kick pdc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMkc pdc vcn pds vss sky130_fd_pr__nfet_01v8 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58   $ cascoded as the dac sink
+XMk pds iref vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58   $ about 2 uA at tt
+
 * pmos cascode bias
-XMvcp vcp iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58   $ 0.25 uA, saturated down to 0.16 V at ss_cold
+XMvcp vcp iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58   $ 0.25 uA, saturated down to 0.16 V at ss_cold
 * 1 Mohm, 0.25 V over the stack
 XRvcp1 vdd rp1 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=49
 XRvcp2 rp1 rp2 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=49
@@ -203,4 +235,6 @@ Cw_vcpr vcpr vss 2f
 Cw_ipga ipga vss 2f
 Cw_vocm vocm vss 2f
 Cw_idac idac vss 2f
+Cw_det det vss 2f
+Cw_kick kick vss 2f
 .ends

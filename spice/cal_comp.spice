@@ -45,8 +45,8 @@ XPm10 xm rout vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 as=29 ad=29 ps=200.6 p
 XPmc node vcpi xm vdd sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58   $ xm sits at the replica's xp
 
 * nmos mirror, a copy of the bias reference
-XNm xs iref vss vss sky130_fd_pr__nfet_01v8 w=30.75 l=4 as=8.9175 ad=8.9175 ps=62.08 pd=62.08   $ 2.5% above iref, half a trim step
-XNmc node vcn xs vss sky130_fd_pr__nfet_01v8 w=30.75 l=1 as=8.9175 ad=8.9175 ps=62.08 pd=62.08   $ xs sits at the reference's source node
+XNm xs iref vss vss sky130_fd_pr__nfet_01v8 w=61.5 l=8 as=17.835 ad=17.835 ps=123.58 pd=123.58   $ 2.5% above iref, half a trim step; the reference's 60/8 for area
+XNmc node vcn xs vss sky130_fd_pr__nfet_01v8 w=61.5 l=1 as=17.835 ad=17.835 ps=123.58 pd=123.58   $ xs sits at the reference's source node
 
 * node followers
 * The followers hold the node within about 0.3 V of the first gate's threshold, so neither mirror cascode

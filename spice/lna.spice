@@ -1,6 +1,13 @@
 * LNA, core with C1 input and C2 feedback arrays
 .subckt lna inp inn outp outn vbn vcn vcp cal calb vdd vss
-XCORE gnp gpp outp gnn gpn outn vbn vcn vcp cal calb vdd vss lna_core
+XCORE gnp gpp outp gnn gpn outn vbn vcn vcp cal calb vddcore vss lna_core
+* Zero-volt probe of the core's supply, which carries both sides' current: the extracted core renames its devices.
+Vcore vdd vddcore 0
+* The drawn core's switch p-well junctions to deep n-well are not extracted, so they stand here.
+XDWNp vss vbn sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
+XDWPp vss outp sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
+XDWNn vss vbn sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
+XDWPn vss outn sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
 
 * side p: C1 arrays, 50 units of 200 fF
 * Units of 9.85 um square give 200 fF with the perimeter term at tt.

@@ -44,6 +44,23 @@ def test_integrated_noise_known_integral():
     assert measure.integrated_noise(freq, density, 10, 10e3) == pytest.approx(expected, rel=0.01)
 
 
+def test_flicker_split_known_parts():
+    freq = np.logspace(0, 5, 501)
+    white = 10e-9
+    flicker = 50e-9 ** 2
+    density = np.sqrt(white ** 2 + flicker / freq)
+    flicker_rms, white_rms, corner = measure.flicker_split(freq, density, 10, 10e3)
+    assert flicker_rms == pytest.approx(math.sqrt(flicker * math.log(1e3)), rel=1e-6)
+    assert white_rms == pytest.approx(white * math.sqrt(10e3 - 10), rel=1e-6)
+    assert corner == pytest.approx(flicker / white ** 2, rel=1e-6)
+
+
+def test_flicker_split_rising_density_raises():
+    freq = np.logspace(0, 5, 501)
+    with pytest.raises(measure.MeasureError):
+        measure.flicker_split(freq, 1e-9 * np.sqrt(freq), 10, 10e3)
+
+
 def test_noise_band_not_covered_raises():
     with pytest.raises(measure.MeasureError):
         measure.integrated_noise(np.logspace(2, 5, 31), np.ones(31), 10, 10e3)

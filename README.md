@@ -39,7 +39,7 @@ Rows that are not met, and every part of the specification that is not built yet
 
 ## Tools
 
-The project needs ngspice (with d_cosim), Verilator, Python 3 with NumPy and pytest, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice (with d_cosim), Verilator, Python 3 with NumPy, pytest and gdstk, KLayout's Python module for the picture of the core, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Use
 
@@ -48,8 +48,12 @@ The project needs ngspice (with d_cosim), Verilator, Python 3 with NumPy and pyt
 | `make check` | builds the Verilator library for d_cosim, runs pytest, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make demo` | runs the whole channel at typical: supply ramp, 50 ms with en low, calibration by the logic through d_cosim, and a 1 kHz tone (the function bench) |
 | `make gmid` | regenerates the gm/ID tables in `gmid/` from ngspice sweeps |
+| `make layout` | draws lna_core with gdstk into `build/gds/` (run by `make check` before the sign-off) |
+| `make plot` | renders the drawn core to `doc/lna_core.png` with KLayout |
+| `make cal-sweep` | runs the cal bench over 21 reference currents from 0.8 to 1.2 times 1.5 uA at each corner and writes `doc/calibration.md` (outside CI, about 45 minutes on 6 cores) |
+| `make crossings` | runs the block benches at ss 70 C 1.6 V, ff 0 C 2.0 V, ff 70 C 1.6 V and with the passives against the transistors, and writes `doc/crossings.md` (outside CI) |
 
-CI runs `bash .ci/run`, which installs NumPy and pytest and calls `make check`. On 8 cores the whole of it took 13 and 17 minutes in two runs on fresh clones on 2026-12-22, and its `signoff run` ended SIGNOFF OPEN both times.
+CI runs `bash .ci/run`, which installs NumPy, pytest and gdstk and calls `make check`. On 8 cores the whole of it took 13 and 17 minutes in two runs on fresh clones on 2026-12-22, and its `signoff run` ended SIGNOFF OPEN both times.
 
 ## Layout of the repository
 
@@ -57,8 +61,11 @@ CI runs `bash .ci/run`, which installs NumPy and pytest and calls `make check`. 
 |---|---|
 | `spice/` | one subcircuit a file |
 | `rtl/` | `cal_sar.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks: the channel benches (ac, noise, cmrr, cal, power, function, startup, loop) with their shared harnesses and control blocks, and the block benches (lna, pga, pga_loop, bias, comp) |
+| `benches/` | ngspice decks: the channel benches (ac, noise, cmrr, cal, power, function, startup, loop) with their shared harnesses and control blocks, and the block benches (lna, pga, bias, comp, and pga_loop, which no row uses) |
 | `clinicfront/` | `measure.py`, the band-edge, noise, CMRR and sine-fit code that the benches run as post scripts |
 | `gmid/` | the gm/ID generator and the tables it wrote |
-| `signoff/` | the locked limits copy, the configuration and the pending list |
-| `doc/` | design notes and the design review table |
+| `layout/` | `lna_core.py`, the gdstk drawing of the LNA core, and `plot.py`, which renders it |
+| `sweeps/` | the calibration sweep and the crossings run, with the configuration of the passive corners |
+| `tests/` | pytest cases of the measurement code, and `faults/`, the deliberate test bugs that the sign-off plants in a copy |
+| `signoff/` | the locked limits copy, the channel configuration (kind models), the drawn core's configuration (kind analog) and the pending list |
+| `doc/` | design notes, the design review table, the calibration sweep and crossings records, and the picture of the drawn core |

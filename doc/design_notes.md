@@ -54,11 +54,23 @@ Verilator starts every flop at zero and evaluates an asynchronous reset only on 
 
 ## Operating points at 0 C
 
-At tt and ff 0 C the small-signal benches fail their gmin and source stepping, and the transient op that ngspice falls back on lands on a false point. At tt 0 C even the cal-state solve went wrong (vcn 0.56 V, vbn 0.11 V, 195 uA from the supply), with a singular iref node: with vcn at zero the reference cascode is off and the node has no conductance but the junctions at 1e-18 S. A 1 Gohm output resistance on the bench's reference source (0.09% of its current) let that cal-state solve converge by gmin stepping, but the released solve at ss_cold then failed where it had converged before, so the small-signal harness keeps the plain source and the transient harness, where it helps the ramp, keeps the resistor. A tighter current tolerance set from the control block changed nothing. The released solve at 0 C on tt and ff models is open, and rows f_low and core_shift_ac_cold list it.
+At tt and ff 0 C the small-signal benches fail their gmin and source stepping, and the transient op that ngspice falls back on lands on a false point. At tt 0 C even the cal-state solve went wrong (vcn 0.56 V, vbn 0.11 V, 195 uA from the supply), with a singular iref node: with vcn at zero the reference cascode is off and the node has no conductance but the junctions at 1e-18 S. A 1 Gohm output resistance on the bench's reference source (0.09% of its current) let that cal-state solve converge by gmin stepping, but the released solve at ss_cold then failed where it had converged before, so the small-signal harness keeps the plain source and the transient harness, where it helps the ramp, keeps the resistor. A tighter current tolerance set from the control block changed nothing. Further attempts, each on the ac deck at tt 0 C or ss_cold:
+
+| Attempt | Result |
+|---|---|
+| Search by `alter` of the code sources, with no `reset` | the search converges at tt 0 C (code 112), but the cal-state solve at that code still fails from a fresh start |
+| Seeds written as numbers instead of `{ns_*}` parameters | after `reset`, parameter seeds fail where the same values written as numbers converge in the cal state; the released state needs seeds that follow the corner, so numbers cannot serve |
+| `itl1` raised from 500 to 5000 | no change |
+| `rshunt=1e20` (1e-5 of a pseudo-resistor's conductance) | no change |
+| `optran 0 0 0 1u 200u 0` with `.ic` on the released nodes | converges to a false point: LNA current 90% low |
+
+The homotopies that ngspice offers (gmin stepping, source stepping, a transient from power-up) all start from a circuit without bias and reach the released gates only through leakage that takes hours at 0 C, and a plain Newton solve from seeds fails once the released gates hang on 1e15 ohm. With the core extracted, the released solve at ss_cold fails too, where the schematic converged by a narrow margin. This is open: rows at 0 C and at ss_cold that need the released solve stand in `signoff/pending`.
 
 ## Follower offset at release under mismatch
 
-The follower runs 64 small segments while cal is high and keeps one after release. Nominally vbn moves by under 0.01 mV (bias bench), but under mismatch vbn moves by the offset of that one segment against the mean of 64, and the cmrr bench's 20 samples show the LNA current moving by -30% to +53% at release. Keeping every segment in the loop and scaling the tail gate line down by 64 at release was tried: the systematic offset then changed between moderate and weak inversion and vbn moved by 11.6 mV at tt with no mismatch (bias bench), so that change was reverted. A follower whose offset is set by large matched devices in both modes, or a sampled correction of vbn at release, is the next step. This is open.
+The first follower ran 64 small segments while cal was high and kept one after release, so under mismatch vbn moved by the offset of that one segment against the mean of 64, and the cmrr bench's 20 samples showed the LNA current moving by -30% to +53% at release. Scaling every tail down by 64 at release moved the systematic offset between moderate and weak inversion, 11.6 mV at tt with no mismatch (bias bench). The follower is now two stages: a first stage that runs the same in both modes (two tail units of 0.44 uA, a low-threshold PMOS pair w=4 l=1, 1 pF of Miller capacitance with about 190 kohm of zero resistor), and 16 output segments of 0.45 uA, two of which stay on. Every segment carries the same current, so the first stage's output does not move at release and its offset sits inside the calibration. The 20 samples now read -0.48% to +0.59% (cmrr bench, sigma 0.29%). The rest is likely the mismatch between the two bias lines' diodes.
+
+Two slips on the way: with all output sources and the tail on one bias line, the 14 source switches kicked it 88 mV at release and vbn was still 0.57 mV off 5 us later, so the switched segments have a line of their own; and a series switch in the permanent segments that the switched ones lacked made their currents differ by 8%, which moved vbn 90 uV at release with no mismatch, so every source and line diode now has the same series device.
 
 ## Wide devices are not copies of the unit
 
@@ -74,11 +86,11 @@ Bits switched off let their nodes jump toward vdd, and the overlap capacitance o
 
 ## Idle follower segments leaked into vbn
 
-The follower runs 64 equal segments while cal is high and one after release. With only the idle tails switched off, da leaked into vbn through the 63 idle pairs and moved vbn by 29 mV at release at ff_hot. Each idle segment is now cut off at both drains with its tail pulled to vss, and the release shift is under 0.01 mV at every corner (bias bench). After release vbn carries the offset of one segment instead of the mean of 64, which no mismatch run has sized yet.
+With only the idle tails switched off, the first follower's drains leaked into vbn through its 63 idle pairs and moved vbn by 29 mV at release at ff_hot. The present follower cuts the switched segments' line diodes on the drain side with cal, and its permanent segments and first stage share a line that nothing switches.
 
 ## vbn overshoot at start-up
 
-Start-up meets the 20 us row (9.3 us at tt, 10.1 us at ss_cold, bias bench), but vbn overshoots its final value by 221 to 417 mV on the way, and the closed switches carry that to the LNA gates. A cascoded idac sink removed the overshoot but slowed start-up to 22 to 24 us, so it was reverted. A start-up pull-down on idac that stops once idac sits a Vsg below vdd, with the cascoded sink, is the likely cure. This is open.
+During the ramp iref overshoots to 0.70 to 0.75 V while vcn is still low, so the uncascoded DAC sink pulled idac far below its operating point, the DAC units ran several times their final current, and vbn overshot by 200 to 600 mV, which the closed switches carried to the LNA gates. A cascoded sink alone removed the overshoot but slowed start-up to 22 to 24 us. The sink is now cascoded on vcn (0.42 uA, w=17 so that the DAC step stays above 1 mV at ff_hot), and a start-up pull-down of 2 uA, cascoded the same way, holds idac down until 20 DAC-unit copies carry about 1 nA each, well short of the final 4.2 nA. A pull-down from a fixed NMOS switch reacted 0.3 us late and undershot by 60 mV, and an uncascoded one followed iref's overshoot. The startup bench now reads 0 to 41 mV of overshoot and 6.5 to 17.1 us to settle (row `vbn_overshoot`, 50 mV).
 
 ## LNA open-loop gain at ff_hot
 
@@ -90,12 +102,24 @@ The four-device pseudo_res reads 4.0e13 ohm at tt, 1.6e15 at ss_cold and 3.7e11 
 
 ## Comparator mismatch
 
-Over 20 seeds at tt the comparator's replica error has a mean of 2.55% and a standard deviation of 1.33% (comp bench, run outside CI), about 4% at three sigma against the 3% budget. About 1.0% comes from its NMOS mirror against the reference diode in bias_casc and 0.9% from the PMOS arrays, whose size the LNA unit fixes. A reference diode and mirror of more area and lower gm/ID would halve the first part. This is open.
+Over 20 seeds at tt the comparator's replica error spread 1.33% at one sigma (comp bench), about 4% at three sigma against the 3% budget. Split over 100 seeds, the reference diode gave 0.63%, the NMOS mirror 0.65%, the replica PMOS 0.62% and the PMOS mirror 0.55%. The reference diode, its mirrors and the comparator's NMOS mirror now have four times the area at the same gm/ID (W and L both doubled, l=8), and the 20 seeds spread 0.96% (mean 2.63%, 0.69 to 4.31%), within the budget. The replica PMOS term is fixed by the LNA unit. Doubling the PMOS mirror as well reached only 0.85%, cost 1.5 uA and moved the mean by up to 0.3% over corners, so it was left out.
 
 ## vbn in the channel during and after the search
 
-Joined to the LNA, vbn misses two rows that the bias bench alone meets. At the sampling instant, 2 us after a code change, it is still 1.3 to 3.0 mV from the value it reaches 2 us later (cal bench, 0.4 mV wanted), and at release it moves -0.50 mV at tt and -0.94 mV at ss_cold (0.5 mV wanted). Alone into 27 pF the follower settles to a quarter step in 1.1 to 1.4 us and moves under 0.01 mV at release. The likely causes are the LNA gates charging through the long closed switches, which keeps drawing on vbn after the follower has settled, and the switches' channel charge at release. Neither is confirmed, and both rows stand in `signoff/pending`. The calibration error itself is 0.8 to 2.6%, and the logic's code equals the control block's at tt.
+Joined to the LNA, vbn missed two rows that the bias bench alone met: 1.3 to 3.0 mV of error at the sampling instant (0.4 mV wanted) and up to -0.94 mV of shift at release. The cause was the LNA gates charging through the w=0.42 l=4 switches, which still drew current 2 us after each step, where the follower had little loop gain left (w=0.42 l=2 was worse, 2.05 mV). With w=1 l=1 switches the gates and vbn act as one load, and with the follower's zero resistor the error fell to about 0.3 mV. A w=0.5 l=0.5 switch has the same resistance with a quarter of the charge, but its gate contact cannot sit beside its source route in the drawn core without a short, so the drawn core keeps w=1 l=1.
 
 ## Common-mode loop margin
 
 The PGA's common-mode loop has 57 to 61 degrees of phase margin over the corners (loop bench), above the 45 degree limit but short of the 60 degree target.
+
+## Drawing lna_core
+
+Input arrays of 50 um fingers with only outer guard rings failed Magic's latch-up rules (diffusion over 15 um from a tap, 94 markers); tap columns now split each array at unit boundaries placed symmetrically about the centre, so both sides keep one centroid. The NMOS cascodes were once placed under the substrate ring, which shorted the outputs and vdd to the substrate in LVS; they are placed from the array edge once. The first pseudo-resistors shared one diffusion, so their inner nodes carried 0.216 um2 of junction a device against the schematic's 0.348, and the extracted core's operating point at ss_cold failed in the lna bench; each device, and each switch, now sits on its own diffusion, and the extracted junctions equal the schematic's (`signoff run signoff/lna_core.toml`).
+
+## Extracted core renames its devices
+
+Magic numbers the extracted devices (X0 to X147) and may swap a drain and a source, so the benches' device probes on the cascodes and the noise bench's sums over the named input devices no longer resolve. The LNA's supply now passes a zero-volt probe in `spice/lna.spice`, which carries both sides' current, and the noise bench splits the input noise into its 1/f and white parts by a fit of the density (`clinicfront/measure.py`). Rows on the LNA side current therefore take the mean of the two sides.
+
+## Cal bench carried a second channel
+
+The cal bench also held the static channel of the small-signal benches, for the control block's code beside the logic's, so every transient step solved two channels. Without it the bench takes 3.8 min instead of 8.2 min at tt, which makes the sweep over 21 reference currents affordable.
