@@ -64,7 +64,7 @@ At tt and ff 0 C the small-signal benches fail their gmin and source stepping, a
 | `rshunt=1e20` (1e-5 of a pseudo-resistor's conductance) | no change |
 | `optran 0 0 0 1u 200u 0` with `.ic` on the released nodes | converges to a false point: LNA current 90% low |
 
-The homotopies that ngspice offers (gmin stepping, source stepping, a transient from power-up) all start from a circuit without bias and reach the released gates only through leakage that takes hours at 0 C, and a plain Newton solve from seeds fails once the released gates hang on 1e15 ohm. With the core extracted, the released solve at ss_cold fails too, where the schematic converged by a narrow margin. This is open: rows at 0 C and at ss_cold that need the released solve stand in `signoff/pending`.
+The homotopies that ngspice offers (gmin stepping, source stepping, a transient from power-up) all start from a circuit without bias and reach the released gates only through leakage that takes hours at 0 C, and a plain Newton solve from seeds fails once the released gates hang on 1e15 ohm. With the core extracted, the released solve at ss_cold fails too, where the schematic converged by a narrow margin. Stepping gmin by hand showed the way out: at 1e-14 S the released solve converges to the right point at every corner and at 0 C. Every junction on a released node sits on its driven end, so gmin there only parallels the pseudo-resistors: it moves no released gate, leaves the noise in band unchanged (gmin is noiseless and the gate capacitance dominates there), and raises the lower corner where the pseudo-resistors exceed 1e13 ohm, at 27 C and below (0.042 Hz became 0.064 Hz at tt, ac bench), which reads on the safe side. The small-signal benches therefore solve at 1e-14 S (`benches/channel_static.inc`, and the lna bench's released solve), while the configuration keeps 1e-18 S for the transient benches. No ac or noise log at 0 C shows a transient op since.
 
 ## Follower offset at release under mismatch
 
@@ -106,7 +106,7 @@ Over 20 seeds at tt the comparator's replica error spread 1.33% at one sigma (co
 
 ## vbn in the channel during and after the search
 
-Joined to the LNA, vbn missed two rows that the bias bench alone met: 1.3 to 3.0 mV of error at the sampling instant (0.4 mV wanted) and up to -0.94 mV of shift at release. The cause was the LNA gates charging through the w=0.42 l=4 switches, which still drew current 2 us after each step, where the follower had little loop gain left (w=0.42 l=2 was worse, 2.05 mV). With w=1 l=1 switches the gates and vbn act as one load, and with the follower's zero resistor the error fell to about 0.3 mV. A w=0.5 l=0.5 switch has the same resistance with a quarter of the charge, but its gate contact cannot sit beside its source route in the drawn core without a short, so the drawn core keeps w=1 l=1.
+Joined to the LNA, vbn missed two rows that the bias bench alone met: 1.3 to 3.0 mV of error at the sampling instant (0.4 mV wanted) and up to -0.94 mV of shift at release. The cause was the LNA gates charging through the w=0.42 l=4 switches, which still drew current 2 us after each step, where the follower had little loop gain left (w=0.42 l=2 was worse, 2.05 mV). With w=1 l=1 switches the gates and vbn act as one load, and with the follower's zero resistor the error fell to about 0.3 mV. The switches are now w=0.5 l=0.5, the same resistance with a quarter of the channel charge. Drawn with the gate contact on the same face as the source route, that switch shorted its gate to the LNA gate net, so its contact sits on the other face. With the core extracted and the present bias blocks, the calibration sweep at iref = 1.5 uA reads 0.24, 0.59 and 0.10 mV of vbn error and -0.58, -0.51 and -0.73 mV of shift at release (tt, ss_cold, ff_hot, `doc/calibration.md`), against 0.019 to 0.050 mV of shift with the schematic core and the earlier bias_casc. The cause of the larger shift is not found; rows `vbn_settle` (ss_cold) and `follower_shift` stand in `signoff/pending`.
 
 ## Common-mode loop margin
 
