@@ -23,8 +23,8 @@ Review of the plan
    * - R2
      - A 2 uA follower into 21 to 27 pF on vbn settles too slowly for a decision two cycles after the code change, so about one search in ten ends outside 10%.
      - critical
-     - The follower runs at 10 uA or more while cal is high and moves under 0.5 mV at release.
-     - The cal bench prints the vbn error at each decision (``vbn_error_mv``), and the follower shift at release, with rows ``vbn_settle`` and ``follower_shift``, both unmet in the channel and listed in ``signoff/pending``. The iref sweep is not built yet.
+     - A two-stage follower whose first stage runs the same in both modes, with 16 output segments of 0.45 uA while cal is high and two after release, so that its offset stays inside the calibration; LNA switches of w=0.5 l=0.5, so that the gates and vbn settle as one load.
+     - The cal bench prints the vbn error at each decision (``vbn_error_mv``), and the follower shift at release, with rows ``vbn_settle`` (unmet at ss_cold) and ``follower_shift`` (unmet at every corner), both listed in ``signoff/pending``. ``make cal-sweep`` runs the cal bench over 21 values of iref at each corner (``doc/calibration.md``).
    * - R3
      - Flicker noise forces 1000 to 1500 um² input devices, whose gate capacitance lowers the feedback factor and raises the noise.
      - major
@@ -92,7 +92,7 @@ Review of the first block cuts
      - An ideal 1 ohm resistor passed iref to the comparator, the follower moved 0.59 mV at release at ss_cold, a simulator log was committed, and vlnggen's flags reached ngspice.
      - minor
      - The comparator takes the reference gate through a port, the follower segments are matched, logs are ignored, and the Makefile passes the flags after ``--``.
-     - The cal bench's follower shift at every corner (row ``follower_shift``, unmet at ss_cold and listed in ``signoff/pending``).
+     - The cal bench's follower shift at every corner (row ``follower_shift``, unmet at every corner with the extracted core and listed in ``signoff/pending``).
 
 Cases from a second review of the plan
 --------------------------------------

@@ -20,22 +20,23 @@ The small-signal benches reach the calibrated state with the same search in thei
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml` on 2026-12-22, all on the schematic (no block is drawn yet), over tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (2.0 V, 70 C) unless a row says otherwise. The result is the worst corner, with tt beside it.
+Figures from `signoff run signoff/channel.toml` in CI on a fresh clone on 2026-12-23, over tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (2.0 V, 70 C) unless a row says otherwise. lna_core is simulated from its drawing, extracted by Magic with wiring capacitance (`signoff/lna_core.toml`); every other block is simulated from its schematic. The result is the worst corner.
 
 | Figure | Specification | Result | Source |
 |---|---|---|---|
-| Midband gain | 60 dB within 1.5 dB | 59.54 dB worst (ss_cold), 59.55 dB at tt | ac bench, schematic |
-| Input noise, 10 Hz to 10 kHz | at most 6 uVrms | 3.56 uVrms worst (ff_hot), 3.24 uVrms at tt | noise bench, schematic |
-| Upper corner | at least 10 kHz | 22.1 kHz worst (ss_cold), 23.8 kHz at tt | ac bench, schematic |
-| Lower corner, also at 0 and 70 C | at most 10 Hz | 4.99 Hz worst (ff_hot 70 C), 0.042 Hz at tt; not measured at tt 0 C and ff 0 C (pending) | ac bench, schematic |
-| Calibration error | within 10% | 2.58% worst (tt) | cal bench with the logic, schematic |
-| CMRR at 1 kHz, worst of 20 | at least 50 dB | 57.4 dB at tt | cmrr bench, schematic (the LNA current moves at release under mismatch, see pending) |
-| Power at 1.8 V, 27 C | at most 30 uW | 22.7 uW worst (ff process), 22.6 uW at tt | power bench with the logic, schematic |
-| Gain in transient with the logic | 60 dB within 1.5 dB | 59.53 dB worst (ss_cold), 59.54 dB at tt | function bench, schematic |
-| Phase margin, LNA, PGA, CMFB | at least 45 degrees | 114, 111 and 57 degrees worst | loop bench, schematic |
-| Start-up from a 0 V supply | at most 20 us | 9.7 us worst (ss_cold) | startup bench, schematic |
+| Midband gain | 60 dB within 1.5 dB | 59.51 to 59.52 dB | ac bench, extracted core |
+| Input noise, 10 Hz to 10 kHz | at most 6 uVrms | 3.63 uVrms worst (ff_hot), 3.30 at tt | noise bench, extracted core |
+| Upper corner | at least 10 kHz | 22.2 kHz worst (ss_cold) | ac bench, extracted core |
+| Lower corner, also at 0 and 70 C | at most 10 Hz | 5.07 Hz worst (ff_hot 70 C), 0.060 Hz at tt | ac bench, extracted core; below 27 C it reads high, see `doc/design_notes.md` |
+| Calibration error | within 10% | 2.31% worst (ss_cold); 2.65% worst over 21 values of iref at each corner | cal bench with the logic, extracted core; `doc/calibration.md` |
+| CMRR at 1 kHz, worst of 20 | at least 50 dB | 61.8 dB at tt | cmrr bench, extracted core |
+| Power at 1.8 V, 27 C | at most 30 uW | 25.0 uW worst (ff process) | power bench with the logic, extracted core |
+| Gain in transient with the logic | 60 dB within 1.5 dB | 59.50 dB worst (ss_cold), 59.51 dB at tt | function bench, extracted core |
+| Phase margin, LNA, PGA, CMFB | at least 45 degrees | 114, 111 and 57 degrees worst | loop bench, extracted core |
+| Start-up from a 0 V supply | at most 20 us | 13.2 us worst (ss_cold) | startup bench, extracted core |
+| LNA open-loop gain, drawn core alone | at least 72 dB (row of our own) | 73.37 dB worst (ff_hot); `signoff run signoff/lna_core.toml` ends SIGNOFF PASS | lna bench, extracted core |
 
-Rows that are not met, and every part of the specification that is not built yet, stand in `signoff/pending` with their reasons. The design failures met so far are in `doc/design_notes.md`, and the review findings with the bench that covers each are in `doc/design_review.rst`.
+The drawn core (17,475 um2, `doc/lna_core.png`) passes the kit's KLayout DRC deck and Magic's full rules with no error, and its extraction matches the schematic in netgen. Rows that are not met, and every part of the specification that is not built yet, stand in `signoff/pending` with their reasons. The design failures are in `doc/design_notes.md`, the review findings with the bench that covers each in `doc/design_review.rst`, and the block benches at the crossings of supply, temperature and passives in `doc/crossings.md`.
 
 ## Tools
 
@@ -53,7 +54,7 @@ The project needs ngspice (with d_cosim), Verilator, Python 3 with NumPy, pytest
 | `make cal-sweep` | runs the cal bench over 21 reference currents from 0.8 to 1.2 times 1.5 uA at each corner and writes `doc/calibration.md` (outside CI, about 45 minutes on 6 cores) |
 | `make crossings` | runs the block benches at ss 70 C 1.6 V, ff 0 C 2.0 V, ff 70 C 1.6 V and with the passives against the transistors, and writes `doc/crossings.md` (outside CI) |
 
-CI runs `bash .ci/run`, which installs NumPy, pytest and gdstk and calls `make check`. On 8 cores the whole of it took 13 and 17 minutes in two runs on fresh clones on 2026-12-22, and its `signoff run` ended SIGNOFF OPEN both times.
+CI runs `bash .ci/run`, which installs NumPy, pytest and gdstk and calls `make check`. On 8 cores the whole of it took 7 minutes 15 seconds on a fresh clone on 2026-12-23; `signoff run` ended SIGNOFF OPEN on the channel and SIGNOFF PASS on the drawn core.
 
 ## Layout of the repository
 

@@ -64,7 +64,7 @@ At tt and ff 0 C the small-signal benches fail their gmin and source stepping, a
 | `rshunt=1e20` (1e-5 of a pseudo-resistor's conductance) | no change |
 | `optran 0 0 0 1u 200u 0` with `.ic` on the released nodes | converges to a false point: LNA current 90% low |
 
-The homotopies that ngspice offers (gmin stepping, source stepping, a transient from power-up) all start from a circuit without bias and reach the released gates only through leakage that takes hours at 0 C, and a plain Newton solve from seeds fails once the released gates hang on 1e15 ohm. With the core extracted, the released solve at ss_cold fails too, where the schematic converged by a narrow margin. Stepping gmin by hand showed the way out: at 1e-14 S the released solve converges to the right point at every corner and at 0 C. Every junction on a released node sits on its driven end, so gmin there only parallels the pseudo-resistors: it moves no released gate, leaves the noise in band unchanged (gmin is noiseless and the gate capacitance dominates there), and raises the lower corner where the pseudo-resistors exceed 1e13 ohm, at 27 C and below (0.042 Hz became 0.064 Hz at tt, ac bench), which reads on the safe side. The small-signal benches therefore solve at 1e-14 S (`benches/channel_static.inc`, and the lna bench's released solve), while the configuration keeps 1e-18 S for the transient benches. No ac or noise log at 0 C shows a transient op since.
+The homotopies that ngspice offers (gmin stepping, source stepping, a transient from power-up) all start from a circuit without bias and reach the released gates only through leakage that takes hours at 0 C, and a plain Newton solve from seeds fails once the released gates hang on 1e15 ohm. With the core extracted, the released solve at ss_cold fails too, where the schematic converged by a narrow margin. Stepping gmin by hand showed the way out: at 1e-14 S the released solve converges to the right point at every corner and at 0 C. Every junction on a released node sits on its driven end, so gmin there only parallels the pseudo-resistors: it moves no released gate, and it raises the lower corner where the pseudo-resistors exceed 1e13 ohm, at 27 C and below (0.042 Hz became 0.064 Hz at tt, ac bench), which reads on the safe side. The small-signal benches therefore solve at 1e-14 S (`benches/channel_static.inc`, and the lna bench's released solve), while the configuration keeps 1e-18 S for the transient benches. No ac or noise log at 0 C shows a transient op since.
 
 ## Follower offset at release under mismatch
 
