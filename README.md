@@ -54,7 +54,7 @@ The project needs ngspice (with d_cosim), Verilator, Python 3 with NumPy, pytest
 | `make cal-sweep` | runs the cal bench over 21 reference currents from 0.8 to 1.2 times 1.5 uA at each corner and writes `doc/calibration.md` (outside CI, about 45 minutes on 6 cores) |
 | `make crossings` | runs the block benches at ss 70 C 1.6 V, ff 0 C 2.0 V, ff 70 C 1.6 V and with the passives against the transistors, and writes `doc/crossings.md` (outside CI) |
 
-CI runs `bash .ci/run`, which installs NumPy, pytest and gdstk and calls `make check`. On 8 cores the whole of it took 7 minutes 15 seconds on a fresh clone on 2026-12-23; `signoff run` ended SIGNOFF OPEN on the channel and SIGNOFF PASS on the drawn core.
+CI runs `bash .ci/run`, which installs NumPy, pytest and gdstk and calls `make check`. On 8 cores the whole of it took 7 min 15 s and 7 min 49 s in two runs on fresh clones on 2026-12-23; `signoff run` ended SIGNOFF OPEN on the channel and SIGNOFF PASS on the drawn core.
 
 ## Layout of the repository
 

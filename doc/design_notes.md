@@ -20,7 +20,7 @@ The ac bench at tt was run once by hand with `gmin=1e-18` taken out of its deck,
 
 ## Released current against the cal state
 
-A false released operating point shows as a wrong supply current, but the total supply is no test, because cal switches off the comparator and most of the follower current (42 uA with cal high against 11 uA released at tt, ac bench). The small-signal benches therefore compare the current of the LNA sides, the PGA sinks and the CMFB loads, which cal does not switch, between the cal state and the released solve (`core_shift_pct`).
+A false released operating point shows as a wrong supply current, but the total supply is no test, because cal switches off the comparator and most of the follower current (24.4 uA with cal high against 13.6 uA released at tt, ac bench in the CI run of 2026-12-23). The small-signal benches therefore compare the current of the LNA sides, the PGA sinks and the CMFB loads, which cal does not switch, between the cal state and the released solve (`core_shift_pct`).
 
 ## Clock edges dominate the long transients
 
