@@ -265,33 +265,30 @@ def switch(side, x0, ymid):
     return strips[0], strips[1], (centres[0], heights[-1, 0])
 
 
+def cascode(side, x_inner, y0, w, kind, bus, drain_y):
+    """Cascode of l=2 beside an input array: source on its bus, drain outside. Returns the drain strip."""
+    face = -1 if kind == "n" else 1
+    strips, centres, heights = mos(side, x_inner - 4.72, y0, w, 2, 1, kind, {0: (face, 0)})
+    for x in strips:
+        strap(side, x, pitch_points(y0 + 0.2, y0 + w - 0.2, 0.5))
+    side.square(VIA1, strips[1], bus, 0.15)
+    side.wire(MET2, strips[1], bus, x_inner, bus, 0.5)
+    side.square(VIA1, strips[0], drain_y, 0.15)
+    side.stack(centres[0], heights[face, 0], 0, 2)
+    return strips[0]
+
+
 def core_side(sign, gn, gp, nx0, px0, nbus, pbus, pring):
     side = Side(sign)
 
-    # NMOS cascode, drain outside
-    nstrips, ncentres, nheights = mos(side, nx0 - 4.72, 28, 10, 2, 1, "n", {0: (-1, 0)})
-    nrows = pitch_points(28.2, 37.8, 0.5)
-    for x in nstrips:
-        strap(side, x, nrows)
-    side.square(VIA1, nstrips[1], nbus, 0.15)
-    side.wire(MET2, nstrips[1], nbus, nx0, nbus, 0.5)
-    side.square(VIA1, nstrips[0], 35, 0.15)
-    side.stack(ncentres[0], nheights[-1, 0], 0, 2)
-
-    # PMOS cascode, drain outside
-    pstrips, pcentres, pheights = mos(side, px0 - 4.72, 75, 20, 2, 1, "p", {0: (1, 0)})
-    prows = pitch_points(75.2, 94.8, 0.5)
-    for x in pstrips:
-        strap(side, x, prows)
-    side.square(VIA1, pstrips[1], pbus, 0.15)
-    side.wire(MET2, pstrips[1], pbus, px0, pbus, 0.5)
-    side.square(VIA1, pstrips[0], 82, 0.15)
-    side.stack(pcentres[0], pheights[1, 0], 0, 2)
+    # cascodes, drains outside
+    ndrain = cascode(side, nx0, 28, 10, "n", nbus, 35)
+    pdrain = cascode(side, px0, 75, 20, "p", pbus, 82)
 
     # output trunk
     trunk = -45.0
-    side.wire(MET2, nstrips[0], 35, trunk, 35)
-    side.wire(MET2, pstrips[0], 82, trunk, 82)
+    side.wire(MET2, ndrain, 35, trunk, 35)
+    side.wire(MET2, pdrain, 82, trunk, 82)
     side.stack(trunk, 35, 2, 3)
     side.stack(trunk, 82, 2, 3)
     side.wire(MET3, trunk, 35, trunk, 82)
