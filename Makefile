@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VL := build/vl
 
-.PHONY: all check demo gmid layout logic plot test signoff crossings cal-sweep clean
+.PHONY: all check demo gmid layout logic logic-test plot test signoff crossings cal-sweep clean
 
 all: logic
 
@@ -21,6 +21,10 @@ $(VL)/cal_sar_cosim.so: rtl/cal_sar.sv rtl/cal_sar_cosim.v
 	rm -rf $(VL) && mkdir -p $(VL)
 	cd $(VL) && ngspice -- vlnggen -Wall -I../../rtl ../../rtl/cal_sar_cosim.v ../../rtl/cal_sar.sv
 	test -f $@
+
+# logic testbench and reset test in Icarus (iverilog -g2012), on the RTL and on Yosys generic gates
+logic-test:
+	SIGNOFF_DIR=build/logic sh tb/logic_bench.sh
 
 # lna_core drawing for DRC, LVS and extraction
 layout:

@@ -2,9 +2,9 @@
 // successive-approximation search from code 128, four clock cycles a bit, with
 // the comparator decision taken through a two-flop synchroniser. Eight settle
 // cycles follow, then cal falls at cycle 40 and the code is held until en falls.
-// en asserts reset asynchronously and releases it on the clock. While reset is held the
-// outputs show their reset values (code 128, cal high) whatever the flops hold, so they
-// are defined from power-up even before en or the clock has had an edge.
+// en asserts reset asynchronously and releases it on the clock. While en is low or reset is
+// held the outputs show their reset values (code 128, cal high) whatever the flops hold, so
+// they are defined from power-up even before en or the clock has had an edge.
 `timescale 1ns/1ps
 module cal_sar (
     input  logic       clk,
@@ -73,8 +73,12 @@ module cal_sar (
     end
 
     // outputs at their reset values while reset is held
-    assign code = run ? code_q : 8'd128;
-    assign cal = run ? cal_q : 1'b1;
-    assign done = run & done_q;
+    // en gates them as well as run, because a simulator applies the asynchronous reset only on
+    // an edge of en, and with en low from time zero run would stay unknown.
+    logic released;
+    assign released = en & run;
+    assign code = released ? code_q : 8'd128;
+    assign cal = released ? cal_q : 1'b1;
+    assign done = released & done_q;
 
 endmodule

@@ -40,13 +40,14 @@ The drawn core (17,475 um2, `doc/lna_core.png`) passes the kit's KLayout DRC dec
 
 ## Tools
 
-The project needs ngspice (with d_cosim), Verilator, Python 3 with NumPy, pytest and gdstk, KLayout's Python module for the picture of the core, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice (with d_cosim), Verilator, Icarus Verilog and Yosys for the logic testbenches, Python 3 with NumPy, pytest and gdstk, KLayout's Python module for the picture of the core, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make check` | builds the Verilator library for d_cosim, runs pytest, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make logic-test` | runs the logic testbench and the reset test in Icarus on the RTL and on a Yosys generic gate netlist, as the sign-off's logic bench does (a few seconds) |
 | `make demo` | runs the whole channel at typical: supply ramp, 50 ms with en low, calibration by the logic through d_cosim, and a 1 kHz tone (the function bench) |
 | `make gmid` | regenerates the gm/ID tables in `gmid/` from ngspice sweeps |
 | `make layout` | draws lna_core with gdstk into `build/gds/` (run by `make check` before the sign-off) |
@@ -67,6 +68,7 @@ CI runs `bash .ci/run`, which installs NumPy, pytest and gdstk and calls `make c
 | `gmid/` | the gm/ID generator and the tables it wrote |
 | `layout/` | `lna_core.py`, the gdstk drawing of the LNA core, and `plot.py`, which renders it |
 | `sweeps/` | the calibration sweep and the crossings run, with the configuration of the passive corners |
+| `tb/` | the self-checking testbench of cal_sar with its comparator and DAC model, the reset test, and the script that runs both as the logic bench |
 | `tests/` | pytest cases of the measurement code, and `faults/`, the deliberate test bugs that the sign-off plants in a copy |
 | `signoff/` | the locked limits copy, the channel configuration (kind models), the drawn core's configuration (kind analog) and the pending list |
 | `doc/` | design notes, the design review table, the calibration sweep and crossings records, and the picture of the drawn core |
