@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VL := build/vl
 
-.PHONY: all check demo gmid layout logic logic-test plot test signoff crossings cal-sweep clean
+.PHONY: all check demo gmid layout logic logic-test plot test signoff flow crossings cal-sweep clean
 
 all: logic
 
@@ -50,6 +50,10 @@ check: logic test signoff
 # whole channel at typical: power-up, calibration with the logic, 1 kHz tone
 demo: logic
 	signoff sim signoff/channel.toml function --corner tt
+
+# calibration logic through the stock OpenROAD flow on sky130hd
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 # block benches at the crossings of supply, temperature and passives, outside CI
 crossings:

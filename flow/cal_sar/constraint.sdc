@@ -1,0 +1,36 @@
+current_design cal_sar
+
+# clock
+create_clock -name clk -period 1000 [get_ports clk]
+set_clock_uncertainty -setup 0.5 [get_clocks clk]
+set_clock_uncertainty -hold 0.1 [get_clocks clk]
+
+# kit buffers drive the pins and take the outputs
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [all_inputs]
+set_load 0.005 [all_outputs]
+
+# on-chip derate, early and late, on cells and nets
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# comparator decision
+# cmp settles within the first fifth of a cycle after the code moves, and may
+# move right after the edge, so hold is checked from zero.
+set_input_delay -max 200 -clock clk [get_ports cmp]
+set_input_delay -min 0 -clock clk [get_ports cmp]
+
+# asynchronous enable
+# en moves at any time against clk and reaches the reset synchroniser, whose second
+# stage removes any metastability. Bound that path to a tenth of the period and
+# leave its removal unchecked.
+set_input_delay 0 -clock clk [get_ports en]
+set_max_delay 100 -ignore_clock_latency -from [get_ports en]
+set_false_path -hold -from [get_ports en]
+
+# A falling en also forces the outputs to their reset values without the clock. Its
+# rising edge reaches them only through run, so the direct path carries no timing.
+set_false_path -from [get_ports en] -to [all_outputs]
+
+# trim code and state to the DAC and the comparator switches
+set_output_delay -max 200 -clock clk [all_outputs]
+set_output_delay -min 0 -clock clk [all_outputs]
