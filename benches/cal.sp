@@ -46,12 +46,13 @@ let vbn_error_mv = worst*1e3
 echo "vbn_error_mv = $&vbn_error_mv"
 
 * follower shift at release and the LNA sides against twice the reference
-let after = calfall + 5u
+* The switches and the cal-only segments kick vbn down by about 10 mV at release, and it takes
+* some 12 us to recover, so the shift is read once vbn has settled.
+let late = calfall + 20u
 meas tran vbnbefore find v(xlg.vbn) at=before
-meas tran vbnafter find v(xlg.vbn) at=after
+meas tran vbnafter find v(xlg.vbn) at=late
 let follower_shift_mv = (vbnafter - vbnbefore)*1e3
 echo "follower_shift_mv = $&follower_shift_mv"
-let late = calfall + 20u
 meas tran sides find i(v.xlg.xlna.vcore) at=late
 let lna_side_error_pct = (sides/(4*reference) - 1)*100
 echo "lna_side_error_pct = $&lna_side_error_pct"

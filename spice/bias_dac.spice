@@ -399,8 +399,9 @@ XNa da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.5
 XNb g da vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * miller capacitor and zero resistor
-* About 190 kohm puts the zero near the output pole in both modes: 16 segments into the LNA gates
-* while cal is high, 2 segments into the replica gates after release.
+* About 230 kohm puts the zero near the output pole in both modes: 16 segments into the LNA gates
+* while cal is high, 2 segments into the replica gates after release. With 190 kohm vbn still rang
+* by 0.59 mV at the ss_cold sampling instant.
 XCc1 g cz sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCc2 g cz sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCc3 g cz sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -410,7 +411,8 @@ XRz1 cz z1 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=38
 XRz2 z1 z2 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=38
 XRz3 z2 z3 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=38
 XRz4 z3 z4 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=38
-XRz5 z4 vbn vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=38
+XRz5 z4 z5 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=38
+XRz6 z5 vbn vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=38
 
 * output segments, 0.45 uA each at tt
 * An idle segment is cut from vbn at its drain, and its sink pulls the drain to vss.
