@@ -132,6 +132,8 @@ echo "lna_f_high_khz = $&fhk"
 noise v(outp,outn) vin dec 20 10 10k
 let irn = inoise_total*1e6
 echo "lna_irn_uvrms = $&irn"
+setplot previous
+wrdata lna_noise.dat inoise_spectrum
 .endc
 .end
 

@@ -17,7 +17,7 @@ Vcalb calb 0 {vdd*(1-calhigh)}
 
 * differential drive at 1.0 V through 100 kohm
 Vcm cm 0 1.0
-Vin d 0 dc 0 ac 1
+Vin d 0 dc 0 ac 1 sin(0 0 1k)
 Ep srcp cm d 0 0.5
 En srcn cm d 0 -0.5
 Rp srcp inp 100k noisy=0
@@ -89,7 +89,8 @@ let junction = (i(vrs)-i(vrc))/i(vrr)*100
 echo "pga_switch_leak_pct = $&leak"
 echo "pga_switch_junction_pct = $&junction"
 
-* gain and band
+* gain and band, with gmin as in the channel benches, which sets the lower corner at 27 C and below
+option gmin=1e-14
 ac dec 20 1e-5 10meg
 let gdb = db(v(outp)-v(outn))
 meas ac pga_gain_db find gdb at=1e3
@@ -105,5 +106,16 @@ echo "pga_f_low_hz = $&pga_f_low_hz"
 noise v(outp,outn) vin dec 20 10 10k
 let pga_irn_uvrms = inoise_total*1e6
 echo "pga_irn_uvrms = $&pga_irn_uvrms"
+setplot previous
+wrdata pga_noise.dat inoise_spectrum
+
+* differential output swing, a 1 kHz tone driving the output three times past it
+alter @vin[sin] = [ 0 0.2 1k ]
+tran 5u 3m
+let vout = v(outp) - v(outn)
+meas tran swing_high max vout from=1m to=3m
+meas tran swing_low min vout from=1m to=3m
+let pga_swing_v = (swing_high - swing_low)/2
+echo "pga_swing_v = $&pga_swing_v"
 .endc
 .end

@@ -1,0 +1,157 @@
+"""Fit the channel model to the lna and pga benches at one corner, and compare it with the transistor channel."""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from clinicfront.measure import MeasureError, band_edges, integrated_noise, read_wrdata
+from clinicfront.model_fit import error_pct, fit, read_figures
+
+ROOT = Path.cwd()
+MODEL = ROOT / "build/model/channel.osdi"
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Unable to open|^Undefined parameter|failed!$", re.M)
+
+LNA_FIGURES = ["lna_gain_db", "lna_f_low_hz", "lna_f_high_khz", "lna_irn_uvrms"]
+PGA_FIGURES = ["pga_gain_db", "pga_f_low_hz", "pga_f_high_khz", "pga_gate_offset_p_mv", "pga_gate_offset_n_mv", "pga_swing_v"]
+RELEASE_FIGURES = ["core_shift_pct", "pga_offset_p_mv", "pga_offset_n_mv"]
+
+MODEL_DECK = """channel model at {corner}
+.control
+pre_osdi {osdi}
+.endc
+.model fitted channel gain_db={gain_db} f_low={f_low} f_lna={f_lna} f_pga={f_pga} vos={vos}
++ en_white={en_white} f_corner={f_corner} swing={swing}
+
+Vin d 0 dc 0 ac 1
+Vcm cm 0 0.9
+Ep inp cm d 0 0.5
+En inn cm d 0 -0.5
+NCH inp inn outp outn fitted
+Clp outp 0 2p
+Cln outn 0 2p
+
+.control
+set num_threads=1
+op
+let out_offset_mv = (v(outp) - v(outn))*1e3
+echo "model_out_offset_mv = $&out_offset_mv"
+ac dec 20 1e-5 1meg
+let gain = db(v(outp) - v(outn))
+wrdata model_ac.dat gain
+noise v(outp,outn) vin dec 20 1 100k 1
+setplot previous
+wrdata model_noise.dat inoise_spectrum
+.endc
+.end
+"""
+
+
+def deck_body(path):
+    """A bench deck less its title and .end, with its includes made absolute, for a run outside the project root."""
+    lines = path.read_text().splitlines()[1:]
+    body = []
+    for line in lines:
+        if line.strip().lower() == ".end":
+            continue
+        match = re.match(r"(?i)(\.include\s+)(['\"]?)([^'\"\s]+)\2\s*$", line)
+        if match and not os.path.isabs(match[3]):
+            line = f'{match[1]}"{ROOT / match[3]}"'
+        body.append(line)
+    return "\n".join(body)
+
+
+def simulate(name, text):
+    """Run one deck in its own folder; any ngspice error, crash or failed measure stops the bench."""
+    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice exited with {done.returncode} on the {name} deck, see {folder}/run.log")
+    if match := ERROR.search(log):
+        line = log[match.start():].splitlines()[0]
+        raise MeasureError(f"the {name} deck failed: {line.strip()}")
+    if "Transient op started" in log:
+        raise MeasureError(f"an operating point of the {name} deck fell back to a transient one, see {folder}/run.log")
+    return folder, log
+
+
+def bench_deck(name):
+    """A bench of the project with the corner's header and the cells under test."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    return f'{name} bench for the model\n.include "{header}"\n.include "{netlist}"\n{deck_body(ROOT / "benches" / (name + ".sp"))}\n.end\n'
+
+
+def model_deck(parameters):
+    if not MODEL.exists():
+        raise MeasureError(f"{MODEL} is missing: run make model")
+    return MODEL_DECK.format(corner=os.environ["SIGNOFF_CORNER"], osdi=MODEL, **{k: f"{v:.6g}" for k, v in parameters.items()})
+
+
+def main():
+    lna_folder, lna_log = simulate("lna", bench_deck("lna"))
+    pga_folder, pga_log = simulate("pga", bench_deck("pga"))
+    lna = read_figures(lna_log, LNA_FIGURES)
+    pga = read_figures(pga_log, PGA_FIGURES)
+    lna_freq, lna_density = read_wrdata(lna_folder / "lna_noise.dat", 1)
+    pga_freq, pga_density = read_wrdata(pga_folder / "pga_noise.dat", 1)
+    parameters = fit(lna, pga, (lna_freq, lna_density[:, 0]), (pga_freq, pga_density[:, 0]))
+
+    model_folder, model_log = simulate("model", model_deck(parameters))
+    model_offset = read_figures(model_log, ["model_out_offset_mv"])["model_out_offset_mv"]
+    freq, gain = read_wrdata(model_folder / "model_ac.dat", 1)
+    model_gain, model_low, model_high = band_edges(freq, gain[:, 0], 1e3)
+    freq, density = read_wrdata(model_folder / "model_noise.dat", 1)
+    model_noise = integrated_noise(freq, density[:, 0], 10, 10e3)
+
+    ac_folder, ac_log = simulate("ac", bench_deck("ac"))
+    release = read_figures(ac_log, RELEASE_FIGURES)
+    freq, gain = read_wrdata(ac_folder / "ac.dat", 1)
+    channel_gain, channel_low, channel_high = band_edges(freq, gain[:, 0], 1e3)
+    noise_folder, _ = simulate("noise", bench_deck("noise"))
+    freq, density = read_wrdata(noise_folder / "noise.dat", 1)
+    channel_noise = integrated_noise(freq, density[:, 0], 10, 10e3)
+
+    figures = {
+        "fit_gain_db": parameters["gain_db"],
+        "fit_f_low_hz": parameters["f_low"],
+        "fit_f_lna_khz": parameters["f_lna"] / 1e3,
+        "fit_f_pga_khz": parameters["f_pga"] / 1e3,
+        "fit_vos_uv": parameters["vos"] * 1e6,
+        "fit_en_white_nv": parameters["en_white"] * 1e9,
+        "fit_f_corner_hz": parameters["f_corner"],
+        "fit_swing_v": parameters["swing"],
+        "model_gain_db": model_gain,
+        "channel_gain_db": channel_gain,
+        "signed_gain_error_db": model_gain - channel_gain,
+        "gain_error_db": abs(model_gain - channel_gain),
+        "model_f_low_hz": model_low,
+        "channel_f_low_hz": channel_low,
+        "f_low_error_pct": error_pct(model_low, channel_low),
+        "model_f_high_khz": model_high / 1e3,
+        "channel_f_high_khz": channel_high / 1e3,
+        "f_high_error_pct": error_pct(model_high, channel_high),
+        "model_irn_uvrms": model_noise * 1e6,
+        "channel_irn_uvrms": channel_noise * 1e6,
+        "irn_error_pct": error_pct(model_noise, channel_noise),
+        "model_out_offset_mv": model_offset,
+        "channel_out_offset_mv": release["pga_offset_p_mv"] - release["pga_offset_n_mv"],
+        "channel_core_shift_pct": release["core_shift_pct"],
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {value}")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, subprocess.SubprocessError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

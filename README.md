@@ -40,7 +40,7 @@ The drawn core (17,475 um2, `doc/lna_core.png`) passes the kit's KLayout DRC dec
 
 ## Tools
 
-The project needs ngspice (with d_cosim), Verilator, Icarus Verilog and Yosys for the logic testbenches, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout for the logic's flow, Python 3 with NumPy, pytest and gdstk, KLayout's Python module for the picture of the core, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice (with d_cosim and OSDI), OpenVAF, Verilator, Icarus Verilog and Yosys for the logic testbenches, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout for the logic's flow, Python 3 with NumPy, pytest and gdstk, KLayout's Python module for the picture of the core, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Use
 
@@ -50,10 +50,12 @@ The project needs ngspice (with d_cosim), Verilator, Icarus Verilog and Yosys fo
 | `make logic-test` | runs the logic testbench and the reset test in Icarus on the RTL and on a Yosys generic gate netlist, as the sign-off's logic bench does (a few seconds) |
 | `make demo` | runs the whole channel at typical: supply ramp, 50 ms with en low, calibration by the logic through d_cosim, and a 1 kHz tone (the function bench) |
 | `make gmid` | regenerates the gm/ID tables in `gmid/` from ngspice sweeps |
+| `make model` | compiles the channel's Verilog-A model with OpenVAF into `build/model/channel.osdi` (run by `make check` before the sign-off) |
 | `make layout` | draws lna_core with gdstk into `build/gds/` (run by `make check` before the sign-off) |
 | `make plot` | renders the drawn core to `doc/lna_core.png` with KLayout |
 | `make cal-sweep` | runs the cal bench over 21 reference currents from 0.8 to 1.2 times 1.5 uA at each corner and writes `doc/calibration.md` (outside CI, about 45 minutes on 6 cores) |
 | `make flow` | takes cal_sar through the stock OpenROAD flow on sky130hd at 1 MHz with the slow and fast cell libraries and a 5% derate into `build/flow`, and prints its routing and DRC violations, worst slack and power (the `flow` bench runs the same script) |
+| `make records` | fits the model at each corner with the model bench, runs its distortion and noise records, and writes `doc/records.md` with two plots (outside CI, matplotlib) |
 | `make crossings` | runs the block benches at ss 70 C 1.6 V, ff 0 C 2.0 V, ff 70 C 1.6 V and with the passives against the transistors, and writes `doc/crossings.md` (outside CI) |
 
 CI runs `bash .ci/run`, which installs NumPy, pytest and gdstk and calls `make check`. On 8 cores the whole of it took 7 min 15 s and 7 min 49 s in two runs on fresh clones on 2026-12-23; `signoff run` ended SIGNOFF OPEN on the channel and SIGNOFF PASS on the drawn core.
@@ -63,9 +65,10 @@ CI runs `bash .ci/run`, which installs NumPy, pytest and gdstk and calls `make c
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a file |
+| `model/` | `channel.va`, the Verilog-A model of the calibrated signal path |
 | `rtl/` | `cal_sar.sv` and its d_cosim wrapper |
 | `benches/` | ngspice decks: the channel benches (ac, noise, cmrr, cal, power, function, startup, loop) with their shared harnesses and control blocks, and the block benches (lna, pga, bias, comp, and pga_loop, which no row uses) |
-| `clinicfront/` | `measure.py`, the band-edge, noise, CMRR and sine-fit code that the benches run as post scripts |
+| `clinicfront/` | `measure.py`, the band-edge, noise, CMRR and sine-fit code that the benches run as post scripts, the model bench with its fitting code, and the model records |
 | `gmid/` | the gm/ID generator and the tables it wrote |
 | `layout/` | `lna_core.py`, the gdstk drawing of the LNA core, and `plot.py`, which renders it |
 | `sweeps/` | the calibration sweep and the crossings run, with the configuration of the passive corners |
