@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VL := build/vl
 OSDI := build/model/channel.osdi
 
-.PHONY: all check demo gmid layout logic logic-test model plot test signoff flow records crossings cal-sweep clean
+.PHONY: all check demo gmid layout logic logic-test model plot test signoff flow records figures crossings cal-sweep clean
 
 all: logic model
 
@@ -66,6 +66,11 @@ flow:
 # distortion and noise records of the model at each corner, outside CI
 records: model
 	$(PYTHON) -m clinicfront.records
+
+# datasheet plots and row table from the last signoff run of the channel
+figures:
+	$(PYTHON) -m clinicfront.figures build/signoff/channel doc
+	$(PYTHON) -m clinicfront.figures table build/signoff/channel signoff/channel.limits.toml
 
 # block benches at the crossings of supply, temperature and passives, outside CI
 crossings:

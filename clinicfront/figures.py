@@ -1,14 +1,10 @@
 """Datasheet plots from the run folders of `signoff run signoff/channel.toml`."""
 import csv
 import sys
+import tomllib
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
-from clinicfront.measure import MeasureError, read_wrdata  # noqa: E402
+from clinicfront.measure import MeasureError, read_wrdata
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 LABELS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.6 V, 0 C", "ff_hot": "ff, 2.0 V, 70 C"}
@@ -37,7 +33,57 @@ def row_values(run, row):
     return values
 
 
+def worst(values, low, high):
+    """The value nearest its limit, or past it the farthest."""
+    def margin(value):
+        margins = []
+        if low is not None:
+            margins.append(value - low)
+        if high is not None:
+            margins.append(high - value)
+        return min(margins)
+    return min(values, key=margin)
+
+
+def limit_text(low, high):
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
+def row_table(run, limits):
+    """Markdown table of every row of the locked limits, worst at each corner, from the run's values.csv."""
+    with open(limits, "rb") as handle:
+        rows = [row for row in tomllib.load(handle)["spec"]]
+    path = Path(run) / "spec" / "values.csv"
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    with open(path) as handle:
+        lines = list(csv.DictReader(handle))
+    table = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | From |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        low, high = row.get("min"), row.get("max")
+        cells, sources = [], set()
+        for corner in CORNERS:
+            found = [line for line in lines if line["row"] == row["name"] and line["where"].split()[0] == corner]
+            if not found:
+                cells.append("")
+                continue
+            value = worst([float(line["value"]) for line in found], low, high)
+            cells.append(f"{value:.4g}")
+            sources.update(line["netlist"] for line in found)
+        if not any(cells):
+            raise MeasureError(f"{path} has no value of row {row['name']}")
+        source = ", ".join(sorted(sources))
+        table.append(f"| {row['name']} | {limit_text(low, high)} | {row.get('unit', '')} | {' | '.join(cells)} | {source} |")
+    return "\n".join(table)
+
+
 def figure():
+    # matplotlib only for the plots, so the table and its tests run without it
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
     fig, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
     axes.grid(True, which="both", linewidth=0.3)
     return fig, axes
@@ -55,7 +101,6 @@ def gain_plot(run, out):
     axes.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
-    plt.close(fig)
 
 
 def noise_plot(run, out):
@@ -68,7 +113,6 @@ def noise_plot(run, out):
     axes.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
-    plt.close(fig)
 
 
 def code_plot(run, out):
@@ -83,12 +127,17 @@ def code_plot(run, out):
     axes.legend(fontsize=8, loc="upper right")
     fig.tight_layout()
     fig.savefig(out)
-    plt.close(fig)
 
 
 def main(argv):
+    if len(argv) == 3 and argv[0] == "table":
+        try:
+            print(row_table(argv[1], argv[2]))
+        except MeasureError as error:
+            raise SystemExit(f"figures: {error}")
+        return
     if len(argv) != 2:
-        raise SystemExit("usage: figures.py RUN_FOLDER OUTPUT_FOLDER")
+        raise SystemExit("usage: figures.py RUN_FOLDER OUTPUT_FOLDER | figures.py table RUN_FOLDER LIMITS_TOML")
     run, out = argv
     Path(out).mkdir(parents=True, exist_ok=True)
     try:
