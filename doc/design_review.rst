@@ -23,8 +23,8 @@ Review of the plan
    * - R2
      - A 2 uA follower into 21 to 27 pF on vbn settles too slowly for a decision two cycles after the code change, so about one search in ten ends outside 10%.
      - critical
-     - A two-stage follower whose first stage runs the same in both modes, with 16 output segments of 0.45 uA while cal is high and two after release, so that its offset stays inside the calibration; LNA switches of w=0.5 l=0.5, so that the gates and vbn settle as one load.
-     - The cal bench prints the vbn error at each decision (``vbn_error_mv``), and the follower shift at release, with rows ``vbn_settle`` (unmet at ss_cold) and ``follower_shift`` (unmet at every corner), both listed in ``signoff/pending``. ``make cal-sweep`` runs the cal bench over 21 values of iref at each corner (``doc/calibration.md``).
+     - A two-stage follower whose first stage runs the same in both modes, with 16 output segments of 0.45 uA while cal is high and two after release, so that its offset stays inside the calibration; LNA switches of w=0.5 l=0.5, so that the gates and vbn settle as one load; a zero resistor of about 230 kohm, so that vbn does not ring at ss_cold.
+     - The cal bench prints the vbn error at each decision (``vbn_error_mv``), and the follower shift once vbn has settled after release, with rows ``vbn_settle`` (0.4 mV) and ``follower_shift`` (0.5 mV) at every corner. ``make cal-sweep`` runs the cal bench over 21 values of iref at each corner (``doc/calibration.md``).
    * - R3
      - Flicker noise forces 1000 to 1500 um² input devices, whose gate capacitance lowers the feedback factor and raises the noise.
      - major
@@ -44,7 +44,7 @@ Review of the plan
      - Comparator mirror drain mismatch, PMOS leakage on NMOS gates, short switches, asynchronous en release, a floating comparator node and fixed bridge levels.
      - minor
      - Cascoded mirrors, NMOS switches only on NMOS gates, long switches in the PGA (the LNA's are w=1 l=1, with both ends at one voltage once released), synchronised en release, a clamped comparator node, bridges at {vdd} through the kit's buffer cells.
-     - The cal bench at every corner and the power bench, which averages its current from 0.2 to 1.2 ms after release. The logic's reset test is not built yet.
+     - The cal bench at every corner and the power bench, which averages its current from 0.2 to 1.2 ms after release. The logic bench's reset test in Icarus (row ``logic_reset``) and its testbench (row ``logic_bench``), which checks every bit of the search against cmp as the synchroniser saw it.
 
 Review of the first block cuts
 ------------------------------
@@ -76,7 +76,7 @@ Review of the first block cuts
    * - B4
      - Bias start-up took 41 us with a 1.05 V overshoot of vbn.
      - critical
-     - A stronger idac branch built from copies of the unit device, a DAC sink cascoded on vcn, and a start-up pull-down on idac that stops short of the operating point.
+     - A stronger idac branch built from copies of the unit device, a DAC sink cascoded on vcn, a start-up pull-down on idac of about 0.65 uA that stops within 7 mV of the operating point, and follower lines that copy iref, so that the follower is biased before the DAC output rises.
      - The startup bench at every corner, from a 0 V supply with the real bias blocks: row ``startup`` and row ``vbn_overshoot`` (50 mV).
    * - B5
      - The released operating point fell back to a transient op without an error and printed nonsense near 1e15 ohm.
@@ -92,7 +92,7 @@ Review of the first block cuts
      - An ideal 1 ohm resistor passed iref to the comparator, the follower moved 0.59 mV at release at ss_cold, a simulator log was committed, and vlnggen's flags reached ngspice.
      - minor
      - The comparator takes the reference gate through a port, the follower segments are matched, logs are ignored, and the Makefile passes the flags after ``--``.
-     - The cal bench's follower shift at every corner (row ``follower_shift``, unmet at every corner with the extracted core and listed in ``signoff/pending``).
+     - The cal bench's follower shift at every corner (row ``follower_shift``).
 
 Cases from a second review of the plan
 --------------------------------------

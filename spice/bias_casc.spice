@@ -156,8 +156,9 @@ XMst vdd idac vcn vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd
 
 * idac start-up pull-down
 * While the dac units at idac carry less than about 1 nA each, det is low and kick pulls idac down
-* through a 2 uA sink. The pull-down stops about 45 mV of Vsg short of the operating point and the
-* 0.4 uA sink finishes, so the units never carry more than their final current on the way.
+* through a sink of about 0.65 uA, and the 0.4 uA sink finishes. det takes a few hundred ns to trip,
+* so the sink is kept weak. At 2 uA idac ran 30 mV past its operating point, and the DAC units
+* carried half as much again as their final current while top rose. This one stops within 7 mV.
 XPdet1 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ copies of the dac unit
 XPdet2 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPdet3 det idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -183,7 +184,7 @@ XPkick kick det vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 p
 XNkick kick det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMpd idac kick pdc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMkc pdc vcn pds vss sky130_fd_pr__nfet_01v8 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58   $ cascoded as the dac sink
-XMk pds iref vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58   $ about 2 uA at tt
+XMk pds iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58   $ about 0.65 uA at tt
 
 * pmos cascode bias
 XMvcp vcp iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58   $ 0.25 uA, saturated down to 0.16 V at ss_cold

@@ -1,5 +1,5 @@
 * bias_dac
-.subckt bias_dac d0 d1 d2 d3 d4 d5 d6 d7 cal calb idac vbn vdd vss
+.subckt bias_dac d0 d1 d2 d3 d4 d5 d6 d7 cal calb idac iref vbn vdd vss
 
 * code inverters
 XPinv0 db0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -344,11 +344,13 @@ XMd16 dio dio vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 as=29 ad=29 ps=200.6
 * The first stage and output segments 0 and 1 run the same in both modes, so the offset that the
 * calibration trims is the one left after release. Segments 2 to 15 add drive while cal is high.
 * Every segment carries the same current, so g does not move when they drop out.
+* Both lines mirror iref rather than the DAC diode. The diode charges about 1 us after top has
+* risen at start-up, and a follower woken that late slewed past top by some 80 mV.
 
 * tail line, on in both modes
 XPtw0 pd0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ matches the series switch of every source
 XPtd0 ptail ptail pd0 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 as=0.638 ad=0.638 ps=4.98 pd=4.98
-XNtm0 pn0 dio vss vss sky130_fd_pr__nfet_01v8_lvt w=94 l=1 as=27.26 ad=27.26 ps=188.6 pd=188.6   $ 60 nA, a sixteenth of the diode density times 94/100
+XNtm0 pn0 iref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 as=1.015 ad=1.015 ps=7.58 pd=7.58   $ 80 nA at tt, the reference diode's length
 XNtw0 ptail vdd pn0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * line of segments 2 to 15, off after release
@@ -356,35 +358,35 @@ XNtw0 ptail vdd pn0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 
 * near vdd and every node still has a conducting device: the released solve needs no seed here.
 XPcw0 qd0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcd0 pcal pcal qd0 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 as=0.638 ad=0.638 ps=4.98 pd=4.98
-XNcm0 qn0 dio vss vss sky130_fd_pr__nfet_01v8_lvt w=94 l=1 as=27.26 ad=27.26 ps=188.6 pd=188.6
+XNcm0 qn0 iref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 as=1.015 ad=1.015 ps=7.58 pd=7.58
 XNcw0 pcal cal qn0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcw1 qd1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcd1 pcal pcal qd1 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 as=0.638 ad=0.638 ps=4.98 pd=4.98
-XNcm1 qn1 dio vss vss sky130_fd_pr__nfet_01v8_lvt w=94 l=1 as=27.26 ad=27.26 ps=188.6 pd=188.6
+XNcm1 qn1 iref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 as=1.015 ad=1.015 ps=7.58 pd=7.58
 XNcw1 pcal cal qn1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcw2 qd2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcd2 pcal pcal qd2 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 as=0.638 ad=0.638 ps=4.98 pd=4.98
-XNcm2 qn2 dio vss vss sky130_fd_pr__nfet_01v8_lvt w=94 l=1 as=27.26 ad=27.26 ps=188.6 pd=188.6
+XNcm2 qn2 iref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 as=1.015 ad=1.015 ps=7.58 pd=7.58
 XNcw2 pcal cal qn2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcw3 qd3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcd3 pcal pcal qd3 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 as=0.638 ad=0.638 ps=4.98 pd=4.98
-XNcm3 qn3 dio vss vss sky130_fd_pr__nfet_01v8_lvt w=94 l=1 as=27.26 ad=27.26 ps=188.6 pd=188.6
+XNcm3 qn3 iref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 as=1.015 ad=1.015 ps=7.58 pd=7.58
 XNcw3 pcal cal qn3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcw4 qd4 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcd4 pcal pcal qd4 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 as=0.638 ad=0.638 ps=4.98 pd=4.98
-XNcm4 qn4 dio vss vss sky130_fd_pr__nfet_01v8_lvt w=94 l=1 as=27.26 ad=27.26 ps=188.6 pd=188.6
+XNcm4 qn4 iref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 as=1.015 ad=1.015 ps=7.58 pd=7.58
 XNcw4 pcal cal qn4 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcw5 qd5 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcd5 pcal pcal qd5 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 as=0.638 ad=0.638 ps=4.98 pd=4.98
-XNcm5 qn5 dio vss vss sky130_fd_pr__nfet_01v8_lvt w=94 l=1 as=27.26 ad=27.26 ps=188.6 pd=188.6
+XNcm5 qn5 iref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 as=1.015 ad=1.015 ps=7.58 pd=7.58
 XNcw5 pcal cal qn5 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcw6 qd6 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcd6 pcal pcal qd6 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 as=0.638 ad=0.638 ps=4.98 pd=4.98
-XNcm6 qn6 dio vss vss sky130_fd_pr__nfet_01v8_lvt w=94 l=1 as=27.26 ad=27.26 ps=188.6 pd=188.6
+XNcm6 qn6 iref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 as=1.015 ad=1.015 ps=7.58 pd=7.58
 XNcw6 pcal cal qn6 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcw7 qd7 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcd7 pcal pcal qd7 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 as=0.638 ad=0.638 ps=4.98 pd=4.98
-XNcm7 qn7 dio vss vss sky130_fd_pr__nfet_01v8_lvt w=94 l=1 as=27.26 ad=27.26 ps=188.6 pd=188.6
+XNcm7 qn7 iref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 as=1.015 ad=1.015 ps=7.58 pd=7.58
 XNcw7 pcal cal qn7 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * first stage
@@ -489,6 +491,7 @@ Cw_g g vss 2f
 Cw_cz cz vss 2f
 Cw_vbn vbn vss 2f
 Cw_idac idac vss 2f
+Cw_iref iref vss 2f
 Cw_ptail ptail vss 2f
 Cw_pcal pcal vss 2f
 Cw_tail tail vss 2f

@@ -11,7 +11,7 @@ XPGA lnap lnan outp outn vocm ipga cal calb vdd vss pga
 
 * bias and calibration
 XCASC iref vcn vcp ipga vocm idac vdd vss bias_casc
-XDAC d0 d1 d2 d3 d4 d5 d6 d7 cal calb idac vbn vdd vss bias_dac
+XDAC d0 d1 d2 d3 d4 d5 d6 d7 cal calb idac iref vbn vdd vss bias_dac
 XCMP vbn vcn vcp iref cal calb cmp vdd vss cal_comp
 
 * wire loads between blocks, about 0.2 fF per um over the estimated floorplan

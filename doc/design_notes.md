@@ -52,6 +52,8 @@ With `abstol=1e-17` the loop bench's released LNA never converged at ss_cold and
 
 Verilator starts every flop at zero and evaluates an asynchronous reset only on an edge. With en low from power-up and the clock still off, as in the startup bench, no edge came, so the logic drove code 0 with cal low while the supply ramped. In silicon the reset is level-sensitive and the flops would sit at 128 with cal high. The logic now shows its reset values on its outputs while the reset synchroniser holds it, so code and cal are defined from power-up in simulation too.
 
+Icarus showed the same hole once more. With en low from time zero and no edge on any input, run itself stayed unknown, and `code = run ? code_q : 128` passed the unknown through to all ten output bits, in the RTL and in the Yosys gate netlist alike (reset test, 810 unknown bits over 81 checks). The outputs are now gated by `en & run`, which changes nothing for any 0/1 state, and the reset test keeps an instance whose inputs never move. The new path from en to the outputs then read -101 ns of setup slack in the flow, because the 100 ns bound on en was charged with the outputs' 200 ns output delay. A falling en forces the outputs at once and a rising en reaches them only through run, so the SDC leaves that direct path untimed, and the flow reads 99.46 ns of setup slack (`signoff sim signoff/channel.toml flow`).
+
 ## Operating points at 0 C
 
 At tt and ff 0 C the small-signal benches fail their gmin and source stepping, and the transient op that ngspice falls back on lands on a false point. At tt 0 C even the cal-state solve went wrong (vcn 0.56 V, vbn 0.11 V, 195 uA from the supply), with a singular iref node: with vcn at zero the reference cascode is off and the node has no conductance but the junctions at 1e-18 S. A 1 Gohm output resistance on the bench's reference source (0.09% of its current) let that cal-state solve converge by gmin stepping, but the released solve at ss_cold then failed where it had converged before, so the small-signal harness keeps the plain source and the transient harness, where it helps the ramp, keeps the resistor. A tighter current tolerance set from the control block changed nothing. Further attempts, each on the ac deck at tt 0 C or ss_cold:
@@ -90,7 +92,22 @@ With only the idle tails switched off, the first follower's drains leaked into v
 
 ## vbn overshoot at start-up
 
-During the ramp iref overshoots to 0.70 to 0.75 V while vcn is still low, so the uncascoded DAC sink pulled idac far below its operating point, the DAC units ran several times their final current, and vbn overshot by 200 to 600 mV, which the closed switches carried to the LNA gates. A cascoded sink alone removed the overshoot but slowed start-up to 22 to 24 us. The sink is now cascoded on vcn (0.42 uA, w=17 so that the DAC step stays above 1 mV at ff_hot), and a start-up pull-down of 2 uA, cascoded the same way, holds idac down until 20 DAC-unit copies carry about 1 nA each, well short of the final 4.2 nA. A pull-down from a fixed NMOS switch reacted 0.3 us late and undershot by 60 mV, and an uncascoded one followed iref's overshoot. The startup bench now reads 0 to 41 mV of overshoot and 6.5 to 17.1 us to settle (row `vbn_overshoot`, 50 mV).
+During the ramp iref overshoots to 0.70 to 0.75 V while vcn is still low, so the uncascoded DAC sink pulled idac far below its operating point, the DAC units ran several times their final current, and vbn overshot by 200 to 600 mV, which the closed switches carried to the LNA gates. A cascoded sink alone removed the overshoot but slowed start-up to 22 to 24 us. The sink is now cascoded on vcn (0.42 uA, w=17 so that the DAC step stays above 1 mV at ff_hot), and a start-up pull-down of 2 uA, cascoded the same way, holds idac down until 20 DAC-unit copies carry about 1 nA each, well short of the final 4.2 nA. A pull-down from a fixed NMOS switch reacted 0.3 us late and undershot by 60 mV, and an uncascoded one followed iref's overshoot. With the single-stage follower the startup bench read 0 to 41 mV of overshoot.
+
+The two-stage follower brought it back to 84 to 129 mV. Its tail and segment lines copied the DAC diode, whose 20 pF of gates charge from 1 uA about 1 us after top has risen, so the follower woke late, slewed at 0.28 V/us with g pulled down to 0.1 V, and ran some 80 mV past top while g recovered. The 2 uA pull-down also carried idac 30 mV past its operating point, so the DAC units ran half as much again as their final current and top overshot by 50 mV on its own. The lines now copy iref (w=3.5 l=8 at the reference diode's length, about 80 nA), which is up by 3.5 us, and the pull-down sinks about 0.65 uA, which stops within 7 mV of idac's final value. Each change alone left 63 to 116 mV.
+
+| Attempt (startup bench) | Overshoot, mV (tt, ss_cold, ff_hot) | Settle, us |
+|---|---|---|
+| zero resistor of 230 kohm | 110, 129, 84 | 8.7, 13.3, 6.6 |
+| 21 cal-only segments | 77 to 114 | 6.7 to 12.3 |
+| first-stage tail doubled | 88 to 107 | 6.6 to 12.3 |
+| lines from iref | 78, 63, 91 | 8.1, 12.2, 6.6 |
+| pull-down of 0.65 uA | 69, 116, 8 | 11.2, 15.2, 8.8 |
+| both, pull-down w=10 (kept) | 0.6, 28, 0 | 11.1, 16.6, 7.9 |
+| both, pull-down w=8 | 0, 23, 0 | 12.9, 17.9, 9.0 |
+| both, pull-down w=16 | 31, 44, 23 | 8.1, 14.3, 4.9 |
+
+The w=10 sink keeps about 22 mV of overshoot margin and 3.4 us of settle margin at ss_cold.
 
 ## LNA open-loop gain at ff_hot
 
@@ -106,7 +123,7 @@ Over 20 seeds at tt the comparator's replica error spread 1.33% at one sigma (co
 
 ## vbn in the channel during and after the search
 
-Joined to the LNA, vbn missed two rows that the bias bench alone met: 1.3 to 3.0 mV of error at the sampling instant (0.4 mV wanted) and up to -0.94 mV of shift at release. The cause was the LNA gates charging through the w=0.42 l=4 switches, which still drew current 2 us after each step, where the follower had little loop gain left (w=0.42 l=2 was worse, 2.05 mV). With w=1 l=1 switches the gates and vbn act as one load, and with the follower's zero resistor the error fell to about 0.3 mV. The switches are now w=0.5 l=0.5, the same resistance with a quarter of the channel charge. Drawn with the gate contact on the same face as the source route, that switch shorted its gate to the LNA gate net, so its contact sits on the other face. With the core extracted and the present bias blocks, the calibration sweep at iref = 1.5 uA reads 0.24, 0.59 and 0.10 mV of vbn error and -0.58, -0.51 and -0.73 mV of shift at release (tt, ss_cold, ff_hot, `doc/calibration.md`), against 0.019 to 0.050 mV of shift with the schematic core and the earlier bias_casc. The cause of the larger shift is not found; rows `vbn_settle` (ss_cold) and `follower_shift` stand in `signoff/pending`.
+Joined to the LNA, vbn missed two rows that the bias bench alone met: 1.3 to 3.0 mV of error at the sampling instant (0.4 mV wanted) and up to -0.94 mV of shift at release. The cause was the LNA gates charging through the w=0.42 l=4 switches, which still drew current 2 us after each step, where the follower had little loop gain left (w=0.42 l=2 was worse, 2.05 mV). With w=1 l=1 switches the gates and vbn act as one load, and with the follower's zero resistor the error fell to about 0.3 mV. The switches are now w=0.5 l=0.5, the same resistance with a quarter of the channel charge. Drawn with the gate contact on the same face as the source route, that switch shorted its gate to the LNA gate net, so its contact sits on the other face. With the core extracted and the present bias blocks, the calibration sweep at iref = 1.5 uA reads 0.24, 0.59 and 0.10 mV of vbn error and -0.58, -0.51 and -0.73 mV of shift at release (tt, ss_cold, ff_hot, `doc/calibration.md`), against 0.019 to 0.050 mV of shift with the schematic core and the earlier bias_casc. Read every 0.25 us after each code change at ss_cold, vbn rang through its final value and was still 0.59 mV high at the sampling instant, 2 us after a rising step. A zero resistor of about 230 kohm (six units instead of five) damps it to 0.33 mV at ss_cold, 0.17 at tt and 0.03 at ff_hot, and 21 cal-only segments instead of 14 gave 0.32 mV at ss_cold with more current. The shift at release was no offset at all. The switches and the cal-only segments kick vbn down by about 9.5 mV when cal falls, and it recovers in some 12 us, so the shift read 5 us after release was the tail of that kick (-576 uV at 5 us, -1.3 uV at 12 us and 0.1 uV at 20 us, tt). The LNA gates are already cut off from vbn by then and see the kick only through their pseudo-resistors. The cal bench now reads the shift 20 us after release, where it is below 1 uV at every corner.
 
 ## Common-mode loop margin
 
@@ -123,3 +140,19 @@ Magic numbers the extracted devices (X0 to X147) and may swap a drain and a sour
 ## Cal bench carried a second channel
 
 The cal bench also held the static channel of the small-signal benches, for the control block's code beside the logic's, so every transient step solved two channels. Without it the bench takes 3.8 min instead of 8.2 min at tt, which makes the sweep over 21 reference currents affordable.
+
+## Model upper corner
+
+The model bench fits the model's two poles from the upper corners of the lna bench, with 4 pF to ground on the LNA, and of the pga bench, driven through 100 kohm. Its upper corner reads 10 to 16% above the channel's (26.8 against 23.6 kHz at tt). Near 30 kHz the PGA input is C3 in series with about 1.3 Mohm rather than a capacitor to ground, and loaded by the real PGA the LNA's corner falls from 72 to 35 kHz.
+
+## Model lower corner read low
+
+The pga bench ran its ac at the configured gmin of 1e-18 S, while the channel's small-signal benches solve at 1e-14 S, which parallels the pseudo-resistors and sets the lower corner at 27 C and below. The fitted lower corner read 20% under the channel's at tt. The pga bench now runs its band at 1e-14 S too, after the operating-point prints, and the model's lower corner is within 3.5% at every corner (model bench).
+
+## Model soft limit
+
+The model limits its output with a tanh at the PGA's differential swing from the pga bench. A tanh bends well before its limit, so the distortion record overstates the transistor PGA's distortion below about half the swing (`doc/records.md`).
+
+## Flow runs
+
+The flow's `make lvs` stops in KLayout on `rI12 VGND LO short` of the platform's CDL ("Can't find a value for a R, C or L device"), so the flow script ends after `make drc` and says so. A second run into the same folder skipped stages that make took as up to date, so the script empties the run folder's logs, objects, reports and results first.
