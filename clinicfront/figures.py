@@ -89,28 +89,31 @@ def figure():
     return fig, axes
 
 
-def gain_plot(run, out):
+def corner_plot(run, bench, name, scale, ylabel, logarithmic):
+    """One curve a corner, from the wrdata file that a bench writes in each run folder."""
     fig, axes = figure()
     for corner in CORNERS:
-        freq, data = read_wrdata(run_file(run, "ac", corner, "ac.dat"), 1)
-        axes.semilogx(freq, data[:, 0], label=LABELS[corner])
-    axes.set_xlim(0.1, 1e6)
-    axes.set_ylim(0, 65)
+        freq, data = read_wrdata(run_file(run, bench, corner, name), 1)
+        axes.plot(freq, data[:, 0] * scale, label=LABELS[corner])
+    axes.set_xscale("log")
+    if logarithmic:
+        axes.set_yscale("log")
     axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Differential gain (dB)")
+    axes.set_ylabel(ylabel)
     axes.legend(fontsize=8)
+    return fig, axes
+
+
+def gain_plot(run, out):
+    fig, axes = corner_plot(run, "ac", "ac.dat", 1, "Differential gain (dB)", False)
+    axes.set_xlim(0.01, 1e6)
+    axes.set_ylim(0, 65)
     fig.tight_layout()
     fig.savefig(out)
 
 
 def noise_plot(run, out):
-    fig, axes = figure()
-    for corner in CORNERS:
-        freq, data = read_wrdata(run_file(run, "noise", corner, "noise.dat"), 1)
-        axes.loglog(freq, data[:, 0] * 1e9, label=LABELS[corner])
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Input noise (nV/rtHz)")
-    axes.legend(fontsize=8)
+    fig, axes = corner_plot(run, "noise", "noise.dat", 1e9, "Input noise (nV/rtHz)", True)
     fig.tight_layout()
     fig.savefig(out)
 
