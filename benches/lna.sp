@@ -1,6 +1,9 @@
 LNA block bench
 .option num_threads=1
+* With the PGA as the load, the cal-state solves at ss_cold need more Newton steps than the default 100.
+.option itl1=1000
 .include spice/lna.spice
+.include spice/pga.spice
 
 * supplies and biases
 Vdd vdd 0 {vdd}
@@ -27,10 +30,21 @@ R1n en e1n 10k noisy=0
 R2n e1n inn 10meg noisy=0
 C1n e1n inn 1n
 
-* device under test, loaded by the PGA input arrays
+* device under test, loaded by the PGA and its sampling capacitors
 XLNA inp inn outp outn vbn vcn vcp cal calb vdd vss lna
-CLp outp pga 4p
-CLn outn pga 4p
+* Near the upper corner the PGA input is C3 in series with about 1.3 Mohm, not 4 pF to ground,
+* so the LNA drives the whole PGA. The PGA has a supply of its own, which keeps it out of the vbn search,
+* and is biased as in the pga bench.
+Vddpga vddpga 0 {vdd}
+Vpgaocm pgaocm 0 0.7
+Ipgabias pgabias 0 0.5u
+XPGA outp outn pgap pgan pgaocm pgabias cal calb vddpga vss pga
+CPGAp pgap 0 2p
+CPGAn pgan 0 2p
+* The PGA's gates hang on up to 1e15 ohm, and without seeds the solves at ss_cold fall back to transient ones.
+.nodeset v(pgap)=0.7 v(pgan)=0.7 v(xpga.gp)=0.7 v(xpga.gn)=0.7 v(xpga.midp)=0.7 v(xpga.midn)=0.7
+.nodeset v(xpga.xrp1.k1)=0.7 v(xpga.xrp1.m)=0.7 v(xpga.xrp1.k2)=0.7 v(xpga.xrp2.k1)=0.7 v(xpga.xrp2.m)=0.7 v(xpga.xrp2.k2)=0.7
+.nodeset v(xpga.xrn1.k1)=0.7 v(xpga.xrn1.m)=0.7 v(xpga.xrn1.k2)=0.7 v(xpga.xrn2.k1)=0.7 v(xpga.xrn2.m)=0.7 v(xpga.xrn2.k2)=0.7
 
 * open loop copy, gates driven through 1 F and held at DC by 1e9 H
 Vddol vddol 0 {vdd}
@@ -114,6 +128,10 @@ echo "lna_gp_offset_n_mv = $&gpoffn"
 echo "lna_out_v = $&vop"
 echo "lna_nmos_drain_v = $&vxn"
 echo "lna_pmos_drain_v = $&vxp"
+let loadgp = (v(xpga.gp) - v(pgan))*1e3
+let loadgn = (v(xpga.gn) - v(pgap))*1e3
+echo "lna_load_gate_offset_p_mv = $&loadgp"
+echo "lna_load_gate_offset_n_mv = $&loadgn"
 let ol1=v(outol)
 let ol2=v(xol.xpp)
 let ol3=v(xol.xnp)

@@ -15,13 +15,15 @@ Ibias ibias 0 0.5u
 Vcal cal 0 {vdd*calhigh}
 Vcalb calb 0 {vdd*(1-calhigh)}
 
-* differential drive at 1.0 V through 100 kohm
+* differential drive at 1.0 V through the LNA's output resistance
+* The LNA's closed-loop output resistance, 1/(beta gm), is 430 to 525 kohm a side over the corners.
+* With C3 it sets a pole that lowers the channel's upper corner, so the drive carries it.
 Vcm cm 0 1.0
 Vin d 0 dc 0 ac 1 sin(0 0 1k)
 Ep srcp cm d 0 0.5
 En srcn cm d 0 -0.5
-Rp srcp inp 100k noisy=0
-Rn srcn inn 100k noisy=0
+Rp srcp inp 470k noisy=0
+Rn srcn inn 470k noisy=0
 
 XPGA inp inn outp outn vocm ibias cal calb vdd vss pga
 
