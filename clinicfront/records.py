@@ -140,6 +140,17 @@ def noise(corner, parameters):
     return freq, measured, expected, ratios, rms
 
 
+def finish(plt, figure, axes, xlabel, ylabel, title, path):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(ROOT / path)
+    plt.close(figure)
+
+
 def plots(distortions, spectrum, stamp):
     import matplotlib
     matplotlib.use("Agg")
@@ -148,28 +159,15 @@ def plots(distortions, spectrum, stamp):
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for corner, rows in distortions.items():
         axes.loglog([row[0] for row in rows], [row[2] for row in rows], marker="o", label=corner)
-    axes.set_xlabel("Input, mVpp at 1 kHz")
-    axes.set_ylabel("THD, %")
-    axes.set_title(f"Model distortion, make records {stamp}", fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc/model_thd.png")
-    plt.close(figure)
+    finish(plt, figure, axes, "Input, mVpp at 1 kHz", "THD, %", f"Model distortion, make records {stamp}", "doc/model_thd.png")
 
     freq, measured, expected = spectrum
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     keep = (freq >= 10) & (freq <= 20e3)
     axes.loglog(freq[keep], measured[keep] * 1e6, label="transient record, Welch", linewidth=0.8)
     axes.loglog(freq[keep], expected[keep] * 1e6, label=".noise", linewidth=1.5)
-    axes.set_xlabel("Frequency, Hz")
-    axes.set_ylabel("Output density, uV/rtHz")
-    axes.set_title(f"Model output noise at tt, make records {stamp}", fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc/model_noise.png")
-    plt.close(figure)
+    finish(plt, figure, axes, "Frequency, Hz", "Output density, uV/rtHz", f"Model output noise at tt, make records {stamp}",
+           "doc/model_noise.png")
 
 
 def write(parameters, distortions, noises, stamp):

@@ -28,7 +28,8 @@ def main():
              "The cal bench runs the whole channel with the logic through d_cosim, from a supply ramp through",
              "the 40-cycle search. Error is the replica current against iref just before cal falls; LNA sides",
              "is their current 20 us after release against four times iref; vbn error is the worst at any",
-             "decision against its value 2 us later.", "",
+             "decision against its value 2 us later; release shift is vbn 20 us after release against its",
+             "value just before.", "",
              "| Corner | Worst error, % | Worst LNA sides, % | Runs |", "|---|---|---|---|"]
     tables = []
     for corner in CORNERS:

@@ -40,7 +40,7 @@ The drawn core (17,475 um2, `doc/lna_core.png`) passes the kit's KLayout DRC dec
 
 ## Tools
 
-The project needs ngspice (with d_cosim and OSDI), OpenVAF, Verilator, Icarus Verilog and Yosys for the logic testbenches, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout for the logic's flow, Python 3 with NumPy, pytest and gdstk, KLayout's Python module for the picture of the core, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice (with d_cosim and OSDI), OpenVAF, Verilator, Icarus Verilog and Yosys for the logic testbenches, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout for the logic's flow, Python 3 with NumPy, pytest and gdstk, KLayout's Python module for the picture of the core, matplotlib for the datasheet plots and the model records, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Use
 
@@ -56,6 +56,7 @@ The project needs ngspice (with d_cosim and OSDI), OpenVAF, Verilator, Icarus Ve
 | `make cal-sweep` | runs the cal bench over 21 reference currents from 0.8 to 1.2 times 1.5 uA at each corner and writes `doc/calibration.md` (outside CI, about 45 minutes on 6 cores) |
 | `make flow` | takes cal_sar through the stock OpenROAD flow on sky130hd at 1 MHz with the slow and fast cell libraries and a 5% derate into `build/flow`, and prints its routing and DRC violations, worst slack and power (the `flow` bench runs the same script) |
 | `make records` | fits the model at each corner with the model bench, runs its distortion and noise records, and writes `doc/records.md` with two plots (outside CI, matplotlib) |
+| `make figures` | draws the datasheet's gain, noise and trim-code plots into `doc/` from the run folders of the last `signoff run signoff/channel.toml`, and prints the table of the specification's rows at each corner (matplotlib) |
 | `make crossings` | runs the block benches at ss 70 C 1.6 V, ff 0 C 2.0 V, ff 70 C 1.6 V and with the passives against the transistors, and writes `doc/crossings.md` (outside CI) |
 
 CI runs `bash .ci/run`, which installs NumPy, pytest and gdstk and calls `make check`. On 8 cores the whole of it took 7 min 15 s and 7 min 49 s in two runs on fresh clones on 2026-12-23; `signoff run` ended SIGNOFF OPEN on the channel and SIGNOFF PASS on the drawn core.
@@ -68,7 +69,7 @@ CI runs `bash .ci/run`, which installs NumPy, pytest and gdstk and calls `make c
 | `model/` | `channel.va`, the Verilog-A model of the calibrated signal path |
 | `rtl/` | `cal_sar.sv` and its d_cosim wrapper |
 | `benches/` | ngspice decks: the channel benches (ac, noise, cmrr, cal, power, function, startup, loop) with their shared harnesses and control blocks, and the block benches (lna, pga, bias, comp, and pga_loop, which no row uses) |
-| `clinicfront/` | `measure.py`, the band-edge, noise, CMRR and sine-fit code that the benches run as post scripts, the model bench with its fitting code, and the model records |
+| `clinicfront/` | `measure.py`, the band-edge, noise, CMRR and sine-fit code that the benches run as post scripts, the model bench with its fitting code, the model records, and `figures.py`, which makes the datasheet's plots and row table |
 | `gmid/` | the gm/ID generator and the tables it wrote |
 | `layout/` | `lna_core.py`, the gdstk drawing of the LNA core, and `plot.py`, which renders it |
 | `sweeps/` | the calibration sweep and the crossings run, with the configuration of the passive corners |
@@ -76,4 +77,4 @@ CI runs `bash .ci/run`, which installs NumPy, pytest and gdstk and calls `make c
 | `tests/` | pytest cases of the measurement code, and `faults/`, the deliberate test bugs that the sign-off plants in a copy |
 | `flow/` | `run.py`, which runs the stock OpenROAD flow and reads its reports, and the flow configuration and SDC of cal_sar |
 | `signoff/` | the locked limits copy, the channel configuration (kind models), the drawn core's configuration (kind analog) and the pending list |
-| `doc/` | design notes, the design review table, the calibration sweep and crossings records, and the picture of the drawn core |
+| `doc/` | the datasheet, design notes, the design review table, the calibration sweep, crossings and model records, and the plots |
