@@ -20,7 +20,7 @@ The small-signal benches reach the calibrated state with the same search in thei
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml` in CI on a fresh clone on 2026-12-23, over tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (2.0 V, 70 C) unless a row says otherwise. lna_core is simulated from its drawing, extracted by Magic with wiring capacitance (`signoff/lna_core.toml`); every other block is simulated from its schematic. The result is the worst corner.
+Figures from `signoff run signoff/channel.toml` on 2026-12-23, which ended SIGNOFF PASS, over tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (2.0 V, 70 C) unless a row says otherwise. lna_core is simulated from its drawing, extracted by Magic with wiring capacitance (`signoff/lna_core.toml`); every other block is simulated from its schematic. The result is the worst corner. `doc/datasheet.md` gives every row at each corner.
 
 | Figure | Specification | Result | Source |
 |---|---|---|---|
@@ -28,15 +28,18 @@ Figures from `signoff run signoff/channel.toml` in CI on a fresh clone on 2026-1
 | Input noise, 10 Hz to 10 kHz | at most 6 uVrms | 3.63 uVrms worst (ff_hot), 3.30 at tt | noise bench, extracted core |
 | Upper corner | at least 10 kHz | 22.2 kHz worst (ss_cold) | ac bench, extracted core |
 | Lower corner, also at 0 and 70 C | at most 10 Hz | 5.07 Hz worst (ff_hot 70 C), 0.060 Hz at tt | ac bench, extracted core; below 27 C it reads high, see `doc/design_notes.md` |
-| Calibration error | within 10% | 2.31% worst (ss_cold); 2.65% worst over 21 values of iref at each corner | cal bench with the logic, extracted core; `doc/calibration.md` |
+| Calibration error | within 10% | 2.30% worst (ss_cold); 2.65% worst over 21 values of iref at each corner | cal bench with the logic, extracted core; `doc/calibration.md` |
 | CMRR at 1 kHz, worst of 20 | at least 50 dB | 61.8 dB at tt | cmrr bench, extracted core |
-| Power at 1.8 V, 27 C | at most 30 uW | 25.0 uW worst (ff process) | power bench with the logic, extracted core |
-| Gain in transient with the logic | 60 dB within 1.5 dB | 59.50 dB worst (ss_cold), 59.51 dB at tt | function bench, extracted core |
+| Power at 1.8 V, 27 C | at most 30 uW | 25.0 uW worst (ff process), and 1.80 uW in the logic | power bench with the logic, extracted core; flow bench |
+| Gain in transient with the logic | 60 dB within 1.5 dB | 59.50 dB worst | function bench, extracted core |
 | Phase margin, LNA, PGA, CMFB | at least 45 degrees | 114, 111 and 57 degrees worst | loop bench, extracted core |
-| Start-up from a 0 V supply | at most 20 us | 13.2 us worst (ss_cold) | startup bench, extracted core |
+| Start-up from a 0 V supply | at most 20 us | 16.6 us worst (ss_cold) | startup bench, extracted core |
+| Model midband gain against the transistors | within 0.5 dB | 0.014 dB worst (ss_cold) | model bench, model fitted from the block benches |
+| Logic testbench failures and unknown outputs after reset | none | none | logic bench, RTL and gates in Icarus |
+| Logic routing and DRC violations, worst slack | none, at least 0 ns | none, 99.46 ns setup and 0.08 ns hold | flow bench, stock OpenROAD flow on sky130hd |
 | LNA open-loop gain, drawn core alone | at least 72 dB (row of our own) | 73.37 dB worst (ff_hot); `signoff run signoff/lna_core.toml` ends SIGNOFF PASS | lna bench, extracted core |
 
-The drawn core (17,475 um2, `doc/lna_core.png`) passes the kit's KLayout DRC deck and Magic's full rules with no error, and its extraction matches the schematic in netgen. Rows that are not met, and every part of the specification that is not built yet, stand in `signoff/pending` with their reasons. The design failures are in `doc/design_notes.md`, the review findings with the bench that covers each in `doc/design_review.rst`, and the block benches at the crossings of supply, temperature and passives in `doc/crossings.md`.
+The drawn core (17,475 um2, `doc/lna_core.png`) passes the kit's KLayout DRC deck and Magic's full rules with no error, and its extraction matches the schematic in netgen. The sign-off plants four faults in copies of the project, and each is caught: a PGA switch body on vss (row `pga_gate_offset_p_ss70`), a missing C2 unit in the LNA (row `model_midband`, on the model's fitted gain), a dropped gate contact in the drawn core (LVS), and a search that reads cmp before its synchroniser (row `logic_bench`). `signoff/pending` is empty. The design failures are in `doc/design_notes.md`, the review findings with the bench that covers each in `doc/design_review.rst`, and the block benches at the crossings of supply, temperature and passives in `doc/crossings.md`.
 
 ## Tools
 

@@ -1,0 +1,110 @@
+# clinicfront neural recording channel
+
+clinicfront is a fully differential recording channel for neural signals on SKY130. It takes two electrode inputs and drives the 2 pF sampling capacitors of an on-chip ADC with 60 dB of gain over 10 Hz to 10 kHz, at 3.3 uVrms of input noise and 25 uW. A current-reuse inverter LNA (34 dB) feeds a folded-cascode PGA (26 dB). Every bias and feedback resistor is a pseudo-resistor, which the channel shorts while it calibrates. At power-up the calibration logic trims the LNA's bias with an 8-bit DAC until a half-size replica of one LNA side carries the reference current, so noise and bandwidth hold from 0 to 70 C and from 1.6 to 2.0 V.
+
+The channel comes as two parts. `channel` is the analog macro (`spice/channel.spice` with its blocks, lna_core drawn in `layout/lna_core.py`), and `cal_sar` is the calibration logic (`rtl/cal_sar.sv`), which goes through the standard-cell flow. A Verilog-A model of the calibrated signal path (`model/channel.va`) stands in for the channel in long system simulations.
+
+![Drawn LNA core, 17,475 um2](lna_core.png)
+
+## Pins
+
+| channel pin | Direction | Description |
+|---|---|---|
+| inp, inn | input | electrode inputs, AC coupled through 10 pF on each LNA gate |
+| outp, outn | output | differential output, common mode near 0.7 V, for a 2 pF load on each side |
+| iref | input | reference current of 1.5 uA into the channel, from vdd |
+| d0 to d7 | input | bias code from cal_sar, d7 the most significant bit |
+| cal | input | high while calibrating: shorting switches closed, replica and comparator on |
+| cmp | output | high when the replica current exceeds iref, valid while cal is high |
+| vdd, vss | supply | 1.6 to 2.0 V |
+
+| cal_sar pin | Direction | Description |
+|---|---|---|
+| clk | input | 1 MHz clock, needed only while cal is high |
+| en | input | low resets the logic at once, and a rising edge starts a calibration on the clock |
+| cmp | input | comparator decision, taken through a two-flop synchroniser |
+| code[7:0] | output | 128 while en is low, then the search result, held until en falls |
+| cal | output | high while en is low and for the 40 cycles of the calibration |
+| done | output | high while the code is held |
+
+cal_sar's code and cal drive the channel's d0 to d7 and cal through buffers of the standard-cell library, and the channel's cmp goes back to cal_sar.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply vdd | 1.6 to 2.0 V |
+| Temperature | 0 to 70 C |
+| Reference current iref | 1.5 uA; the calibration holds within 10% from 1.2 to 1.8 uA |
+| Clock | 1 MHz with edges of 5 ns or less |
+| Load | 2 pF on each output |
+| Electrode | 10 kohm in series with 1 nF parallel to 10 Mohm, on each input |
+| Wait from the supply to the rising en | at least 50 ms |
+| Common-mode interference at the electrodes | below 5 mV peak |
+
+The wait before en is five time constants of the electrode. While en is low the switches are closed and the supply's rise charges both C1 arrays of each side through the electrode, about 15 pC, which is a 15 mV common-mode step on a 1 nF electrode. Released before that step has decayed, the pseudo-differential LNA would amplify its tail by 50 and clip its outputs. An electrode with a longer time constant needs a wait of five of its own time constants.
+
+## Calibration sequence
+
+1. Apply vdd and iref with en low. cal_sar holds code 128 with cal high from the start, so the shorting switches are closed and the bias settles within 17 us.
+2. Keep en low for at least 50 ms, then raise it. The clock must run from then on.
+3. The logic leaves reset on the second clock edge and runs an MSB-first search, four cycles a bit. Each trial bit is kept when cmp, sampled two cycles after the code change, is low.
+4. Eight cycles settle the LNA at the final code. Cal falls at cycle 40, the switches open, the replica and comparator turn off, and done rises.
+5. The code is held while en stays high, and the clock may stop. To calibrate again, take en low and raise it again.
+
+## Characteristics
+
+All figures come from `signoff run signoff/channel.toml` on 2026-12-23, which ended SIGNOFF PASS. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot (ff, 2.0 V, 70 C, resistors and capacitors low). The transistor rows simulate lna_core extracted from its drawing by Magic with wiring capacitance, and every other block from its schematic with estimated wire loads. The table gives the worst figure at each corner, printed by `make figures` from the run's folders.
+
+| Row | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| Midband gain at 1 kHz | 58.5 to 61.5 dB | 59.52 | 59.51 | 59.51 | ac bench, extracted core |
+| Input noise, 10 Hz to 10 kHz | at most 6 uVrms | 3.30 | 3.11 | 3.63 | noise bench, extracted core |
+| Upper -3 dB corner into 2 pF | at least 10 kHz | 23.6 | 22.2 | 24.6 | ac bench, extracted core |
+| Lower -3 dB corner, worst of 0, 27 and 70 C | at most 10 Hz | 4.38 | 3.82 | 5.07 | ac bench, extracted core |
+| Replica current against iref after calibration | within 10% | 0.31 | 2.30 | 0.44 | cal bench with the logic, extracted core |
+| CMRR at 1 kHz, worst of 20 mismatch samples | at least 50 dB | 61.8 | | | cmrr bench, extracted core |
+| Supply power at 1.8 V and 27 C | at most 30 uW | 24.5 | 24.2 | 25.0 | power bench with the logic, extracted core |
+| Gain of a 1 kHz tone after power-up and calibration | 58.5 to 61.5 dB | 59.50 | 59.50 | 59.53 | function bench with the logic, extracted core |
+| LNA loop phase margin | at least 45 degrees | 117 | 120 | 114 | loop bench, extracted core |
+| PGA loop phase margin | at least 45 degrees | 112 | 111 | 112 | loop bench, extracted core |
+| PGA common-mode loop phase margin | at least 45 degrees | 59.2 | 60.8 | 57.2 | loop bench, extracted core |
+| Bias settled after a supply ramp from 0 V | at most 20 us | 11.1 | 16.6 | 7.9 | startup bench, extracted core |
+| Model midband gain against the transistors | within 0.5 dB | 0.011 | 0.014 | 0.006 | model bench, model against extracted core |
+| Logic testbench failures | 0 | 0 | | | logic bench, RTL and gates in Icarus |
+| Unknown logic outputs after reset | 0 | 0 | | | logic bench, RTL and gates in Icarus |
+| Routing and DRC violations of the logic | 0 | 0 | | | flow bench, OpenROAD |
+| Worst setup slack, slow and fast, 5% derate | at least 0 ns | 99.46 | | | flow bench, OpenROAD |
+| Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.08 | | | flow bench, OpenROAD |
+| Input noise at typical (stretch) | at most 4 uVrms | 3.30 | | | noise bench, extracted core |
+| Lower corner at typical (stretch) | at most 1 Hz | 0.060 | | | ac bench, extracted core |
+
+The lower corner moves about a hundredfold over the corners with the pseudo-resistors, from 0.016 Hz at ss_cold to 5.07 Hz at ff_hot and 70 C. The small-signal benches solve at a gmin of 1e-14 S, which parallels the pseudo-resistors, so below 27 C the lower corner reads high, on the safe side. ngspice's devices are silent in transient, so the noise figures come from `.noise` in the calibrated state with the switches open, and the source's own noise excluded.
+
+The logic's own power is 1.80 uW, the larger of the flow's two corners (ss, 1.60 V, 100 C), with the clock at 1 MHz and the inputs at 0.1 transitions a cycle. It adds to the 24.5 uW of the transistors at tt, which the power bench measures without it because d_cosim draws no supply current. With the clock stopped after calibration the logic draws only its leakage.
+
+## Curves
+
+![Differential gain against frequency at the three corners](gain.png)
+
+![Input-referred noise density at the three corners](noise.png)
+
+![Trim code found by the logic at each corner](trim_code.png)
+
+The plots are drawn from the same run by `make figures`. The trim code stays inside the range of 16 to 239 with room for the reference and mismatch. Over iref from 1.2 to 1.8 uA it spans 85 to 163 over the three corners, and the calibration error stays within 2.65% (`doc/calibration.md`).
+
+## Model
+
+`model/channel.va` holds the differential gain, a first-order lower corner, the LNA and PGA poles, an input offset, the input noise density as a white floor with a 1/f corner, and a soft output limit at the PGA's swing. Its parameters are fitted at each corner from the lna and pga block benches by the model bench, which then compares the model with the transistor channel in the same run.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain_db, dB | 59.51 | 59.51 | 59.51 |
+| f_low, Hz | 0.062 | 0.017 | 5.17 |
+| f_lna, kHz | 110.4 | 105.8 | 110.2 |
+| f_pga, kHz | 24.1 | 22.2 | 25.7 |
+| en_white, nV/rtHz | 24.6 | 22.6 | 28.0 |
+| f_corner, Hz | 1175 | 1314 | 1008 |
+| swing, V differential | 1.03 | 1.17 | 0.79 |
+
+The model's upper corner is within 4.1% of the transistors', its lower corner within 3.2% and its integrated noise within 0.5%. Its distortion and a long noise record are in `doc/records.md`. The soft limit bends early, so the model overstates distortion below about half the swing.
