@@ -16,30 +16,32 @@ passive ranges. Figures are as the benches print them; rows are judged as in the
 
 | Figure | ss 70 C 1.6 V | ff 0 C 2.0 V | ff 70 C 1.6 V | ss, res and cap low | ff, res and cap high |
 |---|---|---|---|---|---|
-| lna_vbn_v | 0.36187 | 0.41598 | 0.33186 | 0.41425 | 0.38286 |
-| lna_cal_supply_ua | 6.0001 | 6.0012 | 6.0001 | 6 | 5.9999 |
-| lna_rpseudo_gohm | 382.4 | 1.5372e+06 | 373.39 | 40102 | 38950 |
-| lna_nmos_vds_v | 0.26514 | 0.22686 | 0.22036 | 0.21192 | 0.3022 |
-| lna_pmos_vsd_v | 0.26118 | 0.21847 | 0.2161 | 0.19633 | 0.28499 |
+| lna_vbn_v | 0.36187 | 0.41597 | 0.33186 | 0.41425 | 0.38286 |
+| lna_cal_supply_ua | 6.0001 | 6.0002 | 6.0001 | 6 | 5.9999 |
+| lna_rpseudo_gohm | 382.39 | 1.647e+06 | 373.39 | 40102 | 38950 |
+| lna_nmos_vds_v | 0.26514 | 0.22687 | 0.22036 | 0.21192 | 0.3022 |
+| lna_pmos_vsd_v | 0.26118 | 0.21848 | 0.2161 | 0.19633 | 0.28499 |
 | lna_ncasc_vds_v | 0.70316 | 1.0143 | 0.7804 | 0.86009 | 0.80299 |
-| lna_pcasc_vsd_v | 0.37052 | 0.54032 | 0.38314 | 0.53165 | 0.40982 |
+| lna_pcasc_vsd_v | 0.37052 | 0.54031 | 0.38314 | 0.53165 | 0.40982 |
 | lna_vcn_v | 0.91363 | 0.87951 | 0.82741 | 0.87559 | 0.95381 |
 | lna_vcp_v | 0.2333 | 0.60003 | 0.31181 | 0.44681 | 0.35976 |
-| lna_supply_ua | 5.9943 | 6.0044 | 5.9953 | 6.0015 | 6.0019 |
-| lna_gn_offset_mv | 0.0062932 | 0.019041 | 0.0054698 | 0.0098458 | 0.0101 |
-| lna_gp_offset_mv | 0.02032 | 0.024483 | 0.024264 | 0.013212 | -0.02942 |
-| lna_gn_offset_n_mv | 0.0062945 | 0.019038 | 0.0054998 | 0.0097325 | 0.016736 |
-| lna_gp_offset_n_mv | 0.020228 | 0.021199 | 0.023937 | 0.010451 | -0.018474 |
-| lna_out_v | 0.96828 | 1.2412 | 1.0007 | 1.072 | 1.1052 |
-| lna_nmos_drain_v | 0.26514 | 0.22684 | 0.22036 | 0.21191 | 0.30219 |
+| lna_supply_ua | 6.0002 | 6.0034 | 5.9953 | 6.0011 | 6.0005 |
+| lna_gn_offset_mv | 0.00017955 | 0.01901 | 0.0055423 | 0.0061641 | 0.0074395 |
+| lna_gp_offset_mv | 0.00022285 | 0.076394 | 0.024438 | 0.0064298 | -0.043686 |
+| lna_gn_offset_n_mv | 0.00011236 | 0.019037 | 0.00554 | 0.0074619 | 0.0009265 |
+| lna_gp_offset_n_mv | 0.00025077 | 0.076047 | 0.024512 | -0.0015979 | -0.040086 |
+| lna_out_v | 0.9683 | 1.2411 | 1.0007 | 1.072 | 1.1052 |
+| lna_nmos_drain_v | 0.26514 | 0.22685 | 0.22036 | 0.21192 | 0.30219 |
 | lna_pmos_drain_v | 1.3388 | 1.7815 | 1.3839 | 1.6037 | 1.515 |
-| lna_gain_db | 33.652 | 33.676 | 33.663 | 33.669 | 33.661 |
-| lna_aol_db | 73.383 | 74.528 | 73.353 | 74.082 | 74.146 |
-| flow | 1.7031 | 0.0087565 | 2.2711 | 0.029896 | 0.022895 |
-| fhigh | 67704 | 74122 | 65976 | 71059 | 72967 |
-| lna_f_low_hz | 1.7031 | 0.0087565 | 2.2711 | 0.029896 | 0.022895 |
-| lna_f_high_khz | 67.704 | 74.122 | 65.976 | 71.059 | 72.967 |
-| lna_irn_uvrms | 3.3538 | 3.3206 | 3.6008 | 3.3861 | 3.1854 |
+| lna_load_gate_offset_p_mv | 3.8168e-05 | -0.010409 | 0.032791 | 0.0021448 | 0.015836 |
+| lna_load_gate_offset_n_mv | 3.8168e-05 | -0.011688 | 0.032926 | -0.0020633 | -0.0013897 |
+| lna_gain_db | 33.648 | 33.674 | 33.66 | 33.667 | 33.658 |
+| lna_aol_db | 73.383 | 74.527 | 73.353 | 74.082 | 74.146 |
+| flow | 1.7014 | 0.0087526 | 2.2696 | 0.029879 | 0.022876 |
+| fhigh | 76319 | 1.5039e+05 | 1.3063e+05 | 1.557e+05 | 79248 |
+| lna_f_low_hz | 1.7014 | 0.0087526 | 2.2696 | 0.029879 | 0.022876 |
+| lna_f_high_khz | 76.319 | 150.39 | 130.63 | 155.7 | 79.248 |
+| lna_irn_uvrms | 3.3568 | 3.3222 | 3.603 | 3.3879 | 3.1879 |
 
 ## pga
 
@@ -54,12 +56,15 @@ passive ranges. Figures are as the benches print them; rows are judged as in the
 | pga_gate_offset_n_mv | 2.4585e-05 | -0.058859 | -3.9674e-05 | 2.4585e-05 | -3.9674e-05 |
 | pga_switch_leak_pct | -0.0016584 | -5.8823 | -0.0016194 | -0.0016584 | -0.0016194 |
 | pga_switch_junction_pct | 81.35 | 94.118 | 79.437 | 81.35 | 79.437 |
-| pga_gain_db | 25.864 | 25.834 | 25.844 | 25.834 | 25.872 |
-| fl | 3.2196 | 0.0011589 | 4.2329 | 4.1793 | 3.2622 |
-| fh | 28203 | 33287 | 30349 | 29257 | 29240 |
-| pga_f_high_khz | 28.203 | 33.287 | 30.349 | 29.257 | 29.24 |
-| pga_f_low_hz | 3.2196 | 0.0011589 | 4.2329 | 4.1793 | 3.2622 |
-| pga_irn_uvrms | 20.709 | 20.649 | 21.11 | 20.85 | 20.971 |
+| pga_gain_db | 25.86 | 25.831 | 25.84 | 25.831 | 25.866 |
+| fl | 3.2311 | 0.018551 | 4.2468 | 4.1944 | 3.2729 |
+| fh | 21818 | 26325 | 24474 | 23758 | 22433 |
+| pga_f_high_khz | 21.818 | 26.325 | 24.474 | 23.759 | 22.433 |
+| pga_f_low_hz | 3.2311 | 0.018551 | 4.2467 | 4.1944 | 3.2729 |
+| pga_irn_uvrms | 20.724 | 20.658 | 21.12 | 20.86 | 20.986 |
+| swing_high | 0.81122 | 1.1605 | 0.79088 | 0.79045 | 0.81132 |
+| swing_low | -0.81122 | -1.1605 | -0.79088 | -0.79045 | -0.81132 |
+| pga_swing_v | 0.81122 | 1.1605 | 0.79088 | 0.79045 | 0.81132 |
 
 ## bias
 
@@ -70,18 +75,18 @@ passive ranges. Figures are as the benches print them; rows are judged as in the
 | bias_vocm_v | 0.69339 | 0.66792 | 0.63313 | 0.71597 | 0.65533 |
 | bias_idac_v | 0.78856 | 1.0601 | 0.80889 | 0.89652 | 0.91799 |
 | bias_dio_v | 0.21682 | 0.26268 | 0.17529 | 0.27032 | 0.22895 |
-| bias_cal_ua | 12.07 | 13.142 | 12.139 | 12.675 | 12.649 |
-| bias_vbn0_mv | 217.09 | 263.11 | 177.47 | 270.5 | 229.57 |
-| bias_vbn128_mv | 404.15 | 409.33 | 327.39 | 407.29 | 426.93 |
-| bias_vbn255_mv | 589.88 | 554.49 | 477.67 | 543.04 | 623 |
+| bias_cal_ua | 12.088 | 12.716 | 12.442 | 12.371 | 12.568 |
+| bias_vbn0_mv | 217.09 | 263.12 | 177.49 | 270.51 | 229.58 |
+| bias_vbn128_mv | 404.15 | 409.33 | 327.38 | 407.29 | 426.94 |
+| bias_vbn255_mv | 589.87 | 554.49 | 477.66 | 543.04 | 623 |
 | bias_step_mv | 1.4619 | 1.1427 | 1.1772 | 1.0688 | 1.5428 |
-| bias_settle_us | 1.5434..2.2014 | 1.1651..1.3511 | 1.2073..1.7693 | 1.0772..1.5192 | 1.8072..2.1972 |
-| bias_settle_down_us | 2.2014 | 1.1651 | 1.2073 | 1.0772 | 2.1972 |
-| bias_settle_full_us | 3.7754 | 2.7311 | 3.0093 | 2.6472 | 3.7232 |
-| bias_release_shift_mv | -0.00049877 | -0.00048781 | 0.00034401 | 0.0004417 | 0.00039873 |
-| bias_idle_ua | 5.428 | 5.6716 | 5.4901 | 5.5518 | 5.5817 |
-| bias_startup_us | 12.56 | 11.624 | 12.05 | 11.942 | 12.011 |
-| bias_startup_overshoot_mv | 144.12 | 167.99 | 136.68 | 155.2 | 160.42 |
+| bias_settle_us | 2.1134..2.4734 | 1.2391..1.3911 | 1.4673..1.6314 | 1.3192..1.4732 | 2.1592..2.4552 |
+| bias_settle_down_us | 2.4734 | 1.3911 | 1.4673 | 1.3192 | 2.4552 |
+| bias_settle_full_us | 3.7774 | 2.9831 | 3.1334 | 2.8832 | 3.7512 |
+| bias_release_shift_mv | 0.00035085 | 0.00038212 | -0.00042175 | 0.00014457 | -0.00039826 |
+| bias_idle_ua | 5.431 | 5.5993 | 5.5419 | 5.5003 | 5.5679 |
+| bias_startup_us | 15.145 | 14.545 | 13.515 | 14.395 | 15.365 |
+| bias_startup_overshoot_mv | 4.4764e-07 | 8.8223 | 3.0885e-07 | 10.553 | 2.7292e-08 |
 
 ## comp
 
@@ -120,9 +125,9 @@ ss 70 C 1.6 V:
 
 ff 0 C 2.0 V:
 
-- row lna_nmos_vds, met on the schematic: 0.226864 V (at least 0.15) at ff_hot temp=0.0 vdd=2.0
-- row lna_pmos_vsd, met on the schematic: 0.218473 V (at least 0.15) at ff_hot temp=0.0 vdd=2.0
-- row dac_step, met on the schematic: 1.14267 mV (at least 1, at most 2) at ff_hot temp=0.0 vdd=2.0
+- row lna_nmos_vds, met on the schematic: 0.22687 V (at least 0.15) at ff_hot temp=0.0 vdd=2.0
+- row lna_pmos_vsd, met on the schematic: 0.218482 V (at least 0.15) at ff_hot temp=0.0 vdd=2.0
+- row dac_step, met on the schematic: 1.14266 mV (at least 1, at most 2) at ff_hot temp=0.0 vdd=2.0
 - row pga_gate_offset_p, met on the schematic: -0.0752668 mV (at least -3, at most 3) at ff_hot temp=0.0 vdd=2.0
 - row pga_gate_offset_p_ss70, met on the schematic: -0.0752668 mV (at least -3, at most 3) at ff_hot temp=0.0 vdd=2.0
 - row pga_gate_offset_n, met on the schematic: -0.0588589 mV (at least -3, at most 3) at ff_hot temp=0.0 vdd=2.0
@@ -132,7 +137,7 @@ ff 70 C 1.6 V:
 
 - row lna_nmos_vds, met on the schematic: 0.22036 V (at least 0.15) at ff_hot temp=70.0 vdd=1.6
 - row lna_pmos_vsd, met on the schematic: 0.2161 V (at least 0.15) at ff_hot temp=70.0 vdd=1.6
-- row dac_step, met on the schematic: 1.17722 mV (at least 1, at most 2) at ff_hot temp=70.0 vdd=1.6
+- row dac_step, met on the schematic: 1.17716 mV (at least 1, at most 2) at ff_hot temp=70.0 vdd=1.6
 - row pga_gate_offset_p, met on the schematic: -3.47689e-05 mV (at least -3, at most 3) at ff_hot temp=70.0 vdd=1.6
 - row pga_gate_offset_p_ss70, met on the schematic: -3.47689e-05 mV (at least -3, at most 3) at ff_hot temp=70.0 vdd=1.6
 - row pga_gate_offset_n, met on the schematic: -3.96744e-05 mV (at least -3, at most 3) at ff_hot temp=70.0 vdd=1.6

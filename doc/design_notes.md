@@ -143,7 +143,9 @@ The cal bench also held the static channel of the small-signal benches, for the 
 
 ## Model upper corner
 
-The model bench fits the model's two poles from the upper corners of the lna bench, with 4 pF to ground on the LNA, and of the pga bench, driven through 100 kohm. Its upper corner reads 10 to 16% above the channel's (26.8 against 23.6 kHz at tt). Near 30 kHz the PGA input is C3 in series with about 1.3 Mohm rather than a capacitor to ground, and loaded by the real PGA the LNA's corner falls from 72 to 35 kHz.
+The model bench fits the model's two poles from the upper corners of the lna bench, with 4 pF to ground on the LNA, and of the pga bench, driven through 100 kohm. Its upper corner reads 10 to 16% above the channel's (26.8 against 23.6 kHz at tt). Near 30 kHz the PGA input is C3 in series with about 1.3 Mohm rather than a capacitor to ground. The LNA's closed-loop output resistance, 1/(beta gm), is 430 to 525 kohm a side over the corners, and with C3 and that input it makes the pole that sets the channel's corner. The 4 pF load put C3 at an ideal virtual ground (72 kHz) and the 100 kohm source was a fifth of the real one (30.9 kHz), so the benches hid it. The lna bench now loads the LNA with the real PGA and its 2 pF, and the pga bench drives the PGA through 470 kohm. The model's upper corner is then within 2.4, 4.0 and 0.7% of the channel's at tt, ss_cold and ff_hot (model bench).
+
+A first try put the load PGA on the lna bench's own supply. The bench's vbn search sets the total supply current to 6 uA, so the LNA ran at 1.7 uA a side and its corner read 35 kHz. The PGA now has a supply of its own. Its gates hang on up to 1e15 ohm, and the cal-state solves at ss_cold fell back to transient ones until the bench seeded them with `.nodeset` and raised itl1 to 1000.
 
 ## Model lower corner read low
 
