@@ -62,7 +62,7 @@ The project needs ngspice (with d_cosim and OSDI), OpenVAF, Verilator, Icarus Ve
 | `make figures` | draws the datasheet's gain, noise and trim-code plots into `doc/` from the run folders of the last `signoff run signoff/channel.toml`, and prints the table of the specification's rows at each corner (matplotlib) |
 | `make crossings` | runs the block benches at ss 70 C 1.6 V, ff 0 C 2.0 V, ff 70 C 1.6 V and with the passives against the transistors, and writes `doc/crossings.md` (outside CI) |
 
-CI runs `bash .ci/run`, which installs NumPy, pytest and gdstk and calls `make check`. On 8 cores the whole of it took 7 min 15 s and 7 min 49 s in two runs on fresh clones on 2026-12-23; `signoff run` ended SIGNOFF OPEN on the channel and SIGNOFF PASS on the drawn core.
+CI runs `bash .ci/run`, which checks that the tools are on the path, installs NumPy, pytest and gdstk, and calls `make check`. On 8 cores the whole of it took 12 min 7 s on a fresh clone with an empty HOME on 2026-12-23; `signoff run` ended SIGNOFF PASS on the channel and on the drawn core.
 
 ## Layout of the repository
 
