@@ -74,11 +74,11 @@ figures:
 
 # block benches at the crossings of supply, temperature and passives, outside CI
 crossings:
-	$(PYTHON) sweeps/crossings.py
+	$(PYTHON) -m sweeps.crossings
 
 # calibration over 21 reference currents at each corner, outside CI
 cal-sweep: logic
-	$(PYTHON) sweeps/cal_sweep.py
+	$(PYTHON) -m sweeps.cal_sweep
 
 clean:
 	rm -rf build

@@ -17,16 +17,19 @@ def run_file(run, bench, corner, name):
     return path
 
 
-def row_values(run, row):
-    """Value of a specification row at each corner, from the run's values.csv."""
+def read_values(run):
+    """The lines of the run's values.csv, and its path for messages."""
     path = Path(run) / "spec" / "values.csv"
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
-    values = {}
     with open(path) as handle:
-        for line in csv.DictReader(handle):
-            if line["row"] == row and line["where"] in CORNERS:
-                values[line["where"]] = float(line["value"])
+        return list(csv.DictReader(handle)), path
+
+
+def row_values(run, row):
+    """Value of a specification row at each corner, from the run's values.csv."""
+    lines, path = read_values(run)
+    values = {line["where"]: float(line["value"]) for line in lines if line["row"] == row and line["where"] in CORNERS}
     missing = [corner for corner in CORNERS if corner not in values]
     if missing:
         raise MeasureError(f"{path} has no {row} at {', '.join(missing)}")
@@ -54,12 +57,8 @@ def limit_text(low, high):
 def row_table(run, limits):
     """Markdown table of every row of the locked limits, worst at each corner, from the run's values.csv."""
     with open(limits, "rb") as handle:
-        rows = [row for row in tomllib.load(handle)["spec"]]
-    path = Path(run) / "spec" / "values.csv"
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    with open(path) as handle:
-        lines = list(csv.DictReader(handle))
+        rows = tomllib.load(handle)["spec"]
+    lines, path = read_values(run)
     table = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | From |", "|---|---|---|---|---|---|---|"]
     for row in rows:
         low, high = row.get("min"), row.get("max")

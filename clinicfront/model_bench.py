@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from clinicfront.measure import MeasureError, band_edges, integrated_noise, read_wrdata
-from clinicfront.model_fit import error_pct, fit, read_figures
+from clinicfront.model_fit import PARAMETERS, error_pct, fit, read_figures
 
 ROOT = Path.cwd()
 MODEL = ROOT / "build/model/channel.osdi"
@@ -63,22 +63,27 @@ def deck_body(path):
     return "\n".join(body)
 
 
-def simulate(name, text):
-    """Run one deck in its own folder; any ngspice error, crash or failed measure stops the bench."""
-    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+def run_deck(folder, text):
+    """Run one deck in its own folder; any ngspice error, crash or failed measure raises."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with {done.returncode} on the {name} deck, see {folder}/run.log")
+        raise MeasureError(f"ngspice exited with {done.returncode} in {folder}, see its run.log")
     if match := ERROR.search(log):
         line = log[match.start():].splitlines()[0]
-        raise MeasureError(f"the {name} deck failed: {line.strip()}")
+        raise MeasureError(f"the deck in {folder} failed: {line.strip()}")
     if "Transient op started" in log:
-        raise MeasureError(f"an operating point of the {name} deck fell back to a transient one, see {folder}/run.log")
-    return folder, log
+        raise MeasureError(f"an operating point in {folder} fell back to a transient one, see its run.log")
+    return log
+
+
+def simulate(name, text):
+    """Run one deck of the bench in its own folder under the run's."""
+    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    return folder, run_deck(folder, text)
 
 
 def bench_deck(name):
@@ -118,14 +123,7 @@ def main():
     channel_noise = integrated_noise(freq, density[:, 0], 10, 10e3)
 
     figures = {
-        "fit_gain_db": parameters["gain_db"],
-        "fit_f_low_hz": parameters["f_low"],
-        "fit_f_lna_khz": parameters["f_lna"] / 1e3,
-        "fit_f_pga_khz": parameters["f_pga"] / 1e3,
-        "fit_vos_uv": parameters["vos"] * 1e6,
-        "fit_en_white_nv": parameters["en_white"] * 1e9,
-        "fit_f_corner_hz": parameters["f_corner"],
-        "fit_swing_v": parameters["swing"],
+        **{figure: parameters[name] * scale for name, (figure, scale, _) in PARAMETERS.items()},
         "model_gain_db": model_gain,
         "channel_gain_db": channel_gain,
         "signed_gain_error_db": model_gain - channel_gain,

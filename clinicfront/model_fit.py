@@ -8,6 +8,18 @@ from clinicfront.measure import MeasureError, flicker_split
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
+# model parameter: the figure the model bench prints for it, its scale into that unit, and its label
+PARAMETERS = {
+    "gain_db": ("fit_gain_db", 1, "gain_db, dB"),
+    "f_low": ("fit_f_low_hz", 1, "f_low, Hz"),
+    "f_lna": ("fit_f_lna_khz", 1e-3, "f_lna, kHz"),
+    "f_pga": ("fit_f_pga_khz", 1e-3, "f_pga, kHz"),
+    "vos": ("fit_vos_uv", 1e6, "vos, uV"),
+    "en_white": ("fit_en_white_nv", 1e9, "en_white, nV/rtHz"),
+    "f_corner": ("fit_f_corner_hz", 1, "f_corner, Hz"),
+    "swing": ("fit_swing_v", 1, "swing, V"),
+}
+
 
 def read_figures(text, names):
     """The `name = number` lines of an ngspice log. Each of `names` must be there once, as a finite number."""

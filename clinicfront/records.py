@@ -1,22 +1,21 @@
 """Distortion and noise records of the channel model at each corner, written to doc/records.md."""
 import datetime
 import math
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from clinicfront.measure import MeasureError, read_wrdata
-from clinicfront.model_fit import thd_pct, welch
+from clinicfront.model_bench import run_deck
+from clinicfront.model_fit import PARAMETERS, thd_pct, welch
+from clinicfront.printed import figures, simulate as signoff_sim
 
 ROOT = Path.cwd()
 OSDI = ROOT / "build/model/channel.osdi"
 RUNS = ROOT / "build/records"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 AMPLITUDES_MVPP = [0.1, 0.2, 0.5, 1.0, 1.5, 2.0, 3.0, 5.0]
-PARAMETERS = ["gain_db", "f_low", "f_lna", "f_pga", "vos", "en_white", "f_corner", "swing"]
 NOISE_STEP = 1e-5
 NOISE_SAMPLES = 2 ** 18
 SEGMENT = 2 ** 14
@@ -69,28 +68,15 @@ wrdata density.dat onoise_spectrum
 
 def fitted(corner):
     """The model's parameters at one corner, from the model bench."""
-    done = subprocess.run(["signoff", "sim", "signoff/channel.toml", "model", "--corner", corner, "--out", str(RUNS / corner / "signoff")],
-                          capture_output=True, text=True)
-    line = next((line for line in done.stdout.splitlines() if line.startswith(f"model {corner}:")), None)
-    if done.returncode not in (0, 1) or line is None:
-        raise MeasureError(f"the model bench did not run at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    figures = dict(re.findall(r"(\w+)=([^,\s]+)", line.split(":", 1)[1]))
-    scale = {"f_lna": 1e3, "f_pga": 1e3, "vos": 1e-6, "en_white": 1e-9}
-    names = {"gain_db": "fit_gain_db", "f_low": "fit_f_low_hz", "f_lna": "fit_f_lna_khz", "f_pga": "fit_f_pga_khz",
-             "vos": "fit_vos_uv", "en_white": "fit_en_white_nv", "f_corner": "fit_f_corner_hz", "swing": "fit_swing_v"}
-    missing = [figure for figure in names.values() if figure not in figures]
-    if missing:
-        raise MeasureError(f"the model bench at {corner} printed no {', '.join(missing)}")
-    return {name: float(figures[figure]) * scale.get(name, 1) for name, figure in names.items()}
-
-
-def simulate(folder, text):
+    folder = RUNS / corner
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|aborted|Timestep too small", done.stdout + done.stderr):
-        raise MeasureError(f"ngspice failed in {folder}, see run.log")
+    text = signoff_sim(["signoff", "sim", "signoff/channel.toml", "model", "--corner", corner, "--out", str(folder / "signoff")],
+                       folder / "signoff.log")
+    printed = figures(text, ["model"]).get(("model", corner), {})
+    missing = [figure for figure, _, _ in PARAMETERS.values() if figure not in printed]
+    if missing:
+        raise MeasureError(f"the model bench at {corner} printed no {', '.join(missing)}, see {folder / 'signoff.log'}")
+    return {name: float(printed[figure]) / scale for name, (figure, scale, _) in PARAMETERS.items()}
 
 
 def head(parameters):
@@ -101,7 +87,7 @@ def distortion(corner, parameters):
     rows = []
     for amplitude in AMPLITUDES_MVPP:
         folder = RUNS / corner / f"tone_{amplitude:g}"
-        simulate(folder, head(parameters) + TONE.format(amplitude=amplitude * 1e-3 / 2))
+        run_deck(folder, head(parameters) + TONE.format(amplitude=amplitude * 1e-3 / 2))
         time, data = read_wrdata(folder / "tone.dat", 1)
         keep = time >= 2e-3 - 1e-9
         signal = data[keep, 0][:10000]
@@ -124,10 +110,10 @@ def noise(corner, parameters):
     record = input_record(parameters)
     np.savetxt(folder / "input.txt", np.column_stack([np.arange(NOISE_SAMPLES) * NOISE_STEP, record]), fmt="%.9e")
     stop = (NOISE_SAMPLES - 1) * NOISE_STEP
-    simulate(folder, head(parameters) + NOISE.format(step=NOISE_STEP, stop=f"{stop:.6g}"))
+    run_deck(folder, head(parameters) + NOISE.format(step=NOISE_STEP, stop=f"{stop:.6g}"))
     time, data = read_wrdata(folder / "record.dat", 1)
     freq, measured = welch(data[:, 0], NOISE_STEP, SEGMENT)
-    simulate(RUNS / corner / "density", head(parameters) + DENSITY)
+    run_deck(RUNS / corner / "density", head(parameters) + DENSITY)
     model_freq, density = read_wrdata(RUNS / corner / "density" / "density.dat", 1)
     expected = 10 ** np.interp(np.log10(freq[1:]), np.log10(model_freq), np.log10(density[:, 0]))
     freq, measured = freq[1:], measured[1:]
@@ -176,10 +162,7 @@ def write(parameters, distortions, noises, stamp):
              "(`signoff sim signoff/channel.toml model`), then runs the model alone in ngspice.", "",
              "## Fitted parameters", "",
              "| Parameter | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    units = {"gain_db": ("gain_db, dB", 1), "f_low": ("f_low, Hz", 1), "f_lna": ("f_lna, kHz", 1e-3), "f_pga": ("f_pga, kHz", 1e-3),
-             "vos": ("vos, uV", 1e6), "en_white": ("en_white, nV/rtHz", 1e9), "f_corner": ("f_corner, Hz", 1), "swing": ("swing, V", 1)}
-    for name in PARAMETERS:
-        label, scale = units[name]
+    for name, (_, scale, label) in PARAMETERS.items():
         lines.append(f"| {label} | " + " | ".join(f"{parameters[corner][name] * scale:.4g}" for corner in CORNERS) + " |")
     lines += ["", "## Distortion", "",
               "A 1 kHz tone drives the model's differential input, and the THD takes the second to fifth harmonics "

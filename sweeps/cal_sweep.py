@@ -4,7 +4,7 @@ import datetime
 import os
 import re
 
-from printed import figures, simulate
+from clinicfront.printed import figures, simulate
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 NOMINAL = 1.5e-6

@@ -3,7 +3,7 @@
 import datetime
 import os
 
-from printed import figures, simulate, verdicts
+from clinicfront.printed import figures, simulate, verdicts
 
 CONFIG = "sweeps/crossings.toml"
 BENCHES = ["lna", "pga", "bias", "comp"]

@@ -72,7 +72,7 @@ CI runs `bash .ci/run`, which checks that the tools are on the path, installs Nu
 | `model/` | `channel.va`, the Verilog-A model of the calibrated signal path |
 | `rtl/` | `cal_sar.sv` and its d_cosim wrapper |
 | `benches/` | ngspice decks: the channel benches (ac, noise, cmrr, cal, power, function, startup, loop) with their shared harnesses and control blocks, and the block benches (lna, pga, bias, comp, and pga_loop, which no row uses) |
-| `clinicfront/` | `measure.py`, the band-edge, noise, CMRR and sine-fit code that the benches run as post scripts, the model bench with its fitting code, the model records, and `figures.py`, which makes the datasheet's plots and row table |
+| `clinicfront/` | `measure.py`, the band-edge, noise, CMRR and sine-fit code that the benches run as post scripts, the model bench with its fitting code, the model records, `printed.py`, which reads the figures that `signoff sim` prints for the sweeps and the records, and `figures.py`, which makes the datasheet's plots and row table |
 | `gmid/` | the gm/ID generator and the tables it wrote |
 | `layout/` | `lna_core.py`, the gdstk drawing of the LNA core, and `plot.py`, which renders it |
 | `sweeps/` | the calibration sweep and the crossings run, with the configuration of the passive corners |

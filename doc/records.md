@@ -8,7 +8,7 @@
 |---|---|---|---|
 | gain_db, dB | 59.51 | 59.51 | 59.51 |
 | f_low, Hz | 0.06187 | 0.01668 | 5.167 |
-| f_lna, kHz | 110.4 | 105.8 | 110.2 |
+| f_lna, kHz | 110.3 | 105.8 | 110.2 |
 | f_pga, kHz | 24.11 | 22.22 | 25.72 |
 | vos, uV | 6.525e-05 | -0.2889 | 1.008e-06 |
 | en_white, nV/rtHz | 24.6 | 22.56 | 27.98 |
@@ -40,6 +40,6 @@ OSDI noise is silent in a transient run, so a seeded record of 262144 samples at
 |---|---|---|---|---|---|
 | tt | +0.30 | -0.11 | -0.17 | 2945.0 | 2979.1 |
 | ss_cold | +0.30 | -0.11 | -0.17 | 2759.2 | 2789.2 |
-| ff_hot | +0.30 | -0.11 | -0.17 | 3245.3 | 3286.1 |
+| ff_hot | +0.30 | -0.11 | -0.17 | 3245.5 | 3286.1 |
 
 ![Output noise density at tt, record against .noise](model_noise.png)
