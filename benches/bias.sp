@@ -17,7 +17,7 @@ Vcal cal 0 pwl(0 {vdd} 1 {vdd})
 Vcalb calb 0 0
 
 * devices under test
-Xcasc iref vcn vcp ipga vocm idac vdd 0 bias_casc
+Xcasc iref vcn vcp ipga vocm idac ready vdd 0 bias_casc
 Xdac d0 d1 d2 d3 d4 d5 d6 d7 cal calb idac iref vbn vdd 0 bias_dac
 
 * lna gates, their C1, C2 and gate capacitance at the high end

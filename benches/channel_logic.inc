@@ -3,7 +3,7 @@
 .include spice/pga.spice
 .include spice/channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param tramp=5u tclock=10u ten=20u cycles=60 ttone=1 vtone=0
+.param tramp=5u tclock=10u ten=20u cycles=60 ttone=1 vtone=0 tsettle=1 wsettle=10u
 
 * channel supply, its reference, and the logic's own supply
 * The reference leaves compliance as a real source does: an ideal 1.5 uA into the reference diode
@@ -24,16 +24,23 @@ Ren ensource enpin 1k
 Xclockbuffer clockpin 0 0 vlgd vlgd clockin sky130_fd_sc_hd__buf_1
 Xenbuffer enpin 0 0 vlgd vlgd enin sky130_fd_sc_hd__buf_1
 
+* fast settle from tsettle for wsettle
+Vsettle settlesource 0 pwl(0 0 {tsettle} 0 {tsettle+5n} {vdd} {tsettle+wsettle} {vdd} {tsettle+wsettle+5n} 0)
+Rsettle settlesource settlepin 1k
+Xsettlebuffer settlepin 0 0 vlgd vlgd settlein sky130_fd_sc_hd__buf_1
+Xreadybuffer lgready 0 0 vlgd vlgd readyin sky130_fd_sc_hd__buf_1
+
 * calibration logic; d_cosim fills its vectors from the most significant bit
-aadc [clockin enin lgcmp] [dclock den dcmp] adc_in
+aadc [clockin enin lgcmp readyin settlein] [dclock den dcmp dready dsettle] adc_in
 .model adc_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
-alogic [dcmp den dclock] [ddone dcal dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] cal_sar
+alogic [dsettle dready dcmp den dclock] [dshort ddone dcal dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] cal_sar
 .model cal_sar d_cosim simulation="$ROOT/build/vl/cal_sar_cosim.so"
-adac [ddone dcal dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [qdone qcal q7 q6 q5 q4 q3 q2 q1 q0] dac_out
+adac [dshort ddone dcal dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [qshort qdone qcal q7 q6 q5 q4 q3 q2 q1 q0] dac_out
 .model dac_out dac_bridge(out_low=0 out_high={vdd} t_rise=5n t_fall=5n)
 
 * kit buffers drive the channel's logic pins
 Xbcal qcal 0 0 vlgd vlgd lgcal sky130_fd_sc_hd__buf_2
+Xbshort qshort 0 0 vlgd vlgd lgshort sky130_fd_sc_hd__buf_2
 Xb0 q0 0 0 vlgd vlgd lgd0 sky130_fd_sc_hd__buf_1
 Xb1 q1 0 0 vlgd vlgd lgd1 sky130_fd_sc_hd__buf_1
 Xb2 q2 0 0 vlgd vlgd lgd2 sky130_fd_sc_hd__buf_1
@@ -54,6 +61,6 @@ R1lgn lgen lge1n 10k
 R2lgn lge1n lginn 10meg
 C1lgn lge1n lginn 1n
 
-Xlg lginp lginn lgoutp lgoutn lgiref lgd0 lgd1 lgd2 lgd3 lgd4 lgd5 lgd6 lgd7 lgcal lgcmp vlg 0 channel
+Xlg lginp lginn lgoutp lgoutn lgiref lgd0 lgd1 lgd2 lgd3 lgd4 lgd5 lgd6 lgd7 lgcal lgshort lgcmp lgready vlg 0 channel
 Clgp lgoutp 0 2p
 Clgn lgoutn 0 2p

@@ -2,7 +2,7 @@
 .include spice/lna.spice
 .include spice/pga.spice
 .include spice/channel.spice
-.param code=128 calhigh=1 vdiff=1 vcommon=0 trelease=1
+.param code=128 calhigh=1 vdiff=1 vcommon=0 trelease=1 tsettle=2 wsettle=10u
 
 * The released gates hang on up to 1e15 ohm, and Newton solves at 1e-18 S of gmin fail at 0 C, in the cal state too.
 * Every junction on a released node sits on its driven end, so 1e-14 S of gmin only parallels the pseudo-resistors
@@ -25,8 +25,11 @@ Vd4 d4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 Vd5 d5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 Vd6 d6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 Vd7 d7 0 {vdd*floor(code/128)}
-* cal stays at its level unless a transient bench brings trelease forward
+* cal and short stay at their level unless a transient bench brings trelease forward
+* short rises again from tsettle for wsettle, as the logic drives it for fast settle.
 Vcal cal 0 pwl(0 {vdd*calhigh} {trelease} {vdd*calhigh} {trelease+20n} 0)
+Vshort short 0 pwl(0 {vdd*calhigh} {trelease} {vdd*calhigh} {trelease+20n} 0 {tsettle} 0 {tsettle+20n} {vdd}
++ {tsettle+wsettle} {vdd} {tsettle+wsettle+20n} 0)
 
 * differential or common-mode drive through matched electrodes, noiseless
 Vin vx 0 dc 0 ac 1
@@ -39,7 +42,7 @@ R1n en e1n 10k noisy=0
 R2n e1n inn 10meg noisy=0
 C1n e1n inn 1n
 
-Xch inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 d7 cal cmp vdd vss channel
+Xch inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 d7 cal short cmp ready vdd vss channel
 Clp outp 0 2p
 Cln outn 0 2p
 

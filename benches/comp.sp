@@ -8,7 +8,6 @@ Vddc vddc 0 {vdd}
 Vcn vcn 0 0.85
 Vcp vcp 0 {vdd-1.5}
 Vcal cal 0 {vdd}
-Vcalb calb 0 0
 Vcalc calc 0 {vdd}
 Vcalbc calbc 0 0
 
@@ -25,7 +24,7 @@ Rf vset vbn 1
 Cf vbn 0 25p
 
 * lna with its switches closed, on its own supply
-XLNA gnp gpp outp gnn gpn outn vbn vcn vcp cal calb vddl 0 lna_core
+XLNA gnp gpp outp gnn gpn outn vbn vcn vcp cal vddl 0 lna_core
 
 * device under test, cmp loaded by the synchroniser flop
 Xcmp vbn vcn vcp iref calc calbc cmp vddc 0 cal_comp

@@ -14,9 +14,8 @@ Vbn vbn 0 0.45
 Vddb vddb 0 {vdd}
 Iref vddb iref 1.5u
 Vipga vddb ipga 0
-XBIAS iref vcn vcp ipga vocm idac vddb vss bias_casc
+XBIAS iref vcn vcp ipga vocm idac ready vddb vss bias_casc
 Vcal cal 0 {vdd}
-Vcalb calb 0 0
 Vpga pga 0 0.7
 
 * differential input through matched electrodes
@@ -31,14 +30,14 @@ R2n e1n inn 10meg noisy=0
 C1n e1n inn 1n
 
 * device under test, loaded by the PGA and its sampling capacitors
-XLNA inp inn outp outn vbn vcn vcp cal calb vdd vss lna
+XLNA inp inn outp outn vbn vcn vcp cal vdd vss lna
 * Near the upper corner the PGA input is C3 in series with about 1.3 Mohm, not 4 pF to ground,
 * so the LNA drives the whole PGA. The PGA has a supply of its own, which keeps it out of the vbn search,
 * and is biased as in the pga bench.
 Vddpga vddpga 0 {vdd}
 Vpgaocm pgaocm 0 0.7
 Ipgabias pgabias 0 0.5u
-XPGA outp outn pgap pgan pgaocm pgabias cal calb vddpga vss pga
+XPGA outp outn pgap pgan pgaocm pgabias cal vddpga vss pga
 CPGAp pgap 0 2p
 CPGAn pgan 0 2p
 * The PGA's gates hang on up to 1e15 ohm, and without seeds the solves at ss_cold fall back to transient ones.
@@ -48,7 +47,7 @@ CPGAn pgan 0 2p
 
 * open loop copy, gates driven through 1 F and held at DC by 1e9 H
 Vddol vddol 0 {vdd}
-XOL gnol gpol outol gnol2 gpol2 outol2 vbn vcn vcp cal calb vddol vss lna_core
+XOL gnol gpol outol gnol2 gpol2 outol2 vbn vcn vcp cal vddol vss lna_core
 Vt vt 0 dc 0 ac 1
 CTn vt gnol 1
 CTp vt gpol 1
@@ -109,7 +108,6 @@ echo "lna_vcp_v = $&vcpb"
 set vddval = "$&vddv"
 * release, with gmin as in the channel benches (benches/channel_static.inc)
 alter vcal dc = 0
-alter vcalb dc = $vddval
 option gmin=1e-14
 op
 let isupply = -i(vdd)*1e6

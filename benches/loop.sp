@@ -90,7 +90,7 @@ XC20 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * The core keeps the PMOS gate's pseudo-resistor and switch on outp, so that path stays closed. It is
 * 3e11 ohm or more against the 200 fF of C2 and only bends the loop gain below a few hertz.
 .subckt lna_probed inp inn outp outn fbp vbn vcn vcp cal calb vdd vss
-XCORE gnp gpp outp gnn gpn outn vbn vcn vcp cal calb vdd vss lna_core
+XCORE gnp gpp outp gnn gpn outn vbn vcn vcp cal vdd vss lna_core
 XC1gnp inp gnp c1_array
 XC1gpp inp gpp c1_array
 XC2gnp fbp gnp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -135,7 +135,7 @@ Vcalb calb 0 {vdd*(1-calhigh)}
 
 * biases
 Iref vdd iref 1.5u
-XCASC iref vcn vcp ipga vocm idac vdd vss bias_casc
+XCASC iref vcn vcp ipga vocm idac ready vdd vss bias_casc
 Vbn vbn 0 {vbias}
 
 * matched electrodes, input at ground

@@ -13,7 +13,6 @@ Vvss vss 0 0
 Vvocm vocm 0 0.7
 Ibias ibias 0 0.5u
 Vcal cal 0 {vdd*calhigh}
-Vcalb calb 0 {vdd*(1-calhigh)}
 
 * differential drive at 1.0 V through the LNA's output resistance
 * The LNA's closed-loop output resistance, 1/(beta gm), is 430 to 525 kohm a side over the corners.
@@ -25,7 +24,7 @@ En srcn cm d 0 -0.5
 Rp srcp inp 470k noisy=0
 Rn srcn inn 470k noisy=0
 
-XPGA inp inn outp outn vocm ibias cal calb vdd vss pga
+XPGA inp inn outp outn vocm ibias cal vdd vss pga
 
 * sampling capacitors
 Clp outp 0 2p

@@ -18,7 +18,7 @@ CUT = [(MCON, 0.17), (VIA1, 0.15), (VIA2, 0.2)]
 PAD = [0.33, 0.37, 0.37, 0.6]
 WIRE = {MET2: 0.4, MET3: 0.6}
 HOLE_X = -67.7  # side p's switch p-wells, left edge
-VBN_X, CAL_X = HOLE_X - 3.8, HOLE_X - 5.3
+VBN_X, SHORT_X = HOLE_X - 3.8, HOLE_X - 5.3
 
 top = gdstk.Cell("lna_core")
 
@@ -334,14 +334,14 @@ def core_side(sign, gn, gp, nx0, px0, nbus, pbus, pring):
         else:
             side.wire(MET3, drain, ymid, trunk, ymid)
         side.stack(gate_x, gate_y, 0, 2)
-        side.wire(MET2, gate_x, gate_y, CAL_X, gate_y)
-        side.stack(CAL_X, gate_y, 2, 3)
+        side.wire(MET2, gate_x, gate_y, SHORT_X, gate_y)
+        side.stack(SHORT_X, gate_y, 2, 3)
 
-    # vbn and cal trunks down to the shared buses
+    # vbn and short trunks down to the shared buses
     side.wire(MET3, VBN_X, -5, VBN_X, 48.41)
-    side.wire(MET3, CAL_X, -6.5, CAL_X, gate_y)
+    side.wire(MET3, SHORT_X, -6.5, SHORT_X, gate_y)
     side.stack(VBN_X, -5, 2, 3)
-    side.stack(CAL_X, -6.5, 2, 3)
+    side.stack(SHORT_X, -6.5, 2, 3)
     return side
 
 
@@ -381,13 +381,11 @@ def main():
         side.label(MET2, f"gp{net}", -41.0, gp[1])
         side.label(MET3, f"out{net}", -45.0, 60.0)
 
-    # shared nets; calb has no device in the core, so its pin is a labelled piece of met2
+    # shared nets
     CORE.wire(MET2, VBN_X, -5, -VBN_X, -5)
-    CORE.wire(MET2, CAL_X, -6.5, -CAL_X, -6.5)
-    CORE.box(MET2, -0.5, -8.2, 0.5, -7.8)
+    CORE.wire(MET2, SHORT_X, -6.5, -SHORT_X, -6.5)
     CORE.label(MET2, "vbn", 0, -5)
-    CORE.label(MET2, "cal", 0, -6.5)
-    CORE.label(MET2, "calb", 0, -8)
+    CORE.label(MET2, "short", 0, -6.5)
     CORE.label(MET2, "vcn", 0, ncasc_gate)
     CORE.label(MET2, "vcp", 0, pcasc_gate)
     CORE.label(MET2, "vdd", 0, 60)

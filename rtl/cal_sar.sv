@@ -2,16 +2,24 @@
 // successive-approximation search from code 128, four clock cycles a bit, with
 // the comparator decision taken through a two-flop synchroniser. Eight settle
 // cycles follow, then cal falls at cycle 40 and the code is held until en falls.
-// en asserts reset asynchronously and releases it on the clock. While en is low or reset is
-// held the outputs show their reset values (code 128, cal high) whatever the flops hold, so
-// they are defined from power-up even before en or the clock has had an edge.
+// Reset is held while en or the analog macro's ready is low, asserted asynchronously and
+// released on the clock, so a search never starts on an unsettled bias. While reset is held the
+// outputs show their reset values (code 128, cal high) whatever the flops hold, so they are
+// defined from power-up with en at either level. Once the code is held, settle closes the
+// signal path's switches through short without a clock.
 `timescale 1ns/1ps
 module cal_sar (
     input  logic       clk,
     input  logic       en,
+    input  logic       ready,
     input  logic       cmp,
+    input  logic       settle,
     output logic [7:0] code,
     output logic       cal,
+    // short is a C++ keyword, which Verilator renames in its model
+    /* verilator lint_off SYMRSVDWORD */
+    output logic       short,
+    /* verilator lint_on SYMRSVDWORD */
     output logic       done
 );
 
@@ -19,9 +27,10 @@ module cal_sar (
     localparam logic [5:0] LAST_CYCLE = 6'd39;
 
     // reset synchroniser
-    logic reset_meta, run;
-    always_ff @(posedge clk or negedge en) begin
-        if (!en) begin
+    logic enabled, reset_meta, run;
+    assign enabled = en & ready;
+    always_ff @(posedge clk or negedge enabled) begin
+        if (!enabled) begin
             reset_meta <= 1'b0;
             run <= 1'b0;
         end else begin
@@ -73,12 +82,19 @@ module cal_sar (
     end
 
     // outputs at their reset values while reset is held
-    // en gates them as well as run, because a simulator applies the asynchronous reset only on
-    // an edge of en, and with en low from time zero run would stay unknown.
+    // en and ready gate them as well as run, because a simulator applies the asynchronous reset
+    // only on an edge, and with either low from time zero run would stay unknown until a clock.
     logic released;
-    assign released = en & run;
+    assign released = enabled & run;
     assign code = released ? code_q : 8'd128;
     assign cal = released ? cal_q : 1'b1;
     assign done = released & done_q;
+
+    // fast settle
+    // done is the complement of cal, so settle alone stands for settle once the code is held, and
+    // short cannot glitch low when cal falls with settle already high.
+    /* verilator lint_off SYMRSVDWORD */
+    assign short = cal | settle;
+    /* verilator lint_on SYMRSVDWORD */
 
 endmodule

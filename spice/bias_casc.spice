@@ -1,5 +1,5 @@
 * bias_casc
-.subckt bias_casc iref vcn vcp ipga vocm idac vdd vss
+.subckt bias_casc iref vcn vcp ipga vocm idac ready vdd vss
 
 * reference, copied one to one by the comparator
 XMref ref iref vss vss sky130_fd_pr__nfet_01v8 w=60 l=8 as=17.4 ad=17.4 ps=120.58 pd=120.58   $ 1.5 uA, 25 nA/um; 480 um2 for the comparator's match
@@ -186,6 +186,10 @@ XMpd idac kick pdc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58
 XMkc pdc vcn pds vss sky130_fd_pr__nfet_01v8 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58   $ cascoded as the dac sink
 XMk pds iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58   $ about 0.65 uA at tt
 
+* bias valid
+XPrdy ready kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNrdy ready kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
 * pmos cascode bias
 XMvcp vcp iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58   $ 0.25 uA, saturated down to 0.16 V at ss_cold
 * 1 Mohm, 0.25 V over the stack
@@ -238,4 +242,5 @@ Cw_vocm vocm vss 2f
 Cw_idac idac vss 2f
 Cw_det det vss 2f
 Cw_kick kick vss 2f
+Cw_ready ready vss 2f
 .ends

@@ -1,6 +1,6 @@
 * LNA, core with C1 input and C2 feedback arrays
-.subckt lna inp inn outp outn vbn vcn vcp cal calb vdd vss
-XCORE gnp gpp outp gnn gpn outn vbn vcn vcp cal calb vddcore vss lna_core
+.subckt lna inp inn outp outn vbn vcn vcp short vdd vss
+XCORE gnp gpp outp gnn gpn outn vbn vcn vcp short vddcore vss lna_core
 * Zero-volt probe of the core's supply, which carries both sides' current: the extracted core renames its devices.
 Vcore vdd vddcore 0
 * The drawn core's switch p-well junctions to deep n-well are not extracted, so they stand here.

@@ -1,5 +1,5 @@
 * pga: capacitive-feedback programmable gain stage, 26 dB
-.subckt pga inp inn outp outn vocm ibias cal calb vdd vss
+.subckt pga inp inn outp outn vocm ibias short vdd vss
 
 XOTA gp gn outp outn cmfb ibias vdd vss pga_ota
 XCMFB outp outn vocm cmfb ibias vdd vss pga_cmfb
@@ -64,12 +64,12 @@ XDWP2 vss outn sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
 XDWN1 vss outp sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
 XDWN2 vss outp sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
 
-* shorting switches, closed while cal is high
+* shorting switches, closed while short is high
 * Each switch sits in its own p-well over deep n-well with its body on the driven output, so its
 * junction on the gate has no bias. Long channel keeps the channel leakage under 1% of the pseudo-resistor
 * current, but the zero-bias drain junction conducts about as much as the pseudo-resistors at 70 C.
-XSWP gp cal outn outn sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSWN gn cal outp outp sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSWP gp short outn outn sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSWN gn short outp outp sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * wire loads, about 1 fF per 10 um of route across the arrays
 C1 gp vss 5f
