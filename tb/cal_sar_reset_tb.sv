@@ -1,59 +1,86 @@
-// Unknown outputs of cal_sar with en low and cmp unknown
+// Unknown outputs of cal_sar from power-up, with en or ready low and cmp unknown
 `timescale 1ns/1ps
 module cal_sar_reset_tb;
 
     localparam real PERIOD = 1000.0;
+    localparam int SEARCH_EDGES = 42;
 
     // en low from time zero, no edge on any input
     logic untouched_clk = 1'b0;
     logic untouched_en = 1'b0;
+    logic untouched_ready = 1'bx;
     logic untouched_cmp = 1'bx;
+    logic untouched_settle = 1'bx;
     logic [7:0] untouched_code;
-    logic untouched_cal, untouched_done;
+    logic untouched_cal, untouched_short, untouched_done;
 
-    cal_sar untouched (.clk(untouched_clk), .en(untouched_en), .cmp(untouched_cmp),
-                         .code(untouched_code), .cal(untouched_cal), .done(untouched_done));
+    cal_sar untouched (.clk(untouched_clk), .en(untouched_en), .ready(untouched_ready),
+                       .cmp(untouched_cmp), .settle(untouched_settle), .code(untouched_code),
+                       .cal(untouched_cal), .short(untouched_short), .done(untouched_done));
 
     // en driven through power-up, searches and resets
     logic clk = 1'b0;
     logic clock_running = 1'b0;
     logic en = 1'bx;
+    logic ready = 1'bx;
     logic cmp = 1'bx;
+    logic settle = 1'bx;
     logic [7:0] code;
-    logic cal, done;
+    logic cal, short, done;
 
-    cal_sar dut (.clk(clk), .en(en), .cmp(cmp), .code(code), .cal(cal), .done(done));
+    cal_sar dut (.clk(clk), .en(en), .ready(ready), .cmp(cmp), .settle(settle),
+                 .code(code), .cal(cal), .short(short), .done(done));
 
     always #(PERIOD / 2) if (clock_running) clk = ~clk;
+
+    // en high and ready low from time zero, clock running
+    logic waiting_clk = 1'b0;
+    logic waiting_en = 1'b1;
+    logic waiting_ready = 1'b0;
+    logic waiting_cmp = 1'bx;
+    logic waiting_settle = 1'b0;
+    logic [7:0] waiting_code;
+    logic waiting_cal, waiting_short, waiting_done;
+
+    cal_sar waiting (.clk(waiting_clk), .en(waiting_en), .ready(waiting_ready), .cmp(waiting_cmp),
+                     .settle(waiting_settle), .code(waiting_code), .cal(waiting_cal),
+                     .short(waiting_short), .done(waiting_done));
+
+    always #(PERIOD / 2) waiting_clk = ~waiting_clk;
 
     int unknowns = 0;
     int checks = 0;
 
-    function automatic int unknown_bits(input logic [9:0] outputs);
+    function automatic int unknown_bits(input logic [10:0] outputs);
         unknown_bits = 0;
-        for (int index = 0; index < 10; index++)
+        for (int index = 0; index < 11; index++)
             if (outputs[index] === 1'bx || outputs[index] === 1'bz)
                 unknown_bits++;
     endfunction
 
-    // A defined but wrong reset value counts as one unknown, so that it fails the row too.
-    task automatic check(input string where, input logic [7:0] code_value, input logic cal_value,
-                         input logic done_value);
+    // A defined but wrong value counts as one unknown, so that it fails the row too.
+    task automatic check_value(input string where, input logic [10:0] outputs, input logic [10:0] expected);
         int count;
-        count = unknown_bits({done_value, cal_value, code_value});
+        count = unknown_bits(outputs);
         checks++;
         if (count != 0) begin
             unknowns += count;
-            $display("UNKNOWN %t %s: code %b cal %b done %b", $realtime, where, code_value, cal_value, done_value);
-        end else if (code_value !== 8'd128 || cal_value !== 1'b1 || done_value !== 1'b0) begin
+            $display("UNKNOWN %t %s: short %b done %b cal %b code %b", $realtime, where,
+                     outputs[10], outputs[9], outputs[8], outputs[7:0]);
+        end else if (outputs !== expected) begin
             unknowns++;
-            $display("WRONG %t %s: code %b cal %b done %b", $realtime, where, code_value, cal_value, done_value);
+            $display("WRONG %t %s: short %b done %b cal %b code %b", $realtime, where,
+                     outputs[10], outputs[9], outputs[8], outputs[7:0]);
         end
     endtask
 
+    task automatic check(input string where, input logic [10:0] outputs);
+        check_value(where, outputs, {1'b1, 1'b0, 1'b1, 8'd128});
+    endtask
+
     task automatic check_both(input string where);
-        check(where, code, cal, done);
-        check({where, ", untouched instance"}, untouched_code, untouched_cal, untouched_done);
+        check(where, {short, done, cal, code});
+        check({where, ", untouched instance"}, {untouched_short, untouched_done, untouched_cal, untouched_code});
     endtask
 
     task automatic cycles_low(input string where, input int count);
@@ -65,18 +92,69 @@ module cal_sar_reset_tb;
         end
     endtask
 
+    // ready rising after time zero
+    // The search runs on a defined cmp once ready is high, and every output is checked on both
+    // edges for unknowns, then for the held code of a comparator that stays low.
+    logic waiting_finished = 1'b0;
+
+    task automatic check_waiting(input string where);
+        int count;
+        count = unknown_bits({waiting_short, waiting_done, waiting_cal, waiting_code});
+        checks++;
+        if (count != 0) begin
+            unknowns += count;
+            $display("UNKNOWN %t %s, waiting instance: short %b done %b cal %b code %b", $realtime, where,
+                     waiting_short, waiting_done, waiting_cal, waiting_code);
+        end
+    endtask
+
+    initial begin
+        #1 check("power-up, waiting instance", {waiting_short, waiting_done, waiting_cal, waiting_code});
+        repeat (10) begin
+            @(posedge waiting_clk);
+            #1 check("ready low, waiting instance", {waiting_short, waiting_done, waiting_cal, waiting_code});
+            @(negedge waiting_clk);
+            check("ready low, waiting instance", {waiting_short, waiting_done, waiting_cal, waiting_code});
+        end
+
+        #300 waiting_ready = 1'b1;
+        waiting_cmp = 1'b0;
+        #1 check_waiting("ready rose");
+        repeat (SEARCH_EDGES + 2) begin
+            @(posedge waiting_clk);
+            #1 check_waiting("search after ready rose");
+            @(negedge waiting_clk);
+            check_waiting("search after ready rose");
+        end
+        check_value("search after ready rose, waiting instance",
+                    {waiting_short, waiting_done, waiting_cal, waiting_code}, {1'b0, 1'b1, 1'b0, 8'd255});
+        waiting_settle = 1'b1;
+        #1 check_value("settle after the search, waiting instance",
+                       {waiting_short, waiting_done, waiting_cal, waiting_code}, {1'b1, 1'b1, 1'b0, 8'd255});
+        waiting_finished = 1'b1;
+    end
+
     initial begin
         $timeformat(-6, 3, " us", 0);
 
         // power-up with no clock
-        #1 check("power-up, untouched instance", untouched_code, untouched_cal, untouched_done);
+        #1 check("power-up, untouched instance", {untouched_short, untouched_done, untouched_cal, untouched_code});
         #9 en = 1'b0;
+        ready = 1'b1;
+        settle = 1'b0;
         #1 check_both("en low, no clock");
         #5000 check_both("en low, no clock");
 
         // clock running, en low
         clock_running = 1'b1;
         cycles_low("en low, clock running", 20);
+
+        // settle moving, en low
+        settle = 1'b1;
+        #1 check_both("settle high, en low");
+        cycles_low("settle high, en low", 2);
+        #300 settle = 1'b0;
+        #1 check_both("settle low, en low");
 
         // en falls during a search, clock running
         #300 en = 1'b1;
@@ -85,7 +163,28 @@ module cal_sar_reset_tb;
         #1 check_both("en fell during search");
         cycles_low("en low after search", 10);
 
+        // ready falls during a search, clock running
+        #300 en = 1'b1;
+        repeat (20) @(posedge clk);
+        #300 ready = 1'b0;
+        #1 check_both("ready fell during search");
+        cycles_low("ready low after search", 10);
+        #300 en = 1'b0;
+        ready = 1'b1;
+        #1 check_both("en low, ready back high");
+
+        // ready falls after a search, clock stopped
+        #300 en = 1'b1;
+        repeat (60) @(posedge clk);
+        #300 clock_running = 1'b0;
+        #2000 ready = 1'b0;
+        #1 check_both("ready fell, clock stopped");
+        #2000 en = 1'b0;
+        ready = 1'b1;
+        #1 check_both("en low, clock stopped");
+
         // en falls after a search, clock stopped
+        clock_running = 1'b1;
         #300 en = 1'b1;
         repeat (60) @(posedge clk);
         #300 clock_running = 1'b0;
@@ -110,6 +209,7 @@ module cal_sar_reset_tb;
         clock_running = 1'b1;
         cycles_low("en low from unknown, clock running", 5);
 
+        wait (waiting_finished);
         $display("reset checks %0d", checks);
         $display("reset_unknowns = %0d", unknowns);
         $finish;

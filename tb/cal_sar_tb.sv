@@ -8,22 +8,40 @@ module cal_sar_tb;
     localparam real NOISE_FRACTION = 0.01;
     localparam int RELEASE_EDGE = 2;
     localparam int CAL_FALL_EDGE = RELEASE_EDGE + 40;
+    localparam int FIRST_DECISION_EDGE = RELEASE_EDGE + 4;
     localparam int HOLD_CYCLES = 64;
+    localparam int STOPPED_MOVES = 8;
     localparam int RANDOM_TARGETS = 200;
     localparam int PRINTED_FAILURES = 100;
 
+    // reset causes
+    localparam int EN_LOW = 0;
+    localparam int READY_LOW = 1;
+    localparam int BOTH_LOW = 2;
+
+    // fast settle plans
+    localparam int SETTLE_LOW = 0;
+    localparam int SETTLE_MOVING = 1;
+    localparam int SETTLE_CLOCK_STOPPED = 2;
+    localparam int SETTLE_HIGH = 3;
+
     logic clk = 1'b0;
+    logic clock_running = 1'b1;
     logic en = 1'b0;
+    logic ready = 1'b0;
     logic cmp = 1'b0;
+    logic settle = 1'b0;
     logic [7:0] code;
-    logic cal, done;
+    logic cal, short, done;
 
-    cal_sar dut (.clk(clk), .en(en), .cmp(cmp), .code(code), .cal(cal), .done(done));
+    cal_sar dut (.clk(clk), .en(en), .ready(ready), .cmp(cmp), .settle(settle),
+                 .code(code), .cal(cal), .short(short), .done(done));
 
-    always #(PERIOD / 2) clk = ~clk;
+    always #(PERIOD / 2) if (clock_running) clk = ~clk;
 
     integer stimulus_seed = 11;
     integer noise_seed = 23;
+    integer settle_seed = 31;
     int failures = 0;
 
     function automatic real stimulus_draw();
@@ -32,6 +50,10 @@ module cal_sar_tb;
 
     function automatic real noise_draw();
         noise_draw = ($random(noise_seed) & 32'h7fff_ffff) / 2147483648.0;
+    endfunction
+
+    function automatic real settle_draw();
+        settle_draw = ($random(settle_seed) & 32'h7fff_ffff) / 2147483648.0;
     endfunction
 
     function automatic real replica_current(input real code_value);
@@ -78,31 +100,75 @@ module cal_sar_tb;
         if (scrambled)
             cmp = $random(noise_seed);
 
+    // cal model
+    // The search updates it at each edge before the flops move, and a reset sets it before en or
+    // ready falls, so the short monitor below always compares against the present expectation.
+    logic cal_model = 1'b1;
+
     // output monitors
     logic quiet = 1'b0;
     logic holding = 1'b0;
 
-    always @(code or cal or done) begin
+    always @(code or cal or short or done)
         if (quiet)
-            fail($sformatf("outputs moved while en low: code %0d cal %b done %b", code, cal, done));
+            fail($sformatf("outputs moved in reset: code %0d cal %b short %b done %b", code, cal, short, done));
+
+    always @(code or cal or done)
         if (holding)
             fail($sformatf("outputs moved during hold: code %0d cal %b done %b", code, cal, done));
-    end
 
-    task automatic check_reset_values(input string where);
-        if (code !== 8'd128 || cal !== 1'b1 || done !== 1'b0)
-            fail($sformatf("%s: code %0d cal %b done %b, reset values expected", where, code, cal, done));
+    always @(short)
+        if (short !== (cal_model | settle))
+            fail($sformatf("short %b with settle %b, model cal %b", short, settle, cal_model));
+
+    task automatic check_short(input string where);
+        if (short !== (cal_model | settle))
+            fail($sformatf("%s: short %b with settle %b, model cal %b", where, short, settle, cal_model));
     endtask
 
-    // en low
-    // A short low pulse falls and rises between two edges, so only the asynchronous reset acts.
-    task automatic idle(input int low_cycles);
+    task automatic check_reset_values(input string where);
+        if (code !== 8'd128 || cal !== 1'b1 || short !== 1'b1 || done !== 1'b0)
+            fail($sformatf("%s: code %0d cal %b short %b done %b, reset values expected",
+                           where, code, cal, short, done));
+    endtask
+
+    // fast settle
+    // While moving, settle changes at random times on and off the clock, during reset, searches
+    // and holds alike, and short is checked a nanosecond after every change.
+    logic settle_moving = 1'b0;
+
+    always begin
+        #(150.0 + 1700.0 * settle_draw());
+        if (settle_moving) begin
+            settle = ~settle;
+            #1 check_short("settle moved");
+        end
+    end
+
+    task automatic plan_settle(input int plan);
+        settle_moving = plan == SETTLE_MOVING || plan == SETTLE_CLOCK_STOPPED;
+        if (plan == SETTLE_LOW)
+            settle = 1'b0;
+        if (plan == SETTLE_HIGH)
+            settle = 1'b1;
+        #1 check_short("settle planned");
+    endtask
+
+    // reset
+    // The cause drops en, ready or both. With both, en rises again while ready is still low and
+    // must start no search. A short low pulse falls and rises between two edges, so only the
+    // asynchronous reset acts. The next search raises whichever is low.
+    task automatic idle(input int low_cycles, input int cause);
         @(posedge clk);
         #(100.0 + 300.0 * stimulus_draw());
-        en = 1'b0;
         scrambled = 1'b1;
+        cal_model = 1'b1;
+        if (cause != READY_LOW)
+            en = 1'b0;
+        if (cause != EN_LOW)
+            ready = 1'b0;
         #1;
-        check_reset_values("after en fell");
+        check_reset_values("after reset");
         quiet = 1'b1;
         if (low_cycles == 0) begin
             #(100.0 + 200.0 * stimulus_draw());
@@ -110,35 +176,50 @@ module cal_sar_tb;
             repeat (low_cycles) begin
                 @(posedge clk);
                 #1;
-                check_reset_values("en low");
+                check_reset_values("in reset");
                 @(negedge clk);
-                check_reset_values("en low");
+                check_reset_values("in reset");
             end
             @(posedge clk);
             #(100.0 + 700.0 * stimulus_draw());
+        end
+
+        // en high with ready low
+        if (cause == BOTH_LOW) begin
+            en = 1'b1;
+            #1;
+            check_reset_values("en rose, ready low");
+            if (low_cycles > 0) begin
+                repeat (FIRST_DECISION_EDGE + low_cycles) begin
+                    @(posedge clk);
+                    #1;
+                    check_reset_values("en high, ready low");
+                end
+                #(100.0 + 600.0 * stimulus_draw());
+            end
         end
         quiet = 1'b0;
     endtask
 
     // one search
     // The model decides each bit from cmp as sampled two edges before the decision edge, which is
-    // what the two-flop synchroniser passes on. abort_edge above zero drops en during the search.
-    task automatic search(input real target, input int index, input int abort_edge);
+    // what the two-flop synchroniser passes on. abort_edge above zero leaves the search at that edge,
+    // and the next reset falls one edge later, so abort_edge is at most CAL_FALL_EDGE - 2 to keep
+    // cal high. With stop_clock the clock stops for part of the hold while settle moves.
+    task automatic search(input real target, input int index, input int abort_edge, input logic stop_clock);
         logic [7:0] expected;
         logic sampled [0:63];
-        logic order_failed, timing_failed;
-        int search_cycle, bit_index, cal_fall;
+        int search_cycle, bit_index;
 
         reference = target;
         scrambled = 1'b0;
-        en = 1'b1;
         expected = 8'd128;
-        order_failed = 1'b0;
-        timing_failed = 1'b0;
-        cal_fall = 0;
+        en = 1'b1;
+        ready = 1'b1;
 
         for (int edge_count = 1; edge_count <= CAL_FALL_EDGE; edge_count++) begin
             @(posedge clk);
+            cal_model = edge_count < CAL_FALL_EDGE;
             sampled[edge_count] = cmp;
             search_cycle = edge_count - RELEASE_EDGE - 1;
             if (search_cycle >= 0 && search_cycle < 32 && search_cycle % 4 == 3) begin
@@ -149,44 +230,50 @@ module cal_sar_tb;
             end
             #1;
 
-            if (code !== expected && !order_failed) begin
-                order_failed = 1'b1;
+            if (code !== expected)
                 fail($sformatf("search %0d reference %.4e A: code %0d at edge %0d, model %0d",
                                index, target, code, edge_count, expected));
-            end
-            if (cal_fall == 0 && cal !== 1'b1)
-                cal_fall = edge_count;
-            if (done !== (cal_fall != 0) && !timing_failed) begin
-                timing_failed = 1'b1;
-                fail($sformatf("search %0d: done %b with cal %b at edge %0d", index, done, cal, edge_count));
-            end
+            if (cal !== cal_model || done !== !cal_model)
+                fail($sformatf("search %0d: cal %b done %b at edge %0d, model cal %b",
+                               index, cal, done, edge_count, cal_model));
+            check_short($sformatf("search %0d edge %0d", index, edge_count));
 
             if (edge_count == abort_edge)
                 return;
         end
 
-        if (cal_fall != CAL_FALL_EDGE)
-            fail($sformatf("search %0d: cal fell %0d edges after release, 40 expected",
-                           index, cal_fall == 0 ? 0 : cal_fall - RELEASE_EDGE));
         if (code > best_code(target) + 1 || code + 1 < best_code(target))
             fail($sformatf("search %0d reference %.4e A: code %0d, best code %0d",
                            index, target, code, best_code(target)));
 
-        // hold with the reference moving
+        // hold with the clock stopped
         holding = 1'b1;
+        if (stop_clock) begin
+            #(100.0 + 800.0 * stimulus_draw());
+            clock_running = 1'b0;
+            repeat (STOPPED_MOVES) begin
+                #(200.0 + 2000.0 * stimulus_draw());
+                settle = ~settle;
+                #1 check_short($sformatf("search %0d, clock stopped", index));
+            end
+            clock_running = 1'b1;
+        end
+
+        // hold with the reference moving
         repeat (HOLD_CYCLES) begin
             @(posedge clk);
             reference = replica_current(-10.0 + 276.0 * stimulus_draw());
         end
         holding = 1'b0;
-        if (code !== expected || cal !== 1'b0 || done !== 1'b1)
-            fail($sformatf("search %0d: code %0d cal %b done %b after hold, code %0d expected",
-                           index, code, cal, done, expected));
+        if (code !== expected || cal !== 1'b0 || done !== 1'b1 || short !== settle)
+            fail($sformatf("search %0d: code %0d cal %b short %b done %b after hold, code %0d expected",
+                           index, code, cal, short, done, expected));
     endtask
 
     // targets
     // Every code and every midpoint between codes, both ends of the range and beyond, and random
-    // values. Every fifth search is first cut short by en, and every seventh starts after a short pulse.
+    // values. Every fifth search is first cut short by a reset, and every seventh starts after a
+    // short pulse. The reset causes and the settle plans take turns.
     real targets [$];
 
     initial begin
@@ -204,14 +291,15 @@ module cal_sar_tb;
         $timeformat(-6, 1, " us", 0);
         repeat (3) @(posedge clk);
         check_reset_values("power-up");
-        idle(4);
+        idle(4, BOTH_LOW);
         for (int index = 0; index < targets.size(); index++) begin
+            plan_settle(index % 4);
             if (index % 5 == 4) begin
-                search(targets[index], index, 3 + $unsigned($random(stimulus_seed)) % (CAL_FALL_EDGE - 3));
-                idle(2);
+                search(targets[index], index, 3 + $unsigned($random(stimulus_seed)) % (CAL_FALL_EDGE - 4), 1'b0);
+                idle(2, (index / 5) % 3);
             end
-            search(targets[index], index, 0);
-            idle(index % 7 == 6 ? 0 : 1 + $unsigned($random(stimulus_seed)) % 8);
+            search(targets[index], index, 0, index % 4 == SETTLE_CLOCK_STOPPED);
+            idle(index % 7 == 6 ? 0 : 1 + $unsigned($random(stimulus_seed)) % 8, index % 3);
         end
 
         $display("searches checked %0d", targets.size());

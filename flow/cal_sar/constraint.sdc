@@ -19,17 +19,24 @@ set_timing_derate -late 1.05
 set_input_delay -max 200 -clock clk [get_ports cmp]
 set_input_delay -min 0 -clock clk [get_ports cmp]
 
-# asynchronous enable
-# en moves at any time against clk and reaches the reset synchroniser, whose second
-# stage removes any metastability. Bound that path to a tenth of the period and
+# asynchronous enable and ready
+# en and ready move at any time against clk and reach the reset synchroniser, whose
+# second stage removes any metastability. Bound that path to a tenth of the period and
 # leave its removal unchecked.
-set_input_delay 0 -clock clk [get_ports en]
-set_max_delay 100 -ignore_clock_latency -from [get_ports en]
-set_false_path -hold -from [get_ports en]
+set_input_delay 0 -clock clk [get_ports {en ready}]
+set_max_delay 100 -ignore_clock_latency -from [get_ports {en ready}]
+set_false_path -hold -from [get_ports {en ready}]
 
-# A falling en also forces the outputs to their reset values without the clock. Its
-# rising edge reaches them only through run, so the direct path carries no timing.
-set_false_path -from [get_ports en] -to [all_outputs]
+# A falling en or ready also forces the outputs to their reset values without the
+# clock. Their rising edges reach them only through run, so the direct path carries
+# no timing.
+set_false_path -from [get_ports {en ready}] -to [all_outputs]
+
+# fast settle
+# settle reaches short through one gate and no flop, and may move with the clock
+# stopped, so it has no edge to be timed against and the path carries no timing.
+set_input_delay 0 -clock clk [get_ports settle]
+set_false_path -from [get_ports settle] -to [get_ports short]
 
 # trim code and state to the DAC and the comparator switches
 set_output_delay -max 200 -clock clk [all_outputs]
