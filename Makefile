@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VL := build/vl
 OSDI := build/model/channel.osdi
 
-.PHONY: all check demo gmid layout logic logic-test model plot test signoff flow records figures crossings cal-sweep clean
+.PHONY: all check demo artifact-record gmid layout logic logic-test model plot test signoff flow records figures crossings cal-sweep clean
 
 all: logic model
 
@@ -55,9 +55,15 @@ check: logic model test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# whole channel at typical: power-up, calibration with the logic, 1 kHz tone
-demo: logic
-	signoff sim signoff/channel.toml function --corner tt
+# whole channel at typical: power-up, calibration with the logic, 1 kHz tone, and its picture
+demo: logic layout
+	$(PYTHON) -m clinicfront.demo build/demo/function_tt.png
+
+# artifact bench at typical without fast settle, outside CI; its rows are missed, which is the record
+artifact-record: logic layout
+	mkdir -p build
+	signoff sim signoff/channel.toml artifact --corner tt --at tsettle=1 --out build/artifact_record \
+		> build/artifact_record.log 2>&1; status=$$?; cat build/artifact_record.log; test $$status -le 1
 
 # calibration logic through the stock OpenROAD flow on sky130hd
 flow:

@@ -3,6 +3,7 @@
 .include spice/pga.spice
 .include spice/channel.spice
 .param code=128 calhigh=1 vdiff=1 vcommon=0 trelease=1 tsettle=2 wsettle=10u
+.param tstep=3 dvdd=0 vtone=0 tonephase=0 tevent=3 wevent=0.5m vevent=0 vafter=0
 
 * The released gates hang on up to 1e15 ohm, and Newton solves at 1e-18 S of gmin fail at 0 C, in the cal state too.
 * Every junction on a released node sits on its driven end, so 1e-14 S of gmin only parallels the pseudo-resistors
@@ -10,7 +11,8 @@
 .option gmin=1e-14
 
 * supply and reference
-Vdd vdd 0 {vdd}
+* A transient bench may step the supply by dvdd at tstep, over 10 us.
+Vdd vdd 0 pwl(0 {vdd} {tstep} {vdd} {tstep+10u} {vdd+dvdd})
 Vss vss 0 0
 * The reference keeps its compliance, as in the transient harness, so stepping cannot push iref past vdd.
 Biref vdd irefsense i = {iref}*(1 - exp(-max(v(vdd, irefsense), 0)/0.05))
@@ -32,9 +34,11 @@ Vshort short 0 pwl(0 {vdd*calhigh} {trelease} {vdd*calhigh} {trelease+20n} 0 {ts
 + {tsettle+wsettle} {vdd} {tsettle+wsettle+20n} 0)
 
 * differential or common-mode drive through matched electrodes, noiseless
-Vin vx 0 dc 0 ac 1
-Ep ep 0 vx 0 {vcommon+vdiff/2}
-En en 0 vx 0 {vcommon-vdiff/2}
+* A transient bench adds a tone and an event at tevent: a pulse of wevent, or a step when vafter equals vevent.
+Vin vx 0 dc 0 ac 1 sin(0 {vtone} 1k 0 0 {tonephase})
+Vevent vy vx pwl(0 0 {tevent} 0 {tevent+1u} {vevent} {tevent+wevent} {vevent} {tevent+wevent+1u} {vafter})
+Ep ep 0 vy 0 {vcommon+vdiff/2}
+En en 0 vy 0 {vcommon-vdiff/2}
 R1p ep e1p 10k noisy=0
 R2p e1p inp 10meg noisy=0
 C1p e1p inp 1n

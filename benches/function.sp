@@ -6,6 +6,7 @@ clinicfront function bench: power-up, calibration with the logic, and a 1 kHz to
 
 .control
 save v(vlg) v(lgcal) v(lgoutp) v(lgoutn) v(lginp) v(lginn) v(xlg.lnap) v(xlg.lnan)
+save v(lgd0) v(lgd1) v(lgd2) v(lgd3) v(lgd4) v(lgd5) v(lgd6) v(lgd7)
 tran 100n 53.5m 0 20u
 let half = v(vlg)[length(v(vlg))-1]/2
 meas tran calfall when v(lgcal)=half fall=1
@@ -24,6 +25,8 @@ let lna_cm_drift_mv = ((lnaplate + lnanlate) - (lnapearly + lnanearly))/2*1e3
 echo "lna_cm_drift_mv = $&lna_cm_drift_mv"
 
 let output = v(lgoutp) - v(lgoutn)
+* supply, cal, code bits and output for the demo's picture
+wrdata demo.dat v(vlg) v(lgcal) v(lgd0) v(lgd1) v(lgd2) v(lgd3) v(lgd4) v(lgd5) v(lgd6) v(lgd7) output
 linearize output
 wrdata tone.dat output
 .endc

@@ -136,16 +136,48 @@ def phase_margin(freq, loop_gain):
     return 180 + math.degrees(crossing_phase), 10 ** logf
 
 
-def fit_sine(time, signal, frequency):
-    """Least-squares amplitude, phase (degrees, cosine reference) and offset of a tone."""
+def fit_sine(time, signal, frequency, drift=0):
+    """Least-squares amplitude, phase (degrees, cosine reference) and offset of a tone.
+
+    With drift, the baseline is a polynomial of that order in time, and the offset is its value
+    at the middle of the record.
+    """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
-    if time.size < 8:
+    if time.size < 8 + drift:
         raise MeasureError("too few points for a sine fit")
     omega = 2 * math.pi * frequency
-    basis = np.column_stack([np.cos(omega * time), np.sin(omega * time), np.ones_like(time)])
-    (cosine, sine, offset), *_ = np.linalg.lstsq(basis, signal, rcond=None)
+    middle = (time[0] + time[-1]) / 2
+    span = max((time[-1] - time[0]) / 2, 1e-30)
+    baseline = [((time - middle) / span) ** order for order in range(drift + 1)]
+    basis = np.column_stack([np.cos(omega * time), np.sin(omega * time), *baseline])
+    (cosine, sine, offset, *_), *_ = np.linalg.lstsq(basis, signal, rcond=None)
     return math.hypot(cosine, sine), math.degrees(math.atan2(-sine, cosine)), offset
+
+
+def recovery(time, signal, frequency, amplitude, start, event, settled):
+    """Gain on a test tone before an event and after fast settle, and the output offset between.
+
+    The gain before is fitted from start to the event. The offset is the baseline 1 ms after fast
+    settle ends (settled), fitted over the millisecond around it with a linear drift, and the gain
+    after is fitted from 2 ms to 6 ms after settled with a quadratic drift, because the electrode's
+    own residue still decays there.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 2 or time[-1] < settled + 6e-3 or not start < event <= settled:
+        raise MeasureError("the record does not reach 6 ms after fast settle, or its windows are out of order")
+
+    def window(first, last, drift):
+        keep = (time >= first) & (time <= last)
+        return fit_sine(time[keep], signal[keep], frequency, drift)
+
+    before, _, _ = window(start, event, 0)
+    _, _, offset = window(settled + 0.5e-3, settled + 1.5e-3, 1)
+    after, _, _ = window(settled + 2e-3, settled + 6e-3, 2)
+    gain_before = 20 * math.log10(before / amplitude)
+    gain_after = 20 * math.log10(after / amplitude)
+    return gain_before, gain_after, offset
 
 
 def settle_time(time, signal, tolerance):
@@ -168,9 +200,9 @@ def settle_time(time, signal, tolerance):
 
 
 def main(argv):
-    """Print the figures of one wrdata file: `band FILE MIDBAND_HZ [PREFIX]` or `noise FILE [NAME ...]`, one name a column, the first also split into its 1/f and white parts, `cmrr FILE`, `margin FILE NAME ...` (real and imaginary loop gain, one name a pair), `sine FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S`, or `settle FILE RAMP_END_S TOLERANCE [COLUMNS]`."""
+    """Print the figures of one wrdata file: `band FILE MIDBAND_HZ [PREFIX]` or `noise FILE [NAME ...]`, one name a column, the first also split into its 1/f and white parts, `cmrr FILE`, `margin FILE NAME ...` (real and imaginary loop gain, one name a pair), `sine FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S`, `recovery FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S EVENT_S SETTLED_S`, or `settle FILE RAMP_END_S TOLERANCE [COLUMNS]`."""
     if len(argv) < 2:
-        raise SystemExit("usage: measure.py band FILE MIDBAND_HZ [PREFIX] | noise FILE [NAME ...] | cmrr FILE | margin FILE NAME ... | sine FILE ... | settle FILE ...")
+        raise SystemExit("usage: measure.py band FILE MIDBAND_HZ [PREFIX] | noise FILE [NAME ...] | cmrr FILE | margin FILE NAME ... | sine FILE ... | recovery FILE ... | settle FILE ...")
     if argv[0] == "band":
         if len(argv) < 3:
             raise SystemExit("usage: measure.py band FILE MIDBAND_HZ [PREFIX]")
@@ -209,6 +241,15 @@ def main(argv):
         keep = time >= float(argv[4])
         amplitude, _, _ = fit_sine(time[keep], data[keep, 0], float(argv[2]))
         print(f"{prefix}gain_db = {20 * math.log10(amplitude / float(argv[3])):.4f}")
+    elif argv[0] == "recovery":
+        if len(argv) < 7:
+            raise SystemExit("usage: measure.py recovery FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S EVENT_S SETTLED_S")
+        time, data = read_wrdata(argv[1], 1)
+        gain_before, gain_after, offset = recovery(time, data[:, 0], *(float(value) for value in argv[2:7]))
+        print(f"gain_before_db = {gain_before:.4f}")
+        print(f"gain_after_db = {gain_after:.4f}")
+        print(f"gain_change_db = {gain_after - gain_before:.4f}")
+        print(f"offset_mv = {offset * 1e3:.4g}")
     elif argv[0] == "settle":
         if len(argv) < 4:
             raise SystemExit("usage: measure.py settle FILE RAMP_END_S TOLERANCE [COLUMNS]")

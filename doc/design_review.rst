@@ -116,3 +116,83 @@ Cases from a second review of the plan
      - major
      - Every junction on a released path sits at zero bias, with wells and switch bodies on the driven end.
      - Rows ``gate_offset_*_ss70`` hold the released gate offsets within 3 mV at ss 70 C 1.6 V, rows ``mismatch_*_offset_*`` over 20 mismatch samples, and row ``hold_ss70`` the LNA current 10 ms after release at ss 70 C within 10%. ``make crossings`` runs the block benches at ss 70 C 1.6 V, ff 0 C 2.0 V, ff 70 C 1.6 V and with the passives against the transistors, recorded in ``doc/crossings.md``.
+
+Review of the signed-off channel
+--------------------------------
+
+The channel that met every row was run beyond its rows: artifacts and electrode-offset steps, slow supply ramps, supply steps after release, en high from time zero and a fresh clone's ``make demo``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - After a 50 mV, 0.5 ms differential artifact the output was still -466 mV at 100 ms at tt, and a 10 mV electrode-offset step left it beyond 0.1 V for 5 s, because the gates pumped while the outputs clipped drain through 4e13 to 1.6e15 ohm.
+     - major
+     - Fast settle: the LNA and PGA switches move to a new input ``short``, which cal_sar drives from cal or from its new input ``settle`` once the code is held. The PGA's switches open about 45 us after the LNA's, so the PGA takes up what the LNA moves while the electrodes give back the charge that closing the LNA's switches passed them.
+     - The artifact bench at every corner, rows ``artifact_offset`` and ``artifact_gain`` (50 mV pulse) and ``offset_step_offset`` and ``offset_step_gain`` (10 mV step), with row ``settle_vbn`` on vbn through fast settle. The planted fault ``tests/faults/pga_switches_on_cal.patch`` leaves the PGA on cal, and row ``artifact_offset`` catches it. ``make artifact-record`` runs the bench without fast settle, recorded in the datasheet.
+   * - D2
+     - On a 1 ms supply ramp the reference node sat at vdd until vdd reached 1.4 V, because the reference diode's cascode gate was vcn. The supply peaked at 416 uA and vbn overshot by 92 mV at ss_cold.
+     - major
+     - A reference diode that takes iref with no other bias, and follower lines that stay off until the bias is valid.
+     - The startup bench on ramps of 5 us, 1 ms and 10 ms at every corner, rows ``ramp_overshoot``, ``ramp_supply`` and ``ramp_ready``. The locked row ``startup`` stays on the 5 us ramp.
+   * - D3
+     - A 100 mV supply step after release left the LNA current 10% low 98 ms later, through the released gates' coupling to the outputs.
+     - minor
+     - Fast settle after a supply event, and the supply-step tolerance in the datasheet.
+     - The supply_step bench at every corner, row ``supply_step_lna`` (2%, 1 ms after fast settle).
+   * - D4
+     - With en high from time zero, cal_sar's outputs were unknown in Icarus, and in silicon the channel could be released at a random code.
+     - minor
+     - The analog macro drives ``ready``, high once the bias is valid, and cal_sar holds its reset while ``ready`` or en is low.
+     - The reset test's instance with en high from time zero and ``ready`` rising later, and the logic testbench's cases of ``ready`` falling mid-search (rows ``logic_reset`` and ``logic_bench``). The startup bench prints when ``ready`` rises against the bias settling.
+   * - D5
+     - ``make demo`` failed on a fresh clone, because nothing drew the core first.
+     - minor
+     - The demo target draws the layout, and writes a picture of the function run (supply, cal, code and output tone) beside its figures.
+     - ``make demo`` on a fresh clone.
+
+Review of the second release's plan
+-----------------------------------
+
+Findings P1 to P5 belong to the gain steps and the second channel, which are not built yet. The column on the right names the bench that will cover each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - Twenty mismatch samples of a two-channel search with the logic need about 164 core-minutes at tt, which does not fit CI.
+     - major
+     - The 20 samples come from the control-block search, one search with the logic runs at each corner, and 20 seeds of it are a make target.
+     - Not built. The dual configuration's per-channel current bench, CI's run time in the README, and the recorded 20-seed run.
+   * - P2
+     - Doubling the follower's output segments for two channels halves its internal pole and uses up the ss_cold settling margin.
+     - major
+     - The compensation scales with the load: about half the zero resistor, twice the Miller capacitor and the first-stage tail.
+     - Not built. The dual cal bench's vbn error at each decision at every corner, and the calibration sweep at iref of 1.2 uA.
+   * - P3
+     - A 66 dB step would clip on local field potentials and keep about 10% of band margin.
+     - minor
+     - The steps go down from 60 dB (42, 48, 54, 60) by switching C4 units, and the unselected units' 1.4 pF is carried into the 60 dB step.
+     - Not built. Rows of our own on each step's gain, upper corner, lower corner and noise at every corner.
+   * - P4
+     - Gain switches near mid-supply barely conduct at 1.6 V.
+     - minor
+     - Transmission gates of low-threshold devices with their bodies on the driven node.
+     - Not built. The PGA loop's phase margin at the 42 dB step, and each step's gain in transient at ss_cold.
+   * - P5
+     - A 5% target for each channel's current after one search cannot be met with the comparator's own spread and the replica's area.
+     - minor
+     - The target is 8%, within the 10% limit.
+     - Not built. The dual configuration's per-channel current over 20 samples, and a single-device mismatch run recorded in the design notes.

@@ -64,16 +64,33 @@ XDWP2 vss outn sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
 XDWN1 vss outp sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
 XDWN2 vss outp sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
 
-* shorting switches, closed while short is high
+* shorting switches, closed from the rise of short until about 45 us after its fall
 * Each switch sits in its own p-well over deep n-well with its body on the driven output, so its
 * junction on the gate has no bias. Long channel keeps the channel leakage under 1% of the pseudo-resistor
 * current, but the zero-bias drain junction conducts about as much as the pseudo-resistors at 70 C.
-XSWP gp short outn outn sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSWN gn short outp outp sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSWP gp pshort outn outn sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSWN gn pshort outp outp sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* switch release delay
+* Closing the LNA's switches after an artifact moves its gates, and C1 passes that charge to the electrode,
+* which gives it back through its own 10 kohm and 1 nF over tens of microseconds. The PGA stays shorted
+* about 45 us longer, a ramp of 20 nA into 1 pF to half the supply, and so takes up what the LNA's output
+* moves meanwhile. A rising short closes the switches at once.
+XPrs rs ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ 20 nA, a 25th of the reference diode
+XPrw ramp short rs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNrr ramp short vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCr1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCr2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCr3 ramp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCr4 ramp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCr5 ramp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XPsh pshort ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   $ long channel, the ramp crosses it slowly
+XNsh pshort ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * wire loads, about 1 fF per 10 um of route across the arrays
 C1 gp vss 5f
 C2 gn vss 5f
 C3 midp vss 1f
 C4 midn vss 1f
+C5 pshort vss 2f
 .ends

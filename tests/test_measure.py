@@ -189,3 +189,59 @@ def test_main_sine_gain_and_settle(tmp_path, capsys):
     name, value = capsys.readouterr().out.split(" = ")
     assert name == "settle_us"
     assert float(value) == pytest.approx(-1e-4 * math.log(0.01) * 1e6, abs=1.0)
+
+
+def test_sine_fit_with_drift_reads_the_middle_of_a_ramp():
+    time = np.linspace(2e-3, 6e-3, 4001)
+    signal = 0.04 * np.sin(2 * math.pi * 1e3 * time) + 0.3 + 5.0 * (time - 4e-3)
+    amplitude, _, offset = measure.fit_sine(time, signal, 1e3, drift=1)
+    assert amplitude == pytest.approx(0.04, rel=1e-6)
+    assert offset == pytest.approx(0.3, abs=1e-9)
+
+
+def recovery_record(gain_after, offset, tail):
+    """A 1 kHz tone at 60 dB before an event at 5 ms, and after fast settle ends at 5.61 ms
+    another gain with an offset and a decaying tail."""
+    time = np.linspace(0, 11.7e-3, 11701)
+    tone = 50e-6 * np.sin(2 * math.pi * 1e3 * time)
+    after = time > 5.61e-3
+    output = np.where(time < 5e-3, 1000 * tone, 0.0)
+    output = output + after * (gain_after * tone + offset + tail * np.exp(-(time - 5.61e-3) / 3e-3))
+    return time, output
+
+
+def test_recovery_gain_change_and_offset():
+    time, output = recovery_record(500, -8e-3, 0.0)
+    before, after, offset = measure.recovery(time, output, 1e3, 50e-6, 1e-3, 5e-3, 5.61e-3)
+    assert before == pytest.approx(60.0, abs=1e-4)
+    assert after == pytest.approx(20 * math.log10(500), abs=1e-4)
+    assert offset == pytest.approx(-8e-3, abs=1e-6)
+
+
+def test_recovery_offset_follows_a_decaying_tail():
+    time, output = recovery_record(1000, 0.0, 30e-3)
+    _, after, offset = measure.recovery(time, output, 1e3, 50e-6, 1e-3, 5e-3, 5.61e-3)
+    # a straight baseline over the millisecond reads a 3 ms tail within 2%
+    assert offset == pytest.approx(30e-3 * math.exp(-1 / 3), rel=0.02)
+    assert after == pytest.approx(60.0, abs=0.01)
+
+
+def test_recovery_refuses_short_or_disordered_records():
+    time, output = recovery_record(1000, 0.0, 0.0)
+    keep = time < 9e-3
+    with pytest.raises(measure.MeasureError):
+        measure.recovery(time[keep], output[keep], 1e3, 50e-6, 1e-3, 5e-3, 5.61e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.recovery(time, output, 1e3, 50e-6, 5e-3, 1e-3, 5.61e-3)
+
+
+def test_main_recovery_prints_and_refuses_a_missing_file(tmp_path, capsys):
+    time, output = recovery_record(1000, 12e-3, 0.0)
+    record = tmp_path / "artifact.dat"
+    record.write_text("".join(f"{t} {v}\n" for t, v in zip(time, output)))
+    measure.main(["recovery", str(record), "1000", "50e-6", "1e-3", "5e-3", "5.61e-3"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_change_db"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(printed["offset_mv"]) == pytest.approx(12.0, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.main(["recovery", str(tmp_path / "absent.dat"), "1000", "50e-6", "1e-3", "5e-3", "5.61e-3"])
