@@ -13,8 +13,7 @@ Vcalbc calbc 0 0
 
 * reference branch, a copy of the one in bias_casc
 Iref vdd iref 1.5u
-XMrefc iref vcn ref 0 sky130_fd_pr__nfet_01v8 w=60 l=1 as=17.4 ad=17.4 ps=120.58 pd=120.58
-XMref ref iref 0 0 sky130_fd_pr__nfet_01v8 w=60 l=8 as=17.4 ad=17.4 ps=120.58 pd=120.58
+XMref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=60 l=8 as=17.4 ad=17.4 ps=120.58 pd=120.58
 
 * vbn source
 * Rf is 1 ohm for an ideal step. At 12 kohm, into Cf and the gates, vbn settles with a time constant near 0.35 us,

@@ -199,6 +199,24 @@ def settle_time(time, signal, tolerance):
     return settled
 
 
+SPICE_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A number as ngspice reads it, with an optional scale suffix: 5e-6, 5u and 1m all work."""
+    word = text.strip().lower()
+    for suffix in sorted(SPICE_SCALES, key=len, reverse=True):
+        if word.endswith(suffix):
+            try:
+                return float(word[: -len(suffix)]) * SPICE_SCALES[suffix]
+            except ValueError:
+                break
+    try:
+        return float(word)
+    except ValueError as error:
+        raise MeasureError(f"not a number: {text!r}") from error
+
+
 def main(argv):
     """Print the figures of one wrdata file: `band FILE MIDBAND_HZ [PREFIX]` or `noise FILE [NAME ...]`, one name a column, the first also split into its 1/f and white parts, `cmrr FILE`, `margin FILE NAME ...` (real and imaginary loop gain, one name a pair), `sine FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S`, `recovery FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S EVENT_S SETTLED_S`, or `settle FILE RAMP_END_S TOLERANCE [COLUMNS]`."""
     if len(argv) < 2:
@@ -256,7 +274,7 @@ def main(argv):
         columns = int(argv[4]) if len(argv) > 4 else 1
         time, data = read_wrdata(argv[1], columns)
         latest = max(settle_time(time, data[:, column], float(argv[3])) for column in range(columns))
-        print(f"settle_us = {max(latest - float(argv[2]), 0) * 1e6:.4g}")
+        print(f"settle_us = {max(latest - spice_number(argv[2]), 0) * 1e6:.4g}")
     else:
         raise SystemExit(f"unknown measurement {argv[0]}")
 

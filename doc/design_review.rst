@@ -140,7 +140,7 @@ The channel that met every row was run beyond its rows: artifacts and electrode-
      - On a 1 ms supply ramp the reference node sat at vdd until vdd reached 1.4 V, because the reference diode's cascode gate was vcn. The supply peaked at 416 uA and vbn overshot by 92 mV at ss_cold.
      - major
      - A reference diode that takes iref with no other bias, and follower lines that stay off until the bias is valid.
-     - The startup bench on ramps of 5 us, 1 ms and 10 ms at every corner, rows ``ramp_overshoot``, ``ramp_supply`` and ``ramp_ready``. The locked row ``startup`` stays on the 5 us ramp.
+     - The startup bench on ramps of 5 us, 1 ms and 10 ms at every corner, rows ``startup_overshoot_ramps``, ``startup_supply_peak`` and ``startup_ready``. The locked row ``startup`` stays on the 5 us ramp.
    * - D3
      - A 100 mV supply step after release left the LNA current 10% low 98 ms later, through the released gates' coupling to the outputs.
      - minor

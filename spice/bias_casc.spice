@@ -2,8 +2,10 @@
 .subckt bias_casc iref vcn vcp ipga vocm idac ready vdd vss
 
 * reference, copied one to one by the comparator
-XMref ref iref vss vss sky130_fd_pr__nfet_01v8 w=60 l=8 as=17.4 ad=17.4 ps=120.58 pd=120.58   $ 1.5 uA, 25 nA/um; 480 um2 for the comparator's match
-XMrefc iref vcn ref vss sky130_fd_pr__nfet_01v8 w=60 l=1 as=17.4 ad=17.4 ps=120.58 pd=120.58
+* A plain diode, so iref never rises above its operating point while the cascode bias is still down.
+* Cascoded on vcn, iref rode at vdd until vcn came up, near 1.4 V on a slow ramp at ss_cold, and every
+* mirror on it ran in strong inversion.
+XMref iref iref vss vss sky130_fd_pr__nfet_01v8 w=60 l=8 as=17.4 ad=17.4 ps=120.58 pd=120.58   $ 1.5 uA, 25 nA/um; 480 um2 for the comparator's match
 
 * pga bias sink
 XMpga pga1 iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 as=5.8 ad=5.8 ps=40.58 pd=40.58   $ 0.5 uA
@@ -187,8 +189,75 @@ XMkc pdc vcn pds vss sky130_fd_pr__nfet_01v8 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=
 XMk pds iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58   $ about 0.65 uA at tt
 
 * bias valid
-XPrdy ready kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XNrdy ready kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* ready rises once the DAC units carry current, the supply covers the vcp stack and a fixed wait from
+* det has passed. After a slow ramp it also waits out a hold-off of about twice the time that vcp lay
+* starved with iref already up, at most some 5 ms. vcp follows vdd to the end of the ramp, so no
+* supply level alone marks the bias as settled.
+* Every condition switches a current-limited path, so no gate but the schmitt trigger sits on a
+* slowly moving node.
+
+* supply covers the vcp stack
+XNrc roomy iref vcp vss sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ a copy of the reference on vcp, 19 nA with vcp at vss
+XPru roomy idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ a dac unit, so roomy rises once vcp is some 50 mV up
+
+* ramp memory
+* A second copy on vcp charges mem through a quarter-scale mirror while vcp lies starved, and a sink
+* of a fifth of that drains it all the time. XNh senses mem from its source, so it feeds mem its
+* pull-up, which is kept well under the sink. A ramp of a few milliseconds or more takes mem close
+* to vdd, which holds ready for about 5 ms.
+XNrs ms iref vcp vss sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPmc1 ms ms vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPmc2 ms ms vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPmc3 ms ms vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPmc4 ms ms vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPma mem ms vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ a quarter, about 4.7 nA
+* sink and pull-up from a slow line of their own, which only has to be up by the end of a slow ramp
+XNtl tl iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ 7.6 nA
+XPtl1 tl tl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPtl2 tl tl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPmd1 md1 tl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ two long units in series, about 0.85 nA
+XPmd2 mdd tl md1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNmdd mdd mdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNmds mem mdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XCm1 mem vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCm2 mem vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCm3 mem vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XNh holdn iref mem vss sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ a copy of the reference on mem, so holdn rises while mem is over some 60 mV
+XPhu1 hu1 tl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ four long units in series, about 0.4 nA
+XPhu2 hu2 tl hu1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPhu3 hu3 tl hu2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPhu4 holdn tl hu3 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNov over holdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPov over idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* fixed wait from det
+XNwr wait kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPwc wc idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPwk wait kick wc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCw wait vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4   $ about 8 us to the crossing at tt
+
+* output
+* rdyb falls once det, roomy and over are high and wait has risen to about a Vgs. XPrw holds rdyb at
+* vdd from power-up, where det still floats and the dac units are off, and XPrl limits the current
+* that it and the stack share while wait crosses.
+XPrl rl vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPrw rdyb wait rl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPru2 rdyb idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ a dac unit keeps rdyb high once wait is up
+XNrd rdyb det r1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNrr r1 roomy r2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNrh r2 over r3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNrw r3 wait vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* schmitt trigger, so ready snaps however slowly rdyb falls
+XPs1 ps rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPs2 ready1 rdyb ps vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPs3 vss ready1 ps vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNs1 ns rdyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNs2 ready1 rdyb ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNs3 vdd ready1 ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPo2 ready2 ready1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNo2 ready2 ready1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPo3 ready ready2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNo3 ready ready2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   $ long, edges of some 10 ns with no current spike
 
 * pmos cascode bias
 XMvcp vcp iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58   $ 0.25 uA, saturated down to 0.16 V at ss_cold
@@ -232,7 +301,6 @@ XMocm vocm vocm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 as=0.1218 ad=0.1218 
 
 * wire loads, 2 fF per net from estimated route length
 Cw_iref iref vss 2f
-Cw_ref ref vss 2f
 Cw_vcn vcn vss 2f
 Cw_vcnr vcnr vss 2f
 Cw_vcp vcp vss 2f
@@ -243,4 +311,10 @@ Cw_idac idac vss 2f
 Cw_det det vss 2f
 Cw_kick kick vss 2f
 Cw_ready ready vss 2f
+Cw_roomy roomy vss 2f
+Cw_mem mem vss 2f
+Cw_holdn holdn vss 2f
+Cw_wait wait vss 2f
+Cw_rdyb rdyb vss 2f
+Cw_over over vss 2f
 .ends

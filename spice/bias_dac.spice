@@ -347,11 +347,20 @@ XMd16 dio dio vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 as=29 ad=29 ps=200.6
 * Both lines mirror iref rather than the DAC diode. The diode charges about 1 us after top has
 * risen at start-up, and a follower woken that late slewed past top by some 80 mV.
 
+* line enable
+* Both lines stay off until iref sits a low-threshold Vsg below vdd, that is until the reference diode
+* takes the reference current, which comes before the DAC line at every corner. live drives the line
+* switches straight and rises with the supply. A gate from copies of the dac unit woke the lines with
+* top already up, and vbn overshot by 70 to 110 mV.
+XPlv live iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58   $ low threshold and wide, so live comes before det at ss_cold
+XNlv live iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ 19 nA
+
 * tail line, on in both modes
 XPtw0 pd0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ matches the series switch of every source
 XPtd0 ptail ptail pd0 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 as=0.638 ad=0.638 ps=4.98 pd=4.98
 XNtm0 pn0 iref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 as=1.015 ad=1.015 ps=7.58 pd=7.58   $ 80 nA at tt, the reference diode's length
-XNtw0 ptail vdd pn0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNtl0 pl0 live pn0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNtw0 ptail vdd pl0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * line of segments 2 to 15, off after release
 * The switch sits between the diodes and their sinks, so after release the diodes leave the line
@@ -359,35 +368,43 @@ XNtw0 ptail vdd pn0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 
 XPcw0 qd0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcd0 pcal pcal qd0 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 as=0.638 ad=0.638 ps=4.98 pd=4.98
 XNcm0 qn0 iref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 as=1.015 ad=1.015 ps=7.58 pd=7.58
-XNcw0 pcal cal qn0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNcl0 ql0 live qn0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNcw0 pcal cal ql0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcw1 qd1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcd1 pcal pcal qd1 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 as=0.638 ad=0.638 ps=4.98 pd=4.98
 XNcm1 qn1 iref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 as=1.015 ad=1.015 ps=7.58 pd=7.58
-XNcw1 pcal cal qn1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNcl1 ql1 live qn1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNcw1 pcal cal ql1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcw2 qd2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcd2 pcal pcal qd2 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 as=0.638 ad=0.638 ps=4.98 pd=4.98
 XNcm2 qn2 iref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 as=1.015 ad=1.015 ps=7.58 pd=7.58
-XNcw2 pcal cal qn2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNcl2 ql2 live qn2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNcw2 pcal cal ql2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcw3 qd3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcd3 pcal pcal qd3 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 as=0.638 ad=0.638 ps=4.98 pd=4.98
 XNcm3 qn3 iref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 as=1.015 ad=1.015 ps=7.58 pd=7.58
-XNcw3 pcal cal qn3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNcl3 ql3 live qn3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNcw3 pcal cal ql3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcw4 qd4 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcd4 pcal pcal qd4 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 as=0.638 ad=0.638 ps=4.98 pd=4.98
 XNcm4 qn4 iref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 as=1.015 ad=1.015 ps=7.58 pd=7.58
-XNcw4 pcal cal qn4 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNcl4 ql4 live qn4 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNcw4 pcal cal ql4 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcw5 qd5 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcd5 pcal pcal qd5 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 as=0.638 ad=0.638 ps=4.98 pd=4.98
 XNcm5 qn5 iref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 as=1.015 ad=1.015 ps=7.58 pd=7.58
-XNcw5 pcal cal qn5 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNcl5 ql5 live qn5 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNcw5 pcal cal ql5 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcw6 qd6 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcd6 pcal pcal qd6 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 as=0.638 ad=0.638 ps=4.98 pd=4.98
 XNcm6 qn6 iref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 as=1.015 ad=1.015 ps=7.58 pd=7.58
-XNcw6 pcal cal qn6 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNcl6 ql6 live qn6 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNcw6 pcal cal ql6 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcw7 qd7 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPcd7 pcal pcal qd7 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 as=0.638 ad=0.638 ps=4.98 pd=4.98
 XNcm7 qn7 iref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 as=1.015 ad=1.015 ps=7.58 pd=7.58
-XNcw7 pcal cal qn7 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNcl7 ql7 live qn7 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNcw7 pcal cal ql7 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * first stage
 * vbn drives the diode side, so that the inverting output stage closes the loop.
@@ -495,4 +512,5 @@ Cw_iref iref vss 2f
 Cw_ptail ptail vss 2f
 Cw_pcal pcal vss 2f
 Cw_tail tail vss 2f
+Cw_live live vss 2f
 .ends

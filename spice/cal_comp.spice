@@ -46,7 +46,20 @@ XPmc node vcpi xm vdd sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd
 
 * nmos mirror, a copy of the bias reference
 XNm xs iref vss vss sky130_fd_pr__nfet_01v8 w=61.5 l=8 as=17.835 ad=17.835 ps=123.58 pd=123.58   $ 2.5% above iref, half a trim step; the reference's 60/8 for area
-XNmc node vcn xs vss sky130_fd_pr__nfet_01v8 w=61.5 l=1 as=17.835 ad=17.835 ps=123.58 pd=123.58   $ xs sits at the reference's source node
+XNmc node vcr xs vss sky130_fd_pr__nfet_01v8 w=61.5 l=1 as=17.835 ad=17.835 ps=123.58 pd=123.58   $ xs sits at the reference's drain
+
+* cascode bias of the nmos mirror
+* A tenth-scale copy of the reference diode under a copy of the cascode puts xs at the reference's
+* drain voltage, so XNm copies the plain diode at its own Vds. A tenth of iref feeds it, which is the
+* mirror's own density, and vcr holds still through the search. Fed from a replica unit, vcr followed
+* each code step and xs kicked iref through XNm's overlap.
+XNx nx iref vss vss sky130_fd_pr__nfet_01v8 w=6.15 l=8 as=1.7835 ad=1.7835 ps=12.88 pd=12.88   $ 0.15 uA
+XNxs px cal nx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   $ both cut after release
+XPx px px vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ one to one
+XPxo px cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPy vcr px vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XNs2 vcr vcr s1 vss sky130_fd_pr__nfet_01v8 w=6.15 l=1 as=1.7835 ad=1.7835 ps=12.88 pd=12.88   $ XNmc's density
+XNs1 s1 s1 vss vss sky130_fd_pr__nfet_01v8 w=6.15 l=8 as=1.7835 ad=1.7835 ps=12.88 pd=12.88   $ the reference's density
 
 * node followers
 * The followers hold the node within about 0.3 V of the first gate's threshold, so neither mirror cascode
@@ -77,6 +90,10 @@ Cw_xn xn vss 2f
 Cw_xp xp vss 2f
 Cw_xm xm vss 2f
 Cw_xs xs vss 2f
+Cw_vcr vcr vss 2f
+Cw_px px vss 1f
+Cw_nx nx vss 1f
+Cw_s1 s1 vss 1f
 Cw_node node vss 2f
 Cw_n1 n1 vss 1f
 Cw_p1 p1 vss 1f

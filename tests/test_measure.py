@@ -245,3 +245,12 @@ def test_main_recovery_prints_and_refuses_a_missing_file(tmp_path, capsys):
     assert float(printed["offset_mv"]) == pytest.approx(12.0, abs=1e-3)
     with pytest.raises(measure.MeasureError):
         measure.main(["recovery", str(tmp_path / "absent.dat"), "1000", "50e-6", "1e-3", "5e-3", "5.61e-3"])
+
+def test_spice_number_reads_scale_suffixes():
+    assert measure.spice_number("5e-6") == pytest.approx(5e-6)
+    assert measure.spice_number("5u") == pytest.approx(5e-6)
+    assert measure.spice_number("1m") == pytest.approx(1e-3)
+    assert measure.spice_number("2MEG") == pytest.approx(2e6)
+    assert measure.spice_number("0.01") == pytest.approx(0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.spice_number("ramp")

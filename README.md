@@ -9,12 +9,14 @@ clinicfront is a fully differential neural recording channel for SKY130. It carr
              C1   +---------------+  C3  +-------------------+
         vbn vcn vcp ^                          ^ PGA bias, vocm
         bias_dac (8-bit DAC, res_high_po, NMOS diode, follower), bias_casc (from iref)
-        cal_comp (replica, mirrors, inverter chain) --cmp--> cal_sar (1 MHz clk, en) --code, cal-->
+        cal_comp (replica, mirrors, inverter chain) --cmp, ready--> cal_sar (1 MHz clk, en, settle) --code, cal, short-->
 ```
 
 ## Operation
 
-After the supply comes up, en must stay low for at least 50 ms, five time constants of the electrode (10 kohm in series with 1 nF parallel to 10 Mohm), so that the charge drawn by the C1 arrays has decayed before the switches open. While en is low the logic holds code 128 with cal high. A rising en starts the search on the 1 MHz clock: four cycles a bit, MSB first, then eight settle cycles, and cal falls 40 cycles after the search starts. The code is then held until en falls, and the clock may stop.
+After the supply comes up, en must stay low for at least 50 ms, five time constants of the electrode (10 kohm in series with 1 nF parallel to 10 Mohm), so that the charge drawn by the C1 arrays has decayed before the switches open. The channel raises `ready` once its bias is valid, from any supply ramp of 5 us to 10 ms, and the logic stays in reset while `ready` or en is low, holding code 128 with cal and short high. A rising en starts the search on the 1 MHz clock: four cycles a bit, MSB first, then eight settle cycles, and cal falls 40 cycles after the search starts. The code is then held until en falls, and the clock may stop.
+
+After a stimulation artifact or an electrode-offset step, a pulse of at least 10 us on the logic's `settle` input closes the signal path's switches again with the code held (fast settle). The channel recovers within a millisecond, where its released gates would otherwise take seconds.
 
 The small-signal benches reach the calibrated state with the same search in their control block (`benches/search.ctl`), then open the switches and solve again from the cal-state voltages (`benches/release.ctl`), because the released nodes hang on up to 1e15 ohm. The cal, power and function benches run the logic through d_cosim and the kit's buffer cells.
 
@@ -51,7 +53,8 @@ The project needs ngspice (with d_cosim and OSDI), OpenVAF, Verilator, Icarus Ve
 |---|---|
 | `make check` | builds the Verilator library for d_cosim, runs pytest, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make logic-test` | runs the logic testbench and the reset test in Icarus on the RTL and on a Yosys generic gate netlist, as the sign-off's logic bench does (a few seconds) |
-| `make demo` | runs the whole channel at typical: supply ramp, 50 ms with en low, calibration by the logic through d_cosim, and a 1 kHz tone (the function bench) |
+| `make demo` | draws lna_core and runs the whole channel at typical: supply ramp, 50 ms with en low, calibration by the logic through d_cosim, and a 1 kHz tone (the function bench); it prints the run's figures and draws supply, cal, code and output tone into `build/demo/function_tt.png` (matplotlib) |
+| `make artifact-record` | runs the artifact bench at typical without fast settle into `build/artifact_record`, the record of recovery without it in the datasheet (outside CI) |
 | `make gmid` | regenerates the gm/ID tables in `gmid/` from ngspice sweeps |
 | `make model` | compiles the channel's Verilog-A model with OpenVAF into `build/model/channel.osdi` (run by `make check` before the sign-off) |
 | `make layout` | draws lna_core with gdstk into `build/gds/` (run by `make check` before the sign-off) |
@@ -71,8 +74,8 @@ CI runs `bash .ci/run`, which checks that the tools are on the path, installs Nu
 | `spice/` | one subcircuit a file |
 | `model/` | `channel.va`, the Verilog-A model of the calibrated signal path |
 | `rtl/` | `cal_sar.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks: the channel benches (ac, noise, cmrr, cal, power, function, startup, loop) with their shared harnesses and control blocks, and the block benches (lna, pga, bias, comp, and pga_loop, which no row uses) |
-| `clinicfront/` | `measure.py`, the band-edge, noise, CMRR and sine-fit code that the benches run as post scripts, the model bench with its fitting code, the model records, `printed.py`, which reads the figures that `signoff sim` prints for the sweeps and the records, and `figures.py`, which makes the datasheet's plots and row table |
+| `benches/` | ngspice decks: the channel benches (ac, noise, cmrr, cal, power, function, startup, loop, hold, artifact, supply_step) with their shared harnesses and control blocks, and the block benches (lna, pga, bias, comp, and pga_loop, which no row uses) |
+| `clinicfront/` | `measure.py`, the band-edge, noise, CMRR and sine-fit code that the benches run as post scripts, the model bench with its fitting code, the model records, `printed.py`, which reads the figures that `signoff sim` prints for the sweeps and the records, `figures.py`, which makes the datasheet's plots and row table, and `demo.py`, which draws the demo's picture |
 | `gmid/` | the gm/ID generator and the tables it wrote |
 | `layout/` | `lna_core.py`, the gdstk drawing of the LNA core, and `plot.py`, which renders it |
 | `sweeps/` | the calibration sweep and the crossings run, with the configuration of the passive corners |

@@ -14,43 +14,65 @@ The channel comes as two parts. `channel` is the analog macro (`spice/channel.sp
 | outp, outn | output | differential output, common mode near 0.7 V, for a 2 pF load on each side |
 | iref | input | reference current of 1.5 uA into the channel, from vdd |
 | d0 to d7 | input | bias code from cal_sar, d7 the most significant bit |
-| cal | input | high while calibrating: shorting switches closed, replica and comparator on |
+| cal | input | high while calibrating: replica, comparator and the follower's extra segments on |
+| short | input | high closes the LNA and PGA shorting switches, during calibration and fast settle |
 | cmp | output | high when the replica current exceeds iref, valid while cal is high |
+| ready | output | high once the bias is valid |
 | vdd, vss | supply | 1.6 to 2.0 V |
 
 | cal_sar pin | Direction | Description |
 |---|---|---|
 | clk | input | 1 MHz clock, needed only while cal is high |
 | en | input | low resets the logic at once, and a rising edge starts a calibration on the clock |
+| ready | input | from the channel, low holds the logic in reset as en does |
 | cmp | input | comparator decision, taken through a two-flop synchroniser |
-| code[7:0] | output | 128 while en is low, then the search result, held until en falls |
-| cal | output | high while en is low and for the 40 cycles of the calibration |
+| settle | input | high closes the signal path's switches once the code is held (fast settle) |
+| code[7:0] | output | 128 in reset, then the search result, held until en or ready falls |
+| cal | output | high in reset and for the 40 cycles of the calibration |
+| short | output | high while cal is high or settle is high |
 | done | output | high while the code is held |
 
-cal_sar's code and cal drive the channel's d0 to d7 and cal through buffers of the standard-cell library, and the channel's cmp goes back to cal_sar.
+cal_sar's code, cal and short drive the channel's d0 to d7, cal and short through buffers of the standard-cell library, and the channel's cmp and ready go back to cal_sar, ready through a buffer of the same library.
 
 ## Operating conditions
 
 | Parameter | Value |
 |---|---|
-| Supply vdd | 1.6 to 2.0 V |
+| Supply vdd | 1.6 to 2.0 V, from any ramp of 5 us to 10 ms |
 | Temperature | 0 to 70 C |
 | Reference current iref | 1.5 uA; the calibration holds within 10% from 1.2 to 1.8 uA |
 | Clock | 1 MHz with edges of 5 ns or less |
 | Load | 2 pF on each output |
 | Electrode | 10 kohm in series with 1 nF parallel to 10 Mohm, on each input |
 | Wait from the supply to the rising en | at least 50 ms |
+| Fast settle, settle high | at least 10 us |
 | Common-mode interference at the electrodes | below 5 mV peak |
 
 The wait before en is five time constants of the electrode. While en is low the switches are closed and the supply's rise charges both C1 arrays of each side through the electrode, about 15 pC, which is a 15 mV common-mode step on a 1 nF electrode. Released before that step has decayed, the pseudo-differential LNA would amplify its tail by 50 and clip its outputs. An electrode with a longer time constant needs a wait of five of its own time constants.
 
+## Power-up
+
+The reference diode takes iref on its own, so the bias comes up from any supply ramp without a surge, and the follower's lines stay off until the bias is valid. The channel raises `ready` once the bias has settled. cal_sar holds its reset while `ready` is low, whatever en does, so a search never starts on an unsettled bias, and its outputs sit at code 128 with cal and short high from the first moment of power-up. If en is already high when `ready` rises, the search starts on the clock. The datasheet's other rule still holds: en should rise 50 ms after the supply, so that the electrode charge has decayed.
+
+STARTUP_TABLE
+
 ## Calibration sequence
 
-1. Apply vdd and iref with en low. cal_sar holds code 128 with cal high from the start, so the shorting switches are closed and the bias settles within 17 us.
+1. Apply vdd and iref with en low. cal_sar holds code 128 with cal and short high from the start, so the shorting switches are closed, and the bias settles within 17 us of a 5 us ramp.
 2. Keep en low for at least 50 ms, then raise it. The clock must run from then on.
-3. The logic leaves reset on the second clock edge and runs an MSB-first search, four cycles a bit. Each trial bit is kept when cmp, sampled two cycles after the code change, is low.
+3. The logic leaves reset on the second clock edge after both en and `ready` are high, and runs an MSB-first search, four cycles a bit. Each trial bit is kept when cmp, sampled two cycles after the code change, is low.
 4. Eight cycles settle the LNA at the final code. Cal falls at cycle 40, the switches open, the replica and comparator turn off, and done rises.
-5. The code is held while en stays high, and the clock may stop. To calibrate again, take en low and raise it again.
+5. The code is held while en and `ready` stay high, and the clock may stop. To calibrate again, take en low and raise it again.
+
+## Fast settle
+
+A stimulation pulse or an electrode-offset step drives the channel's outputs into the rails, and while they clip the pseudo-resistors pump charge onto the released gates. Those gates then drain through 1e13 to 1e15 ohm, so without help the channel stays blind for seconds. Fast settle closes the signal path's switches again with the code held, which ties every LNA gate to vbn or to its own output through a few kohm, and every PGA gate to its output. No search runs, and the clock may be stopped.
+
+Raise `settle` on cal_sar once the event is over, for at least 10 us, and lower it again. cal_sar passes it straight to `short`, without the clock. The LNA's switches open as `short` falls, and the PGA's switches about 45 us later. Closing the LNA's switches moves its gates, and C1 hands that charge to the electrode, which gives it back through its own series resistance and capacitance over some tens of microseconds. The PGA's reset takes up what the LNA's outputs move meanwhile. The follower stays in its released mode, and vbn moves by less than 0.1 mV.
+
+The input present as `settle` falls is stored as the new zero. A signal at that instant therefore shows at the output as an offset of the gain times its value, which decays with the lower corner. The artifact bench ends fast settle as its test tone crosses zero for that reason. The electrode's own slow recovery after a pulse, through its 10 Mohm and 1 nF, still reaches the output for a few milliseconds.
+
+SETTLE_TABLE
 
 ## Characteristics
 

@@ -158,3 +158,11 @@ The model limits its output with a tanh at the PGA's differential swing from the
 ## Flow runs
 
 The flow's `make lvs` stops in KLayout on `rI12 VGND LO short` of the platform's CDL ("Can't find a value for a R, C or L device"), so the flow script ends after `make drc` and says so. A second run into the same folder skipped stages that make took as up to date, so the script empties the run folder's logs, objects, reports and results first.
+
+## Fast settle samples the test tone
+
+The first artifact runs read -25.6 mV of output offset 1 ms after fast settle at tt, with the channel otherwise recovered. The offset was the test tone itself: fast settle stores the input present as it ends, and the 100 uVpp tone stood at -0.64 of its peak there, which the channel then showed as 944 times that value. The bench now ends fast settle as the tone crosses zero (`tonephase` in `benches/artifact.sp`), and the offset read afterwards is the channel's own, 8.1 mV at tt (artifact bench). The datasheet states the effect.
+
+## Electrode charge after fast settle
+
+With every switch on `short`, the artifact bench read -397 mV at ss_cold after the 50 mV pulse, and +291 mV at tt after the 10 mV step, where the other cases read under 10 mV. Closing the LNA's switches moves its pumped gates back, and C1 passes that charge to the input node, which the electrode's 10 kohm and 1 nF return over about 10 us. After 10 us of fast settle some 0.1 to 0.2 mV was still left on the inputs, and the released channel amplified its return by 944. The PGA's switches now open about 45 us after the LNA's, through a ramp of 20 nA into 1 pF in `spice/pga.spice`, so the PGA's reset takes up what the LNA moves while the inputs settle. The two cases now read 9.7 mV and -12.3 mV (artifact bench).
