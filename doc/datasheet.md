@@ -4,7 +4,7 @@ clinicfront is a fully differential recording channel for neural signals on SKY1
 
 The channel comes as two parts. `channel` is the analog macro (`spice/channel.spice` with its blocks, lna_core drawn in `layout/lna_core.py`), and `cal_sar` is the calibration logic (`rtl/cal_sar.sv`), which goes through the standard-cell flow. A Verilog-A model of the calibrated signal path (`model/channel.va`) stands in for the channel in long system simulations.
 
-![Drawn LNA core, 17,475 um2](lna_core.png)
+![Drawn LNA core, 17,269 um2](lna_core.png)
 
 ## Pins
 
@@ -52,13 +52,21 @@ The wait before en is five time constants of the electrode. While en is low the 
 
 ## Power-up
 
-The reference diode takes iref on its own, so the bias comes up from any supply ramp without a surge, and the follower's lines stay off until the bias is valid. The channel raises `ready` once the bias has settled. cal_sar holds its reset while `ready` is low, whatever en does, so a search never starts on an unsettled bias, and its outputs sit at code 128 with cal and short high from the first moment of power-up. If en is already high when `ready` rises, the search starts on the clock. The datasheet's other rule still holds: en should rise 50 ms after the supply, so that the electrode charge has decayed.
+The reference diode takes iref on its own, so the bias comes up from any supply ramp without a surge, and the follower's lines stay off until the bias is valid. The channel raises `ready` once the bias has settled. cal_sar holds its reset while `ready` is low, whatever en does, so a search never starts on an unsettled bias, and its outputs sit at code 128 with cal and short high from the first moment of power-up. If en is already high when `ready` rises, the search starts on the clock. en should still rise 50 ms after the supply, so that the electrode charge has decayed.
 
-STARTUP_TABLE
+On each ramp the bias comes up without overshoot or surge, and `ready` rises after vbn, vcn, vocm and vdd minus vcp have all settled within 1% of their final values. On a slow ramp `ready` waits past the end of the ramp, because vcp follows the supply until then. The figures come from the startup bench in `signoff run signoff/channel.toml` on 2026-12-23, with en held low, lna_core extracted and every other block from its schematic.
+
+| Supply ramp | vbn overshoot, mV | Peak supply against the cal-state supply | ready after the bias settled | Limit |
+|---|---|---|---|---|
+| 5 us | 0.55, 0.53, 0.50 | 1.16, 1.07, 1.41 | 2.7, 2.5, 2.9 us | 50 mV, 2, after |
+| 1 ms | 0.73, 0.67, 0.79 | 1.15, 1.09, 1.24 | 0.54, 0.67, 0.44 ms | 50 mV, 2, after |
+| 10 ms | 0.73, 0.67, 0.42 | 1.15, 1.09, 1.15 | 3.1, 4.8, 1.7 ms | 50 mV, 2, after |
+
+Each cell gives tt, ss_cold and ff_hot in that order. On the 5 us ramp `ready` rises 16.0, 21.7 and 18.5 us after the ramp starts, and on the 10 ms ramp up to 4.8 ms after the ramp ends.
 
 ## Calibration sequence
 
-1. Apply vdd and iref with en low. cal_sar holds code 128 with cal and short high from the start, so the shorting switches are closed, and the bias settles within 17 us of a 5 us ramp.
+1. Apply vdd and iref with en low. cal_sar holds code 128 with cal and short high from the start, so the shorting switches are closed, and the bias settles within 18 us of a 5 us ramp.
 2. Keep en low for at least 50 ms, then raise it. The clock must run from then on.
 3. The logic leaves reset on the second clock edge after both en and `ready` are high, and runs an MSB-first search, four cycles a bit. Each trial bit is kept when cmp, sampled two cycles after the code change, is low.
 4. Eight cycles settle the LNA at the final code. Cal falls at cycle 40, the switches open, the replica and comparator turn off, and done rises.
@@ -72,7 +80,17 @@ Raise `settle` on cal_sar once the event is over, for at least 10 us, and lower 
 
 The input present as `settle` falls is stored as the new zero. A signal at that instant therefore shows at the output as an offset of the gain times its value, which decays with the lower corner. The artifact bench ends fast settle as its test tone crosses zero for that reason. The electrode's own slow recovery after a pulse, through its 10 Mohm and 1 nF, still reaches the output for a few milliseconds.
 
-SETTLE_TABLE
+The figures below come from the artifact and supply_step benches in `signoff run signoff/channel.toml` on 2026-12-23, with lna_core extracted and every other block from its schematic. The artifact bench calibrates the channel, releases it with a 100 uVpp tone at 1 kHz, applies the event at 5 ms through the electrodes, and raises fast settle for 10 us from 0.1 ms after the pulse ends.
+
+| Event | Output offset 1 ms after fast settle, mV | Tone gain 2 to 6 ms after, against before, dB | Limit |
+|---|---|---|---|
+| 50 mV differential pulse, 0.5 ms | 8.1, 9.6, 7.1 | 0.002, 0.003, -0.053 | 20 mV, 1 dB |
+| 10 mV differential electrode-offset step | -12.4, -14.2, -10.1 | -0.001, -0.001, -0.056 | 20 mV, 1 dB |
+| vdd step of 100 mV in 10 us (LNA current 1 ms after fast settle) | 0.07, 0.69, 1.29% | | 2% |
+
+Each cell gives tt, ss_cold and ff_hot in that order. vbn moves by -0.006, 0.013 and -0.012 mV through fast settle (limit 0.5 mV). The supply steps toward the middle of the supply range, down at tt and ff_hot and up at ss_cold, and fast settle starts 0.1 ms after it.
+
+Without fast settle the same bench at tt reads an output offset of -753 mV at the same instant after the pulse, with the tone's gain 2.9 dB low because the outputs still clip, and -382 mV after the step (`make artifact-record`, run on 2026-12-23 with the design above). The channel then recovers only through its pseudo-resistors, over seconds.
 
 ## Characteristics
 
@@ -81,29 +99,29 @@ All figures come from `signoff run signoff/channel.toml` on 2026-12-23, which en
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
 | Midband gain at 1 kHz | 58.5 to 61.5 dB | 59.52 | 59.51 | 59.51 | ac bench, extracted core |
-| Input noise, 10 Hz to 10 kHz | at most 6 uVrms | 3.30 | 3.11 | 3.63 | noise bench, extracted core |
-| Upper -3 dB corner into 2 pF | at least 10 kHz | 23.6 | 22.2 | 24.6 | ac bench, extracted core |
+| Input noise, 10 Hz to 10 kHz | at most 6 uVrms | 3.30 | 3.11 | 3.62 | noise bench, extracted core |
+| Upper -3 dB corner into 2 pF | at least 10 kHz | 23.4 | 21.9 | 24.4 | ac bench, extracted core |
 | Lower -3 dB corner, worst of 0, 27 and 70 C | at most 10 Hz | 4.38 | 3.82 | 5.07 | ac bench, extracted core |
-| Replica current against iref after calibration | within 10% | 0.31 | 2.30 | 0.44 | cal bench with the logic, extracted core |
+| Replica current against iref after calibration | within 10% | 0.02 | 1.44 | 0.65 | cal bench with the logic, extracted core |
 | CMRR at 1 kHz, worst of 20 mismatch samples | at least 50 dB | 61.8 | | | cmrr bench, extracted core |
-| Supply power at 1.8 V and 27 C | at most 30 uW | 24.5 | 24.2 | 25.0 | power bench with the logic, extracted core |
+| Supply power at 1.8 V and 27 C | at most 30 uW | 24.4 | 24.2 | 24.7 | power bench with the logic, extracted core |
 | Gain of a 1 kHz tone after power-up and calibration | 58.5 to 61.5 dB | 59.50 | 59.50 | 59.53 | function bench with the logic, extracted core |
 | LNA loop phase margin | at least 45 degrees | 117 | 120 | 114 | loop bench, extracted core |
-| PGA loop phase margin | at least 45 degrees | 112 | 111 | 112 | loop bench, extracted core |
+| PGA loop phase margin | at least 45 degrees | 111 | 111 | 112 | loop bench, extracted core |
 | PGA common-mode loop phase margin | at least 45 degrees | 59.2 | 60.8 | 57.2 | loop bench, extracted core |
-| Bias settled after a supply ramp from 0 V | at most 20 us | 11.1 | 16.6 | 7.9 | startup bench, extracted core |
-| Model midband gain against the transistors | within 0.5 dB | 0.011 | 0.014 | 0.006 | model bench, model against extracted core |
+| Bias settled after a 5 us supply ramp from 0 V | at most 20 us | 11.1 | 17.5 | 8.3 | startup bench, extracted core |
+| Model midband gain against the transistors | within 0.5 dB | 0.010 | 0.014 | 0.011 | model bench, model against extracted core |
 | Logic testbench failures | 0 | 0 | | | logic bench, RTL and gates in Icarus |
 | Unknown logic outputs after reset | 0 | 0 | | | logic bench, RTL and gates in Icarus |
 | Routing and DRC violations of the logic | 0 | 0 | | | flow bench, OpenROAD |
-| Worst setup slack, slow and fast, 5% derate | at least 0 ns | 99.46 | | | flow bench, OpenROAD |
-| Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.08 | | | flow bench, OpenROAD |
+| Worst setup slack, slow and fast, 5% derate | at least 0 ns | 99.73 | | | flow bench, OpenROAD |
+| Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.11 | | | flow bench, OpenROAD |
 | Input noise at typical (stretch) | at most 4 uVrms | 3.30 | | | noise bench, extracted core |
 | Lower corner at typical (stretch) | at most 1 Hz | 0.060 | | | ac bench, extracted core |
 
 The lower corner moves about a hundredfold over the corners with the pseudo-resistors, from 0.016 Hz at ss_cold to 5.07 Hz at ff_hot and 70 C. The small-signal benches solve at a gmin of 1e-14 S, which parallels the pseudo-resistors, so below 27 C the lower corner reads high, on the safe side. ngspice's devices are silent in transient, so the noise figures come from `.noise` in the calibrated state with the switches open, and the source's own noise excluded.
 
-The logic's own power is 1.80 uW, the larger of the flow's two corners (ss, 1.60 V, 100 C), with the clock at 1 MHz and the inputs at 0.1 transitions a cycle. It adds to the 24.5 uW of the transistors at tt, which the power bench measures without it because d_cosim draws no supply current. With the clock stopped after calibration the logic draws only its leakage.
+The logic's own power is 2.10 uW, the larger of the flow's two corners (ss, 1.60 V, 100 C), with the clock at 1 MHz and the inputs at 0.1 transitions a cycle. It adds to the 24.4 uW of the transistors at tt, which the power bench measures without it because d_cosim draws no supply current. With the clock stopped after calibration the logic draws only its leakage.
 
 ## Curves
 

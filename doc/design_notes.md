@@ -166,3 +166,36 @@ The first artifact runs read -25.6 mV of output offset 1 ms after fast settle at
 ## Electrode charge after fast settle
 
 With every switch on `short`, the artifact bench read -397 mV at ss_cold after the 50 mV pulse, and +291 mV at tt after the 10 mV step, where the other cases read under 10 mV. Closing the LNA's switches moves its pumped gates back, and C1 passes that charge to the input node, which the electrode's 10 kohm and 1 nF return over about 10 us. After 10 us of fast settle some 0.1 to 0.2 mV was still left on the inputs, and the released channel amplified its return by 944. The PGA's switches now open about 45 us after the LNA's, through a ramp of 20 nA into 1 pF in `spice/pga.spice`, so the PGA's reset takes up what the LNA moves while the inputs settle. The two cases now read 9.7 mV and -12.3 mV (artifact bench).
+
+## Reference diode on vcn
+
+On a slow supply ramp the reference sat at vdd until vcn came up, because the reference diode's cascode took its gate from vcn, which itself needs current from iref. Every NMOS mirror on iref then ran in strong inversion. The reference is now a plain diode on iref, and on a 1 ms ramp the supply peaks at 1.24 times its cal-state current at most, where it reached 416 uA before, and vbn overshoots by under 1 mV (startup bench, every corner).
+
+The comparator's copy of the reference then read 1.2 to 1.6% low, because its drain sat at 0.35 V against the plain diode's 0.52 V, about 0.8% per 100 mV at l=8. Its cascode now takes a local bias from a tenth-scale copy of the reference diode under a copy of the cascode, so its drain sits at the diode's voltage again (comp bench, 2.48% against the 2.50% designed). Fed from a replica unit, that bias followed every code step and kicked iref through the mirror's overlap, which raised the vbn error, and a capacitor to calm it slowed start-up past 19 us at ss_cold. It is fed from a tenth of iref, switched off with cal.
+
+## Follower lines at start-up
+
+Follower lines gated from copies of the DAC unit woke with the DAC output already up. vbn then overshot by 61 to 113 mV and the supply reached 320 to 480 uA as all the line switches closed together. The lines now wait until iref has its headroom, sensed by a wide low-threshold PMOS on iref against a 19 nA copy of it, which comes before the DAC line at every corner (0.78 V at tt and 0.95 V at ss_cold on a 10 ms ramp, against 1.07 and 1.27 V for the DAC's detector). A standard-threshold PMOS there woke only at 1.47 V at ss_cold, with 164 mV of overshoot.
+
+## When the bias counts as valid
+
+The DAC's start-up detector trips long before a slow ramp ends, and on a 10 ms ramp it trips near 1.1 V. vcp follows the supply by design, and vdd minus vcp still creeps by 3 to 4.5 mV per 100 mV of supply through the vcp sink's output conductance, so no supply level marks the bias as settled. It lies within 1% only above 1.50 to 1.53 V, and at ss_cold the vcp branch's knee sits 70 mV below 1.6 V. ready therefore needs the detector, vcp some 50 mV off the rail, a fixed wait of about 8 us, and a hold-off that charges 2.5 pF while vcp is starved and drains it at about a fifth of that rate, so that ready rises after the end of a slow ramp. The slips on the way:
+
+| Attempt | Result |
+|---|---|
+| hold-off timed from the detector | the detector trips late on a 1 ms ramp (1.33 V), and ready came 35 to 200 us early |
+| hold detector pulling up the memory node | it lifted the node to its own threshold, and ready never rose; its pull-up is now 0.4 nA against a 0.85 nA sink |
+| charge mirror of a tenth | the detector's 130 mV threshold lay above the memory's 0.1 V swing on a 1 ms ramp; a quarter serves |
+| logic gates on the slow nodes | the supply reached 3.0 times its cal-state current at ff_hot as ready switched; series switches, a Schmitt trigger and long output inverters cure it |
+| positive feedback on the output stage | it latched ready high at power-up, and is removed |
+| w=0.42 l=20 timer devices | a fatal BSIM parameter error at ss; w=1 l=20 is used |
+
+On the 5 us ramp ready rises 2.5 us after the bias has settled at the least (ss_cold), and on the 10 ms ramp up to 4.8 ms after the ramp ends (startup bench). The bias block draws about 32 nA more for it.
+
+## Cal bench at ss_cold stops on a clock edge
+
+With the switch that feeds the comparator's cascode bias sized w=1 l=1, the cal bench at ss_cold stopped with "timestep too small" at a clock edge, in a pseudo-resistor well diode of the LNA. At w=0.42 l=0.5 it runs. The switch's size matters little to the circuit, so this is the simulator's margin, and a small change elsewhere may bring it back.
+
+## Four-state reset with no clock
+
+In Icarus, with en high and ready low from time zero and ready rising before the clock's first edge, every output stays unknown, in the RTL and in the gate netlist alike. The search flops never see a falling reset, because a four-state simulator applies an asynchronous reset only on an edge. In silicon the reset is held from power-up, and Verilator's two-state model starts every flop at zero, so the channel benches do not show it. The reset test's instance with en high from time zero keeps its clock running while ready is low, and reads no unknown output.
