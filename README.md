@@ -49,7 +49,7 @@ The drawn core (17,269 um2, `doc/lna_core.png`) passes the kit's KLayout DRC dec
 
 ## Tools
 
-The project needs ngspice (with d_cosim and OSDI), OpenVAF, Verilator, Icarus Verilog and Yosys for the logic testbenches, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout for the logic's flow, Python 3 with NumPy, pytest and gdstk, KLayout's Python module for the picture of the core, matplotlib for the datasheet plots and the model records, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice (with d_cosim and OSDI), OpenVAF, Verilator, Icarus Verilog and Yosys for the logic testbenches, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout for the logic's flow, Python 3 with NumPy, pytest and gdstk, KLayout's Python module for the picture of the core, matplotlib for the datasheet plots, the model records and the demo's picture, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Use
 
@@ -69,7 +69,7 @@ The project needs ngspice (with d_cosim and OSDI), OpenVAF, Verilator, Icarus Ve
 | `make figures` | draws the datasheet's gain, noise and trim-code plots into `doc/` from the run folders of the last `signoff run signoff/channel.toml`, and prints the table of the specification's rows at each corner (matplotlib) |
 | `make crossings` | runs the block benches at ss 70 C 1.6 V, ff 0 C 2.0 V, ff 70 C 1.6 V and with the passives against the transistors, and writes `doc/crossings.md` (outside CI) |
 
-CI runs `bash .ci/run`, which checks that the tools are on the path, installs NumPy, pytest and gdstk, and calls `make check`. On 8 cores the whole of it took 12 min 7 s on a fresh clone with an empty HOME on 2026-12-23; `signoff run` ended SIGNOFF PASS on the channel and on the drawn core.
+CI runs `bash .ci/run`, which checks that the tools are on the path, installs NumPy, pytest and gdstk, and calls `make check`. On 8 cores the whole of it took 21 min 40 s on a fresh clone with an empty HOME on 2026-12-23; `signoff run` ended SIGNOFF PASS on the channel and on the drawn core. The first release took 12 min 7 s, before the artifact, supply_step and slow-ramp startup runs came in.
 
 ## Layout of the repository
 

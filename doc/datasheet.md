@@ -52,9 +52,9 @@ The wait before en is five time constants of the electrode. While en is low the 
 
 ## Power-up
 
-The reference diode takes iref on its own, so the bias comes up from any supply ramp without a surge, and the follower's lines stay off until the bias is valid. The channel raises `ready` once the bias has settled. cal_sar holds its reset while `ready` is low, whatever en does, so a search never starts on an unsettled bias, and its outputs sit at code 128 with cal and short high from the first moment of power-up. If en is already high when `ready` rises, the search starts on the clock. en should still rise 50 ms after the supply, so that the electrode charge has decayed.
+The reference diode takes iref on its own, and the follower's lines stay off until the reference is up, so the bias comes up from any supply ramp without a surge. The channel raises `ready` once the bias has settled. cal_sar holds its reset while `ready` is low, whatever en does, so a search never starts on an unsettled bias, and its outputs sit at code 128 with cal and short high from the first moment of power-up. If en is already high when `ready` rises, the search starts on the clock. en should still rise 50 ms after the supply, so that the electrode charge has decayed.
 
-On each ramp the bias comes up without overshoot or surge, and `ready` rises after vbn, vcn, vocm and vdd minus vcp have all settled within 1% of their final values. On a slow ramp `ready` waits past the end of the ramp, because vcp follows the supply until then. The figures come from the startup bench in `signoff run signoff/channel.toml` on 2026-12-23, with en held low, lna_core extracted and every other block from its schematic.
+On each ramp `ready` rises after vbn, vcn, vocm and vdd minus vcp have all settled within 1% of their final values. On a slow ramp `ready` waits past the end of the ramp, because vcp follows the supply until then. The figures come from the startup bench in `signoff run signoff/channel.toml` on 2026-12-23, with en held low, lna_core extracted and every other block from its schematic.
 
 | Supply ramp | vbn overshoot, mV | Peak supply against the cal-state supply | ready after the bias settled | Limit |
 |---|---|---|---|---|
@@ -71,26 +71,6 @@ Each cell gives tt, ss_cold and ff_hot in that order. On the 5 us ramp `ready` r
 3. The logic leaves reset on the second clock edge after both en and `ready` are high, and runs an MSB-first search, four cycles a bit. Each trial bit is kept when cmp, sampled two cycles after the code change, is low.
 4. Eight cycles settle the LNA at the final code. Cal falls at cycle 40, the switches open, the replica and comparator turn off, and done rises.
 5. The code is held while en and `ready` stay high, and the clock may stop. To calibrate again, take en low and raise it again.
-
-## Fast settle
-
-A stimulation pulse or an electrode-offset step drives the channel's outputs into the rails, and while they clip the pseudo-resistors pump charge onto the released gates. Those gates then drain through 1e13 to 1e15 ohm, so without help the channel stays blind for seconds. Fast settle closes the signal path's switches again with the code held, which ties every LNA gate to vbn or to its own output through a few kohm, and every PGA gate to its output. No search runs, and the clock may be stopped.
-
-Raise `settle` on cal_sar once the event is over, for at least 10 us, and lower it again. cal_sar passes it straight to `short`, without the clock. The LNA's switches open as `short` falls, and the PGA's switches about 45 us later. Closing the LNA's switches moves its gates, and C1 hands that charge to the electrode, which gives it back through its own series resistance and capacitance over some tens of microseconds. The PGA's reset takes up what the LNA's outputs move meanwhile. The follower stays in its released mode, and vbn moves by less than 0.1 mV.
-
-The input present as `settle` falls is stored as the new zero. A signal at that instant therefore shows at the output as an offset of the gain times its value, which decays with the lower corner. The artifact bench ends fast settle as its test tone crosses zero for that reason. The electrode's own slow recovery after a pulse, through its 10 Mohm and 1 nF, still reaches the output for a few milliseconds.
-
-The figures below come from the artifact and supply_step benches in `signoff run signoff/channel.toml` on 2026-12-23, with lna_core extracted and every other block from its schematic. The artifact bench calibrates the channel, releases it with a 100 uVpp tone at 1 kHz, applies the event at 5 ms through the electrodes, and raises fast settle for 10 us from 0.1 ms after the pulse ends.
-
-| Event | Output offset 1 ms after fast settle, mV | Tone gain 2 to 6 ms after, against before, dB | Limit |
-|---|---|---|---|
-| 50 mV differential pulse, 0.5 ms | 8.1, 9.6, 7.1 | 0.002, 0.003, -0.053 | 20 mV, 1 dB |
-| 10 mV differential electrode-offset step | -12.4, -14.2, -10.1 | -0.001, -0.001, -0.056 | 20 mV, 1 dB |
-| vdd step of 100 mV in 10 us (LNA current 1 ms after fast settle) | 0.07, 0.69, 1.29% | | 2% |
-
-Each cell gives tt, ss_cold and ff_hot in that order. vbn moves by -0.006, 0.013 and -0.012 mV through fast settle (limit 0.5 mV). The supply steps toward the middle of the supply range, down at tt and ff_hot and up at ss_cold, and fast settle starts 0.1 ms after it.
-
-Without fast settle the same bench at tt reads an output offset of -753 mV at the same instant after the pulse, with the tone's gain 2.9 dB low because the outputs still clip, and -382 mV after the step (`make artifact-record`, run on 2026-12-23 with the design above). The channel then recovers only through its pseudo-resistors, over seconds.
 
 ## Characteristics
 
@@ -133,6 +113,26 @@ The logic's own power is 2.10 uW, the larger of the flow's two corners (ss, 1.60
 
 The plots are drawn from the same run by `make figures`. The trim code stays inside the range of 16 to 239 with room for the reference and mismatch. Over iref from 1.2 to 1.8 uA it spans 85 to 163 over the three corners, and the calibration error stays within 2.65% (`doc/calibration.md`).
 
+## Fast settle
+
+A stimulation pulse or an electrode-offset step drives the channel's outputs into the rails, and while they clip the pseudo-resistors pump charge onto the released gates. Those gates then drain through 1e13 to 1e15 ohm, so without help the channel stays blind for seconds. Fast settle closes the signal path's switches again with the code held, which ties every LNA gate to vbn or to its own output through a few kohm, and every PGA gate to its output. No search runs, and the clock may be stopped.
+
+Raise `settle` on cal_sar once the event is over, for at least 10 us, and lower it again. cal_sar passes it straight to `short`, without the clock. The LNA's switches open as `short` falls, and the PGA's switches about 45 us later. Closing the LNA's switches moves its gates, and C1 hands that charge to the electrode, which gives it back through its own series resistance and capacitance over some tens of microseconds. The PGA's reset takes up what the LNA's outputs move meanwhile. The follower stays in its released mode, and vbn moves by less than 0.1 mV.
+
+The input present as `settle` falls is stored as the new zero. A signal at that instant therefore shows at the output as an offset of the gain times its value, which decays only with the channel's lower corner. The artifact bench ends fast settle as its test tone crosses zero for that reason. The electrode's own slow recovery after a pulse, through its 10 Mohm and 1 nF, still reaches the output for a few milliseconds.
+
+The figures below come from the artifact and supply_step benches in `signoff run signoff/channel.toml` on 2026-12-23, with lna_core extracted and every other block from its schematic. The artifact bench calibrates the channel, releases it with a 100 uVpp tone at 1 kHz, applies the event at 5 ms through the electrodes, and raises fast settle for 10 us from 0.1 ms after the pulse ends.
+
+| Event | Output offset 1 ms after fast settle, mV | Tone gain 2 to 6 ms after, against before, dB | Limit |
+|---|---|---|---|
+| 50 mV differential pulse, 0.5 ms | 8.1, 9.6, 7.1 | 0.002, 0.003, -0.053 | 20 mV, 1 dB |
+| 10 mV differential electrode-offset step | -12.4, -14.2, -10.1 | -0.001, -0.001, -0.056 | 20 mV, 1 dB |
+| vdd step of 100 mV in 10 us (LNA current 1 ms after fast settle) | 0.07, 0.69, 1.29% | | 2% |
+
+Each cell gives tt, ss_cold and ff_hot in that order. vbn moves by -0.006, 0.013 and -0.012 mV through fast settle (limit 0.5 mV). The supply steps toward the middle of the supply range, down at tt and ff_hot and up at ss_cold, and fast settle starts 0.1 ms after it.
+
+Without fast settle the same bench at tt reads an output offset of -753 mV at the same instant after the pulse, with the tone's gain 2.9 dB low because the outputs still clip, and -382 mV after the step (`make artifact-record`, run on 2026-12-23 with the design above). The channel then recovers only through its pseudo-resistors, over seconds.
+
 ## Model
 
 `model/channel.va` holds the differential gain, a first-order lower corner, the LNA and PGA poles, an input offset, the input noise density as a white floor with a 1/f corner, and a soft output limit at the PGA's swing. Its parameters are fitted at each corner from the lna and pga block benches by the model bench, which then compares the model with the transistor channel in the same run.
@@ -147,4 +147,4 @@ The plots are drawn from the same run by `make figures`. The trim code stays ins
 | f_corner, Hz | 1175 | 1314 | 1008 |
 | swing, V differential | 1.03 | 1.17 | 0.79 |
 
-The model's upper corner is within 4.1% of the transistors', its lower corner within 3.2% and its integrated noise within 0.5%. Its distortion and a long noise record are in `doc/records.md`. The soft limit bends early, so the model overstates distortion below about half the swing.
+The model's upper corner is within 2.8% of the transistors', its lower corner within 3.1% and its integrated noise within 0.6%. Its distortion and a long noise record are in `doc/records.md`. The soft limit bends early, so the model overstates distortion below about half the swing.
