@@ -30,7 +30,7 @@ Figures from `signoff run signoff/channel.toml` on 2026-12-23, which ended SIGNO
 | Input noise, 10 Hz to 10 kHz | at most 6 uVrms | 3.62 uVrms worst (ff_hot), 3.30 at tt | noise bench, extracted core |
 | Upper corner | at least 10 kHz | 21.9 kHz worst (ss_cold) | ac bench, extracted core |
 | Lower corner, also at 0 and 70 C | at most 10 Hz | 5.07 Hz worst (ff_hot 70 C), 0.060 Hz at tt | ac bench, extracted core; below 27 C it reads high, see `doc/design_notes.md` |
-| Calibration error | within 10% | 1.44% worst (ss_cold); CAL_SWEEP worst over 21 values of iref at each corner | cal bench with the logic, extracted core; `doc/calibration.md` |
+| Calibration error | within 10% | 1.44% worst (ss_cold); 2.68% worst over 21 values of iref at each corner | cal bench with the logic, extracted core; `doc/calibration.md` |
 | CMRR at 1 kHz, worst of 20 | at least 50 dB | 61.8 dB at tt | cmrr bench, extracted core |
 | Power at 1.8 V, 27 C | at most 30 uW | 24.7 uW worst (ff process), and 2.10 uW in the logic | power bench with the logic, extracted core; flow bench |
 | Gain in transient with the logic | 60 dB within 1.5 dB | 59.50 dB worst | function bench, extracted core |

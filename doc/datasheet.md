@@ -111,7 +111,7 @@ The logic's own power is 2.10 uW, the larger of the flow's two corners (ss, 1.60
 
 ![Trim code found by the logic at each corner](trim_code.png)
 
-The plots are drawn from the same run by `make figures`. The trim code stays inside the range of 16 to 239 with room for the reference and mismatch. Over iref from 1.2 to 1.8 uA it spans 85 to 163 over the three corners, and the calibration error stays within 2.65% (`doc/calibration.md`).
+The plots are drawn from the same run by `make figures`. The trim code stays inside the range of 16 to 239 with room for the reference and mismatch. Over iref from 1.2 to 1.8 uA it spans 86 to 167 over the three corners, and the calibration error stays within 2.68% (`doc/calibration.md`, `make cal-sweep` on 2026-12-23 with the present bias blocks).
 
 ## Fast settle
 

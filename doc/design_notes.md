@@ -123,7 +123,7 @@ Over 20 seeds at tt the comparator's replica error spread 1.33% at one sigma (co
 
 ## vbn in the channel during and after the search
 
-Joined to the LNA, vbn missed two rows that the bias bench alone met: 1.3 to 3.0 mV of error at the sampling instant (0.4 mV wanted) and up to -0.94 mV of shift at release. The cause was the LNA gates charging through the w=0.42 l=4 switches, which still drew current 2 us after each step, where the follower had little loop gain left (w=0.42 l=2 was worse, 2.05 mV). With w=1 l=1 switches the gates and vbn act as one load, and with the follower's zero resistor the error fell to about 0.3 mV. The switches are now w=0.5 l=0.5, the same resistance with a quarter of the channel charge. Drawn with the gate contact on the same face as the source route, that switch shorted its gate to the LNA gate net, so its contact sits on the other face. With the core extracted and the present bias blocks, the calibration sweep at iref = 1.5 uA reads 0.24, 0.59 and 0.10 mV of vbn error and -0.58, -0.51 and -0.73 mV of shift at release (tt, ss_cold, ff_hot, `doc/calibration.md`), against 0.019 to 0.050 mV of shift with the schematic core and the earlier bias_casc. Read every 0.25 us after each code change at ss_cold, vbn rang through its final value and was still 0.59 mV high at the sampling instant, 2 us after a rising step. A zero resistor of about 230 kohm (six units instead of five) damps it to 0.33 mV at ss_cold, 0.17 at tt and 0.03 at ff_hot, and 21 cal-only segments instead of 14 gave 0.32 mV at ss_cold with more current. The shift at release was no offset at all. The switches and the cal-only segments kick vbn down by about 9.5 mV when cal falls, and it recovers in some 12 us, so the shift read 5 us after release was the tail of that kick (-576 uV at 5 us, -1.3 uV at 12 us and 0.1 uV at 20 us, tt). The LNA gates are already cut off from vbn by then and see the kick only through their pseudo-resistors. The cal bench now reads the shift 20 us after release, where it is below 1 uV at every corner. The calibration sweep still reads 0.64 to 0.81 mV of vbn error at tt for iref from 1.20 to 1.32 uA (codes 129 to 142), against at most 0.33 mV everywhere else, while the calibration error there stays within 2.5% (`doc/calibration.md`). The follower's current follows iref, so a low reference slows it, and the sweep before these changes read up to 1.03 mV there.
+Joined to the LNA, vbn missed two rows that the bias bench alone met: 1.3 to 3.0 mV of error at the sampling instant (0.4 mV wanted) and up to -0.94 mV of shift at release. The cause was the LNA gates charging through the w=0.42 l=4 switches, which still drew current 2 us after each step, where the follower had little loop gain left (w=0.42 l=2 was worse, 2.05 mV). With w=1 l=1 switches the gates and vbn act as one load, and with the follower's zero resistor the error fell to about 0.3 mV. The switches are now w=0.5 l=0.5, the same resistance with a quarter of the channel charge. Drawn with the gate contact on the same face as the source route, that switch shorted its gate to the LNA gate net, so its contact sits on the other face. With the core extracted and the present bias blocks, the calibration sweep at iref = 1.5 uA reads 0.24, 0.59 and 0.10 mV of vbn error and -0.58, -0.51 and -0.73 mV of shift at release (tt, ss_cold, ff_hot, `doc/calibration.md`), against 0.019 to 0.050 mV of shift with the schematic core and the earlier bias_casc. Read every 0.25 us after each code change at ss_cold, vbn rang through its final value and was still 0.59 mV high at the sampling instant, 2 us after a rising step. A zero resistor of about 230 kohm (six units instead of five) damps it to 0.33 mV at ss_cold, 0.17 at tt and 0.03 at ff_hot, and 21 cal-only segments instead of 14 gave 0.32 mV at ss_cold with more current. The shift at release was no offset at all. The switches and the cal-only segments kick vbn down by about 9.5 mV when cal falls, and it recovers in some 12 us, so the shift read 5 us after release was the tail of that kick (-576 uV at 5 us, -1.3 uV at 12 us and 0.1 uV at 20 us, tt). The LNA gates are already cut off from vbn by then and see the kick only through their pseudo-resistors. The cal bench now reads the shift 20 us after release, where it is below 1 uV at every corner. The calibration sweep still reads 0.64 to 0.81 mV of vbn error at tt for iref from 1.20 to 1.32 uA (codes 129 to 142), against at most 0.33 mV everywhere else, while the calibration error there stays within 2.5% (`doc/calibration.md`). The follower's current follows iref, so a low reference slows it, and the sweep before these changes read up to 1.03 mV there. With the plain reference diode and the comparator's local cascode bias the sweep reads 0.86 mV at tt and 1.31 mV at ss_cold for iref of 1.2 uA, the lowest point, and the calibration error there stays at 2.03% and 0.20% (`make cal-sweep` on 2026-12-23). The row holds at 1.5 uA, where ss_cold reads 0.34 mV.
 
 ## Common-mode loop margin
 
