@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clinicfront.measure import MeasureError, read_wrdata
+from clinicfront.measure import read_wrdata
 from clinicfront.printed import figures, simulate, verdicts
 
 RUN = Path("build/signoff/channel.sim.function/spec/function/tt")
@@ -22,7 +22,7 @@ def mid_cycle(time, values, release):
     return grid, values[np.clip(np.searchsorted(time, grid) - 1, 0, time.size - 1)]
 
 
-def draw(time, data, out):
+def draw(time, data, release, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -30,10 +30,6 @@ def draw(time, data, out):
     supply, cal, output = data[:, 0], data[:, 1], data[:, 10]
     half = supply[-1] / 2
     code = code_word(data[:, 2:10], half)
-    falls = np.nonzero((cal[:-1] > half) & (cal[1:] <= half))[0]
-    if falls.size == 0:
-        raise MeasureError("cal never falls in the function run")
-    release = time[falls[0] + 1]
 
     fig, axes = plt.subplots(3, 1, figsize=(6.0, 6.4), dpi=100)
     axes[0].plot(time * 1e3, supply, label="vdd")
@@ -56,7 +52,7 @@ def draw(time, data, out):
         axis.grid(True, linewidth=0.3)
     fig.tight_layout()
     fig.savefig(out)
-    return release, code[-1]
+    return code[-1]
 
 
 def main(argv):
@@ -64,10 +60,11 @@ def main(argv):
     out.parent.mkdir(parents=True, exist_ok=True)
     text = simulate(["signoff", "sim", "signoff/channel.toml", "function", "--corner", "tt"], out.with_suffix(".log"))
     found = figures(text, {"function"}).get(("function", "tt"))
-    if not found or "gain_db" not in found:
-        sys.exit(f"the function run printed no gain; see {out.with_suffix('.log')}")
+    if not found or "gain_db" not in found or "calfall" not in found:
+        sys.exit(f"the function run printed no gain or no fall of cal; see {out.with_suffix('.log')}")
     time, data = read_wrdata(RUN / "demo.dat", len(SIGNALS))
-    release, code = draw(time, data, out)
+    release = float(found["calfall"])
+    code = draw(time, data, release, out)
     print(f"trim code {code}, cal falls at {release * 1e3:.4f} ms")
     for name in ("gain_db", "input_cm_mv", "lna_cm_drift_mv"):
         print(f"{name} = {found[name]}")
