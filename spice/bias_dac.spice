@@ -351,7 +351,7 @@ XMd16 dio dio vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 as=29 ad=29 ps=200.6
 * Both lines stay off until iref sits a low-threshold Vsg below vdd, that is until the reference diode
 * takes the reference current, which comes before the DAC line at every corner. live drives the line
 * switches straight and rises with the supply. A gate from copies of the dac unit woke the lines with
-* top already up, and vbn overshot by 70 to 110 mV.
+* top already up, and vbn overshot by 61 to 113 mV.
 XPlv live iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58   $ low threshold and wide, so live comes before det at ss_cold
 XNlv live iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ 19 nA
 
