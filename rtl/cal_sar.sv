@@ -6,7 +6,9 @@
 // released on the clock, so a search never starts on an unsettled bias. While reset is held the
 // outputs show their reset values (code 128, cal high) whatever the flops hold, so they are
 // defined from power-up with en at either level. Once the code is held, settle closes the
-// signal path's switches through short without a clock.
+// signal path's switches through short without a clock. The PGA gain step passes from gain_in to
+// gain through a latch that is open only while short is high, so a new step takes effect at the
+// next calibration or fast settle, with or without the clock.
 `timescale 1ns/1ps
 module cal_sar (
     input  logic       clk,
@@ -14,13 +16,15 @@ module cal_sar (
     input  logic       ready,
     input  logic       cmp,
     input  logic       settle,
+    input  logic [1:0] gain_in,
     output logic [7:0] code,
     output logic       cal,
     // short is a C++ keyword, which Verilator renames in its model
     /* verilator lint_off SYMRSVDWORD */
     output logic       short,
     /* verilator lint_on SYMRSVDWORD */
-    output logic       done
+    output logic       done,
+    output logic [1:0] gain
 );
 
     localparam logic [5:0] SEARCH_CYCLES = 6'd32;
@@ -96,5 +100,17 @@ module cal_sar (
     /* verilator lint_off SYMRSVDWORD */
     assign short = cal | settle;
     /* verilator lint_on SYMRSVDWORD */
+
+    // gain latch
+    // While reset is held gain shows gain_in itself, and the latch opens with short only after the
+    // release, which is an event the simulator sees. A latch on short alone would stay unknown after
+    // a power-up with short high and no edge at its pins. The select moves only as reset is asserted
+    // or released, never as short falls, so gain cannot glitch when the gates are released.
+    logic [1:0] gain_held;
+    always_latch
+        if (released & short)
+            gain_held = gain_in;
+
+    assign gain = released ? gain_held : gain_in;
 
 endmodule

@@ -31,17 +31,20 @@ module cal_sar_tb;
     logic ready = 1'b0;
     logic cmp = 1'b0;
     logic settle = 1'b0;
+    logic [1:0] gain_in = 2'b11;
     logic [7:0] code;
     logic cal, short, done;
+    logic [1:0] gain;
 
-    cal_sar dut (.clk(clk), .en(en), .ready(ready), .cmp(cmp), .settle(settle),
-                 .code(code), .cal(cal), .short(short), .done(done));
+    cal_sar dut (.clk(clk), .en(en), .ready(ready), .cmp(cmp), .settle(settle), .gain_in(gain_in),
+                 .code(code), .cal(cal), .short(short), .done(done), .gain(gain));
 
     always #(PERIOD / 2) if (clock_running) clk = ~clk;
 
     integer stimulus_seed = 11;
     integer noise_seed = 23;
     integer settle_seed = 31;
+    integer gain_seed = 47;
     int failures = 0;
 
     function automatic real stimulus_draw();
@@ -54,6 +57,10 @@ module cal_sar_tb;
 
     function automatic real settle_draw();
         settle_draw = ($random(settle_seed) & 32'h7fff_ffff) / 2147483648.0;
+    endfunction
+
+    function automatic real gain_draw();
+        gain_draw = ($random(gain_seed) & 32'h7fff_ffff) / 2147483648.0;
     endfunction
 
     function automatic real replica_current(input real code_value);
@@ -130,7 +137,71 @@ module cal_sar_tb;
         if (code !== 8'd128 || cal !== 1'b1 || short !== 1'b1 || done !== 1'b0)
             fail($sformatf("%s: code %0d cal %b short %b done %b, reset values expected",
                            where, code, cal, short, done));
+        check_gain(where);
     endtask
+
+    // gain model
+    // gain must show gain_in while short is high and keep the value it had when short fell. A move of
+    // gain_in in the very step in which short falls may be taken or not, so either value is accepted
+    // then and the model keeps the one held.
+    logic model_short;
+    logic [1:0] gain_model = 2'b11;
+    logic [1:0] gain_in_before = 2'b11;
+    realtime gain_in_moved = -1.0;
+    realtime short_fell = -2.0;
+
+    assign model_short = cal_model | settle;
+
+    always @(gain_in or model_short)
+        if (model_short)
+            gain_model = gain_in;
+
+    always @(negedge model_short)
+        short_fell = $realtime;
+
+    always @(gain)
+        if (!model_short && gain_in_moved != $realtime)
+            fail($sformatf("gain moved to %b with short low", gain));
+
+    task automatic check_gain(input string where);
+        if (!model_short && gain_in_moved == short_fell && (gain === gain_in_before || gain === gain_in))
+            gain_model = gain;
+        if (gain !== gain_model)
+            fail($sformatf("%s: gain %b with gain_in %b, model %b", where, gain, gain_in, gain_model));
+    endtask
+
+    // gain_in moves
+    // gain_in moves at random times on and off the clock, through resets, searches and holds, and
+    // gain is checked a nanosecond after every move. The moves are counted by the state they met.
+    int moves_in_search = 0;
+    int moves_in_settle = 0;
+    int moves_in_settle_stopped = 0;
+    int moves_held = 0;
+    int moves_held_stopped = 0;
+
+    task automatic move_gain(input string where);
+        int change;
+        change = 1 + $unsigned($random(gain_seed)) % 3;
+        gain_in_before = gain_in;
+        gain_in_moved = $realtime;
+        gain_in = gain_in ^ change[1:0];
+        if (cal_model)
+            moves_in_search++;
+        else if (settle && clock_running)
+            moves_in_settle++;
+        else if (settle)
+            moves_in_settle_stopped++;
+        else if (clock_running)
+            moves_held++;
+        else
+            moves_held_stopped++;
+        #1 check_gain(where);
+    endtask
+
+    always begin
+        #(150.0 + 1700.0 * gain_draw());
+        move_gain("gain_in moved");
+    end
 
     // fast settle
     // While moving, settle changes at random times on and off the clock, during reset, searches
@@ -142,6 +213,7 @@ module cal_sar_tb;
         if (settle_moving) begin
             settle = ~settle;
             #1 check_short("settle moved");
+            check_gain("settle moved");
         end
     end
 
@@ -152,6 +224,7 @@ module cal_sar_tb;
         if (plan == SETTLE_HIGH)
             settle = 1'b1;
         #1 check_short("settle planned");
+        check_gain("settle planned");
     endtask
 
     // reset
@@ -205,7 +278,7 @@ module cal_sar_tb;
     // The model decides each bit from cmp as sampled two edges before the decision edge, which is
     // what the two-flop synchroniser passes on. abort_edge above zero leaves the search at that edge,
     // and the next reset falls one edge later, so abort_edge is at most CAL_FALL_EDGE - 2 to keep
-    // cal high. With stop_clock the clock stops for part of the hold while settle moves.
+    // cal high. With stop_clock the clock stops for part of the hold while settle and gain_in move.
     task automatic search(input real target, input int index, input int abort_edge, input logic stop_clock);
         logic [7:0] expected;
         logic sampled [0:63];
@@ -237,6 +310,11 @@ module cal_sar_tb;
                 fail($sformatf("search %0d: cal %b done %b at edge %0d, model cal %b",
                                index, cal, done, edge_count, cal_model));
             check_short($sformatf("search %0d edge %0d", index, edge_count));
+            check_gain($sformatf("search %0d edge %0d", index, edge_count));
+
+            // gain_in moves right after cal falls
+            if (edge_count == CAL_FALL_EDGE)
+                move_gain($sformatf("search %0d, cal fell", index));
 
             if (edge_count == abort_edge)
                 return;
@@ -255,6 +333,9 @@ module cal_sar_tb;
                 #(200.0 + 2000.0 * stimulus_draw());
                 settle = ~settle;
                 #1 check_short($sformatf("search %0d, clock stopped", index));
+                check_gain($sformatf("search %0d, clock stopped", index));
+                #(100.0 + 500.0 * gain_draw());
+                move_gain($sformatf("search %0d, clock stopped", index));
             end
             clock_running = 1'b1;
         end
@@ -268,6 +349,7 @@ module cal_sar_tb;
         if (code !== expected || cal !== 1'b0 || done !== 1'b1 || short !== settle)
             fail($sformatf("search %0d: code %0d cal %b short %b done %b after hold, code %0d expected",
                            index, code, cal, short, done, expected));
+        check_gain($sformatf("search %0d after hold", index));
     endtask
 
     // targets
@@ -303,6 +385,14 @@ module cal_sar_tb;
         end
 
         $display("searches checked %0d", targets.size());
+
+        // every kind of gain move met
+        $display("gain moves %0d in reset or search, %0d in fast settle, %0d in fast settle with the clock stopped",
+                 moves_in_search, moves_in_settle, moves_in_settle_stopped);
+        $display("gain moves %0d held, %0d held with the clock stopped", moves_held, moves_held_stopped);
+        if (moves_in_search == 0 || moves_in_settle == 0 || moves_in_settle_stopped == 0
+                || moves_held == 0 || moves_held_stopped == 0)
+            fail("a kind of gain move was never met");
         $display("failures = %0d", failures);
         $finish;
     end

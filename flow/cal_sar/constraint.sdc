@@ -38,6 +38,14 @@ set_false_path -from [get_ports {en ready}] -to [all_outputs]
 set_input_delay 0 -clock clk [get_ports settle]
 set_false_path -from [get_ports settle] -to [get_ports short]
 
-# trim code and state to the DAC and the comparator switches
+# gain step
+# gain_in may move at any time. It reaches gain through the select while reset is held and
+# through the latch, which short opens with or without the clock, so no path from it is timed.
+# The latch enable carries no clock and check_setup lists the latch as unclocked. That gain_in
+# is steady as short falls is not checked here.
+set_input_delay 0 -clock clk [get_ports gain_in*]
+set_false_path -from [get_ports gain_in*]
+
+# trim code, state and gain step to the DAC, the switches and the PGA
 set_output_delay -max 200 -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]
