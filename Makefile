@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VL := build/vl
 OSDI := build/model/channel.osdi
 
-.PHONY: all check demo artifact-record gmid layout logic logic-test model plot test signoff flow records figures crossings cal-sweep clean
+.PHONY: all check demo artifact-record gmid layout logic logic-test model plot test signoff flow records figures crossings cal-sweep input-range clean
 
 all: logic model
 
@@ -69,6 +69,10 @@ artifact-record: logic layout
 flow:
 	$(PYTHON) flow/run.py build/flow
 
+# input range of each gain step at typical, 1.8 V 27 C and 1.6 V 70 C, on transistors, outside CI
+input-range: layout
+	$(PYTHON) -m clinicfront.input_range
+
 # distortion and noise records of the model at each corner, outside CI
 records: model
 	$(PYTHON) -m clinicfront.records
@@ -77,6 +81,7 @@ records: model
 figures:
 	$(PYTHON) -m clinicfront.figures build/signoff/channel doc
 	$(PYTHON) -m clinicfront.figures table build/signoff/channel signoff/channel.limits.toml
+	$(PYTHON) -m clinicfront.figures steps build/signoff/channel
 
 # block benches at the crossings of supply, temperature and passives, outside CI
 crossings:

@@ -4,6 +4,7 @@
 .include spice/channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param tramp=5u tclock=10u ten=20u cycles=60 ttone=1 vtone=0 tsettle=1 wsettle=10u
+.param gainfirst=3 gainsecond=3 tgain=1 vtonesecond=0 ttonesecond=1
 
 * channel supply, its reference, and the logic's own supply
 * The reference leaves compliance as a real source does: an ideal 1.5 uA into the reference diode
@@ -30,17 +31,28 @@ Rsettle settlesource settlepin 1k
 Xsettlebuffer settlepin 0 0 vlgd vlgd settlein sky130_fd_sc_hd__buf_1
 Xreadybuffer lgready 0 0 vlgd vlgd readyin sky130_fd_sc_hd__buf_1
 
+* requested gain step, gainfirst from power-up and gainsecond from tgain
+Vgainin0 gainin0source 0 pwl(0 {vdd*(gainfirst-2*floor(gainfirst/2))} {tgain} {vdd*(gainfirst-2*floor(gainfirst/2))}
++ {tgain+5n} {vdd*(gainsecond-2*floor(gainsecond/2))})
+Vgainin1 gainin1source 0 pwl(0 {vdd*floor(gainfirst/2)} {tgain} {vdd*floor(gainfirst/2)} {tgain+5n} {vdd*floor(gainsecond/2)})
+Rgainin0 gainin0source gainin0pin 1k
+Rgainin1 gainin1source gainin1pin 1k
+Xgainin0buffer gainin0pin 0 0 vlgd vlgd gainin0 sky130_fd_sc_hd__buf_1
+Xgainin1buffer gainin1pin 0 0 vlgd vlgd gainin1 sky130_fd_sc_hd__buf_1
+
 * calibration logic; d_cosim fills its vectors from the most significant bit
-aadc [clockin enin lgcmp readyin settlein] [dclock den dcmp dready dsettle] adc_in
+aadc [clockin enin lgcmp readyin settlein gainin0 gainin1] [dclock den dcmp dready dsettle dgainin0 dgainin1] adc_in
 .model adc_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
-alogic [dsettle dready dcmp den dclock] [dshort ddone dcal dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] cal_sar
+alogic [dgainin1 dgainin0 dsettle dready dcmp den dclock] [dgain1 dgain0 dshort ddone dcal dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] cal_sar
 .model cal_sar d_cosim simulation="$ROOT/build/vl/cal_sar_cosim.so"
-adac [dshort ddone dcal dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [qshort qdone qcal q7 q6 q5 q4 q3 q2 q1 q0] dac_out
+adac [dgain1 dgain0 dshort ddone dcal dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [qgain1 qgain0 qshort qdone qcal q7 q6 q5 q4 q3 q2 q1 q0] dac_out
 .model dac_out dac_bridge(out_low=0 out_high={vdd} t_rise=5n t_fall=5n)
 
 * kit buffers drive the channel's logic pins
 Xbcal qcal 0 0 vlgd vlgd lgcal sky130_fd_sc_hd__buf_2
 Xbshort qshort 0 0 vlgd vlgd lgshort sky130_fd_sc_hd__buf_2
+Xbgain0 qgain0 0 0 vlgd vlgd lggain0 sky130_fd_sc_hd__buf_1
+Xbgain1 qgain1 0 0 vlgd vlgd lggain1 sky130_fd_sc_hd__buf_1
 Xb0 q0 0 0 vlgd vlgd lgd0 sky130_fd_sc_hd__buf_1
 Xb1 q1 0 0 vlgd vlgd lgd1 sky130_fd_sc_hd__buf_1
 Xb2 q2 0 0 vlgd vlgd lgd2 sky130_fd_sc_hd__buf_1
@@ -51,7 +63,9 @@ Xb6 q6 0 0 vlgd vlgd lgd6 sky130_fd_sc_hd__buf_1
 Xb7 q7 0 0 vlgd vlgd lgd7 sky130_fd_sc_hd__buf_1
 
 * differential tone through matched electrodes, from ttone on
-Vtone lgtone 0 sin(0 {vtone} 1k {ttone})
+Vtone lgtone lgtonesecond sin(0 {vtone} 1k {ttone})
+* a second tone in series, in phase when ttonesecond is a whole number of periods after ttone
+Vtonesecond lgtonesecond 0 sin(0 {vtonesecond} 1k {ttonesecond})
 Etp lgep 0 lgtone 0 0.5
 Etn lgen 0 lgtone 0 -0.5
 R1lgp lgep lge1p 10k
@@ -61,6 +75,6 @@ R1lgn lgen lge1n 10k
 R2lgn lge1n lginn 10meg
 C1lgn lge1n lginn 1n
 
-Xlg lginp lginn lgoutp lgoutn lgiref lgd0 lgd1 lgd2 lgd3 lgd4 lgd5 lgd6 lgd7 lgcal lgshort lgcmp lgready vlg 0 channel
+Xlg lginp lginn lgoutp lgoutn lgiref lgd0 lgd1 lgd2 lgd3 lgd4 lgd5 lgd6 lgd7 lgcal lgshort lggain0 lggain1 lgcmp lgready vlg 0 channel
 Clgp lgoutp 0 2p
 Clgn lgoutn 0 2p

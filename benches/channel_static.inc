@@ -46,7 +46,11 @@ R1n en e1n 10k noisy=0
 R2n e1n inn 10meg noisy=0
 C1n e1n inn 1n
 
-Xch inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 d7 cal short cmp ready vdd vss channel
+* gain word, the step as a number from 0 (42 dB) to 3 (60 dB)
+Vgain0 gain0 0 {vdd*(gain_step-2*floor(gain_step/2))}
+Vgain1 gain1 0 {vdd*floor(gain_step/2)}
+
+Xch inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 d7 cal short gain0 gain1 cmp ready vdd vss channel
 Clp outp 0 2p
 Cln outn 0 2p
 
@@ -62,4 +66,4 @@ Cln outn 0 2p
 .nodeset v(xch.xlna.xcore.xrnn_k1)={ns_gnn} v(xch.xlna.xcore.xrnn_m)={ns_gnn} v(xch.xlna.xcore.xrnn_k2)={ns_gnn}
 .nodeset v(xch.xlna.xcore.xrpp_k1)={ns_gpp} v(xch.xlna.xcore.xrpp_m)={ns_gpp} v(xch.xlna.xcore.xrpp_k2)={ns_gpp}
 .nodeset v(xch.xlna.xcore.xrpn_k1)={ns_gpn} v(xch.xlna.xcore.xrpn_m)={ns_gpn} v(xch.xlna.xcore.xrpn_k2)={ns_gpn}
-.nodeset v(xch.xpga.gp)={ns_gp} v(xch.xpga.gn)={ns_gn} v(xch.xpga.midp)={ns_outn} v(xch.xpga.midn)={ns_outp}
+.nodeset v(xch.xpga.gp)={ns_gp} v(xch.xpga.gn)={ns_gn} v(xch.xpga.xnet.midp)={ns_outn} v(xch.xpga.xnet.midn)={ns_outp}

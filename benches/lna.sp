@@ -37,13 +37,15 @@ XLNA inp inn outp outn vbn vcn vcp cal vdd vss lna
 Vddpga vddpga 0 {vdd}
 Vpgaocm pgaocm 0 0.7
 Ipgabias pgabias 0 0.5u
-XPGA outp outn pgap pgan pgaocm pgabias cal vddpga vss pga
+Vgain0 gain0 0 {vdd*(gain_step-2*floor(gain_step/2))}
+Vgain1 gain1 0 {vdd*floor(gain_step/2)}
+XPGA outp outn pgap pgan pgaocm pgabias cal gain0 gain1 vddpga vss pga
 CPGAp pgap 0 2p
 CPGAn pgan 0 2p
 * The PGA's gates hang on up to 1e15 ohm, and without seeds the solves at ss_cold fall back to transient ones.
-.nodeset v(pgap)=0.7 v(pgan)=0.7 v(xpga.gp)=0.7 v(xpga.gn)=0.7 v(xpga.midp)=0.7 v(xpga.midn)=0.7
-.nodeset v(xpga.xrp1.k1)=0.7 v(xpga.xrp1.m)=0.7 v(xpga.xrp1.k2)=0.7 v(xpga.xrp2.k1)=0.7 v(xpga.xrp2.m)=0.7 v(xpga.xrp2.k2)=0.7
-.nodeset v(xpga.xrn1.k1)=0.7 v(xpga.xrn1.m)=0.7 v(xpga.xrn1.k2)=0.7 v(xpga.xrn2.k1)=0.7 v(xpga.xrn2.m)=0.7 v(xpga.xrn2.k2)=0.7
+.nodeset v(pgap)=0.7 v(pgan)=0.7 v(xpga.gp)=0.7 v(xpga.gn)=0.7 v(xpga.xnet.midp)=0.7 v(xpga.xnet.midn)=0.7
+.nodeset v(xpga.xnet.xrp1.k1)=0.7 v(xpga.xnet.xrp1.m)=0.7 v(xpga.xnet.xrp1.k2)=0.7 v(xpga.xnet.xrp2.k1)=0.7 v(xpga.xnet.xrp2.m)=0.7 v(xpga.xnet.xrp2.k2)=0.7
+.nodeset v(xpga.xnet.xrn1.k1)=0.7 v(xpga.xnet.xrn1.m)=0.7 v(xpga.xnet.xrn1.k2)=0.7 v(xpga.xnet.xrn2.k1)=0.7 v(xpga.xnet.xrn2.m)=0.7 v(xpga.xnet.xrn2.k2)=0.7
 
 * open loop copy, gates driven through 1 F and held at DC by 1e9 H
 Vddol vddol 0 {vdd}

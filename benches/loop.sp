@@ -7,6 +7,7 @@ clinicfront loop bench: LNA, PGA differential and common-mode loop gains
 * The released solve near 1e15 ohm needs far more Newton steps than the default 100 before it gives up.
 .option itl1=10000
 .param calhigh=1 vbias=0.45
+.include spice/pga.spice
 
 * C1, 50 units of 200 fF
 .subckt c1_array a b
@@ -62,30 +63,6 @@ XC49 a b sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XC50 a b sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 .ends c1_array
 
-* C3, 20 units of 200 fF
-.subckt c3_array a b
-XC1 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC2 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC3 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC4 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC5 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC6 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC7 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC8 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC9 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC10 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC11 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC12 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC13 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC14 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC15 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC16 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC17 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC18 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC19 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC20 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-.ends c3_array
-
 * LNA with side p's output split from its C2 units
 * The core keeps the PMOS gate's pseudo-resistor and switch on outp, so that path stays closed. It is
 * 3e11 ohm or more against the 200 fF of C2 and only bends the loop gain below a few hertz.
@@ -103,27 +80,10 @@ XC2gpn outn gpn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * PGA with its outputs split from the feedback network and cmfb split between the CMFB and the sinks
 * fbp and fbn carry C4, the pseudo-resistors and the switches; outp and outn carry the OTA, the CMFB inputs and the load.
-.subckt pga_probed inp inn outp outn fbp fbn sinks cmfb vocm ibias cal calb vdd vss
+.subckt pga_probed inp inn outp outn fbp fbn sinks cmfb vocm ibias cal gain0 gain1 vdd vss
 XOTA gp gn outp outn sinks ibias vdd vss pga_ota
 XCMFB outp outn vocm cmfb ibias vdd vss pga_cmfb
-XC3P inp gp c3_array
-XC3N inn gn c3_array
-XC4P gp fbn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC4N gn fbp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XRP1 fbn midp fbn pseudo_res
-XRP2 midp gp fbn pseudo_res
-XRN1 fbp midn fbp pseudo_res
-XRN2 midn gn fbp pseudo_res
-XDWP1 vss fbn sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
-XDWP2 vss fbn sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
-XDWN1 vss fbp sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
-XDWN2 vss fbp sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
-XSWP gp cal fbn fbn sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSWN gn cal fbp fbp sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-C1 gp vss 5f
-C2 gn vss 5f
-C3 midp vss 1f
-C4 midn vss 1f
+XNET inp inn gp gn fbp fbn vocm ibias cal gain0 gain1 vdd vss pga_network
 .ends pga_probed
 
 * supplies, the LNA on its own so that its current reads apart
@@ -148,7 +108,9 @@ C1n e1n inn 1n
 
 * LNA into the PGA, 2 pF on each output
 XLNA inp inn lnap lnan lnafb vbn vcn vcp cal calb vddlna vss lna_probed
-XPGA lnap lnan outp outn fbp fbn sinks cmfb vocm ipga cal calb vdd vss pga_probed
+Vgain0 gain0 0 {vdd*(gain_step-2*floor(gain_step/2))}
+Vgain1 gain1 0 {vdd*floor(gain_step/2)}
+XPGA lnap lnan outp outn fbp fbn sinks cmfb vocm ipga cal gain0 gain1 vdd vss pga_probed
 Clp outp 0 2p
 Cln outn 0 2p
 
@@ -176,16 +138,16 @@ Icm 0 cmfb dc 0 ac 0
 .param ns_gnp=0.4 ns_gpp=1 ns_gnn=0.4 ns_gpn=1 ns_lnap=1 ns_lnan=1
 .param ns_gp=0.7 ns_gn=0.7 ns_midp=0.7 ns_midn=0.7 ns_outp=0.7 ns_outn=0.7
 .nodeset v(xlna.gnp)={ns_gnp} v(xlna.gpp)={ns_gpp} v(xlna.gnn)={ns_gnn} v(xlna.gpn)={ns_gpn} v(lnap)={ns_lnap} v(lnan)={ns_lnan}
-.nodeset v(xpga.gp)={ns_gp} v(xpga.gn)={ns_gn} v(xpga.midp)={ns_midp} v(xpga.midn)={ns_midn} v(outp)={ns_outp} v(outn)={ns_outn}
+.nodeset v(xpga.gp)={ns_gp} v(xpga.gn)={ns_gn} v(xpga.xnet.midp)={ns_midp} v(xpga.xnet.midn)={ns_midn} v(outp)={ns_outp} v(outn)={ns_outn}
 * The pseudo-resistors' inner nodes take the voltage of their released end.
 .nodeset v(xlna.xcore.xrnp_k1)={ns_gnp} v(xlna.xcore.xrnp_m)={ns_gnp} v(xlna.xcore.xrnp_k2)={ns_gnp}
 .nodeset v(xlna.xcore.xrnn_k1)={ns_gnn} v(xlna.xcore.xrnn_m)={ns_gnn} v(xlna.xcore.xrnn_k2)={ns_gnn}
 .nodeset v(xlna.xcore.xrpp_k1)={ns_gpp} v(xlna.xcore.xrpp_m)={ns_gpp} v(xlna.xcore.xrpp_k2)={ns_gpp}
 .nodeset v(xlna.xcore.xrpn_k1)={ns_gpn} v(xlna.xcore.xrpn_m)={ns_gpn} v(xlna.xcore.xrpn_k2)={ns_gpn}
-.nodeset v(xpga.xrp1.k1)={ns_midp} v(xpga.xrp1.m)={ns_midp} v(xpga.xrp1.k2)={ns_midp}
-.nodeset v(xpga.xrp2.k1)={ns_gp} v(xpga.xrp2.m)={ns_gp} v(xpga.xrp2.k2)={ns_gp}
-.nodeset v(xpga.xrn1.k1)={ns_midn} v(xpga.xrn1.m)={ns_midn} v(xpga.xrn1.k2)={ns_midn}
-.nodeset v(xpga.xrn2.k1)={ns_gn} v(xpga.xrn2.m)={ns_gn} v(xpga.xrn2.k2)={ns_gn}
+.nodeset v(xpga.xnet.xrp1.k1)={ns_midp} v(xpga.xnet.xrp1.m)={ns_midp} v(xpga.xnet.xrp1.k2)={ns_midp}
+.nodeset v(xpga.xnet.xrp2.k1)={ns_gp} v(xpga.xnet.xrp2.m)={ns_gp} v(xpga.xnet.xrp2.k2)={ns_gp}
+.nodeset v(xpga.xnet.xrn1.k1)={ns_midn} v(xpga.xnet.xrn1.m)={ns_midn} v(xpga.xnet.xrn1.k2)={ns_midn}
+.nodeset v(xpga.xnet.xrn2.k1)={ns_gn} v(xpga.xnet.xrn2.m)={ns_gn} v(xpga.xnet.xrn2.k2)={ns_gn}
 
 .control
 set num_threads=1
@@ -231,9 +193,9 @@ let node = v(xpga.gp)
 alterparam ns_gp = $&node
 let node = v(xpga.gn)
 alterparam ns_gn = $&node
-let node = v(xpga.midp)
+let node = v(xpga.xnet.midp)
 alterparam ns_midp = $&node
-let node = v(xpga.midn)
+let node = v(xpga.xnet.midn)
 alterparam ns_midn = $&node
 let node = v(outp)
 alterparam ns_outp = $&node

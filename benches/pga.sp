@@ -18,13 +18,18 @@ Vcal cal 0 {vdd*calhigh}
 * The LNA's closed-loop output resistance, 1/(beta gm), is 430 to 525 kohm a side over the corners.
 * With C3 it sets a pole that lowers the channel's upper corner, so the drive carries it.
 Vcm cm 0 1.0
-Vin d 0 dc 0 ac 1 sin(0 0 1k)
+Vin d swing dc 0 ac 1
+* The swing tone drives the output about four times past its limit at every gain step, and only the transient sees it.
+Vswing swing 0 sin(0 {0.2*pow(2, 3-gain_step)} 1k)
 Ep srcp cm d 0 0.5
 En srcn cm d 0 -0.5
 Rp srcp inp 470k noisy=0
 Rn srcn inn 470k noisy=0
 
-XPGA inp inn outp outn vocm ibias cal vdd vss pga
+Vgain0 gain0 0 {vdd*(gain_step-2*floor(gain_step/2))}
+Vgain1 gain1 0 {vdd*floor(gain_step/2)}
+
+XPGA inp inn outp outn vocm ibias cal gain0 gain1 vdd vss pga
 
 * sampling capacitors
 Clp outp 0 2p
@@ -42,10 +47,10 @@ XTS rs 0 rc ra sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd
 
 * seeds for the released solve, copied from the cal state
 .param seedop=0.7 seedon=0.7 seedgp=0.7 seedgn=0.7 seedmp=0.7 seedmn=0.7
-.nodeset v(outp)={seedop} v(outn)={seedon} v(xpga.gp)={seedgp} v(xpga.gn)={seedgn} v(xpga.midp)={seedmp} v(xpga.midn)={seedmn}
+.nodeset v(outp)={seedop} v(outn)={seedon} v(xpga.gp)={seedgp} v(xpga.gn)={seedgn} v(xpga.xnet.midp)={seedmp} v(xpga.xnet.midn)={seedmn}
 * The pseudo-resistors' inner nodes float as high as their ends and sit at the output they hang from.
-.nodeset v(xpga.xrp1.k1)={seedon} v(xpga.xrp1.m)={seedon} v(xpga.xrp1.k2)={seedon} v(xpga.xrp2.k1)={seedon} v(xpga.xrp2.m)={seedon} v(xpga.xrp2.k2)={seedon}
-.nodeset v(xpga.xrn1.k1)={seedop} v(xpga.xrn1.m)={seedop} v(xpga.xrn1.k2)={seedop} v(xpga.xrn2.k1)={seedop} v(xpga.xrn2.m)={seedop} v(xpga.xrn2.k2)={seedop}
+.nodeset v(xpga.xnet.xrp1.k1)={seedon} v(xpga.xnet.xrp1.m)={seedon} v(xpga.xnet.xrp1.k2)={seedon} v(xpga.xnet.xrp2.k1)={seedon} v(xpga.xnet.xrp2.m)={seedon} v(xpga.xnet.xrp2.k2)={seedon}
+.nodeset v(xpga.xnet.xrn1.k1)={seedop} v(xpga.xnet.xrn1.m)={seedop} v(xpga.xnet.xrn1.k2)={seedop} v(xpga.xnet.xrn2.k1)={seedop} v(xpga.xnet.xrn2.m)={seedop} v(xpga.xnet.xrn2.k2)={seedop}
 .nodeset v(rm)=0.695 v(xtr1.k1)=0.7 v(xtr1.m)=0.7 v(xtr1.k2)=0.7 v(xtr2.k1)=0.69 v(xtr2.m)=0.69 v(xtr2.k2)=0.69
 
 .control
@@ -62,8 +67,8 @@ let vop = v(outp)
 let von = v(outn)
 let vgp = v(xpga.gp)
 let vgn = v(xpga.gn)
-let vmp = v(xpga.midp)
-let vmn = v(xpga.midn)
+let vmp = v(xpga.xnet.midp)
+let vmn = v(xpga.xnet.midn)
 alterparam seedop = $&vop
 alterparam seedon = $&von
 alterparam seedgp = $&vgp
@@ -110,8 +115,7 @@ echo "pga_irn_uvrms = $&pga_irn_uvrms"
 setplot previous
 wrdata pga_noise.dat inoise_spectrum
 
-* differential output swing, a 1 kHz tone driving the output three times past it
-alter @vin[sin] = [ 0 0.2 1k ]
+* differential output swing
 tran 5u 3m
 let vout = v(outp) - v(outn)
 meas tran swing_high max vout from=1m to=3m

@@ -78,6 +78,47 @@ def row_table(run, limits):
     return "\n".join(table)
 
 
+# gain steps: the gain word, nominal gain, and the rows that hold each figure there
+STEPS = {0: 42, 1: 48, 2: 54, 3: 60}
+STEP_ROWS = {
+    "gain": {0: "gain_42", 1: "gain_48", 2: "gain_54", 3: "gain"},
+    "f_high": {0: "f_high_steps", 1: "f_high_steps", 2: "f_high_steps", 3: "f_high"},
+    "f_low": {0: "f_low_steps", 1: "f_low_steps", 2: "f_low_steps", 3: "f_low"},
+    "noise": {0: "noise_steps", 1: "noise_steps", 2: "noise_steps", 3: "noise"},
+}
+STEP_LIMITS = {"f_high": (10, None), "f_low": (None, 10), "noise": (None, 6)}
+
+
+def step_of(where):
+    """The gain step of a values.csv place, 3 when no gain_step is set."""
+    for item in where.split()[1:]:
+        name, _, value = item.partition("=")
+        if name == "gain_step":
+            return int(float(value))
+    return 3
+
+
+def step_table(run):
+    """Markdown table of gain, band edges and noise at each gain step and corner, worst over temperatures."""
+    lines, path = read_values(run)
+    table = ["| Step | Gain, dB | Upper corner, kHz | Lower corner at 0 and 70 C, Hz | Noise, uVrms |",
+             "|---|---|---|---|---|"]
+    for step, nominal in STEPS.items():
+        cells = []
+        for figure, rows in STEP_ROWS.items():
+            low, high = STEP_LIMITS.get(figure, (nominal - 1.5, nominal + 1.5))
+            values = []
+            for corner in CORNERS:
+                found = [float(line["value"]) for line in lines if line["row"] == rows[step]
+                         and line["where"].split()[0] == corner and step_of(line["where"]) == step]
+                if not found:
+                    raise MeasureError(f"{path} has no {rows[step]} at {corner}, gain step {step}")
+                values.append(f"{worst(found, low, high):.4g}")
+            cells.append(", ".join(values))
+        table.append(f"| {nominal} dB | {' | '.join(cells)} |")
+    return "\n".join(table)
+
+
 def figure():
     # matplotlib only for the plots, so the table and its tests run without it
     import matplotlib
@@ -111,6 +152,23 @@ def gain_plot(run, out):
     fig.savefig(out)
 
 
+def steps_plot(run, out):
+    """The four gain steps at tt."""
+    fig, axes = figure()
+    for step, nominal in reversed(STEPS.items()):
+        folder = "tt" if step == 3 else f"tt_gain_step_{step:.1f}"
+        freq, data = read_wrdata(run_file(run, "ac", folder, "ac.dat"), 1)
+        axes.plot(freq, data[:, 0], label=f"{nominal} dB, gain[1:0] = {step:02b}")
+    axes.set_xscale("log")
+    axes.set_xlim(0.01, 1e6)
+    axes.set_ylim(0, 65)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Differential gain (dB)")
+    axes.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 def noise_plot(run, out):
     fig, axes = corner_plot(run, "noise", "noise.dat", 1e9, "Input noise (nV/rtHz)", True)
     fig.tight_layout()
@@ -132,6 +190,12 @@ def code_plot(run, out):
 
 
 def main(argv):
+    if len(argv) == 2 and argv[0] == "steps":
+        try:
+            print(step_table(argv[1]))
+        except MeasureError as error:
+            raise SystemExit(f"figures: {error}")
+        return
     if len(argv) == 3 and argv[0] == "table":
         try:
             print(row_table(argv[1], argv[2]))
@@ -139,11 +203,12 @@ def main(argv):
             raise SystemExit(f"figures: {error}")
         return
     if len(argv) != 2:
-        raise SystemExit("usage: figures.py RUN_FOLDER OUTPUT_FOLDER | figures.py table RUN_FOLDER LIMITS_TOML")
+        raise SystemExit("usage: figures.py RUN_FOLDER OUTPUT_FOLDER | figures.py table RUN_FOLDER LIMITS_TOML | figures.py steps RUN_FOLDER")
     run, out = argv
     Path(out).mkdir(parents=True, exist_ok=True)
     try:
         gain_plot(run, Path(out) / "gain.png")
+        steps_plot(run, Path(out) / "gain_steps.png")
         noise_plot(run, Path(out) / "noise.png")
         code_plot(run, Path(out) / "trim_code.png")
     except MeasureError as error:

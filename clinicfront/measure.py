@@ -155,8 +155,11 @@ def fit_sine(time, signal, frequency, drift=0):
     return math.hypot(cosine, sine), math.degrees(math.atan2(-sine, cosine)), offset
 
 
-def recovery(time, signal, frequency, amplitude, start, event, settled):
+def recovery(time, signal, frequency, amplitude, start, event, settled, amplitude_after=None):
     """Gain on a test tone before an event and after fast settle, and the output offset between.
+
+    The tone may have another input amplitude after fast settle (amplitude_after), as when the
+    gain step changes with it.
 
     The gain before is fitted from start to the event. The offset is the baseline 1 ms after fast
     settle ends (settled), fitted over the millisecond around it with a linear drift, and the gain
@@ -176,8 +179,43 @@ def recovery(time, signal, frequency, amplitude, start, event, settled):
     _, _, offset = window(settled + 0.5e-3, settled + 1.5e-3, 1)
     after, _, _ = window(settled + 2e-3, settled + 6e-3, 2)
     gain_before = 20 * math.log10(before / amplitude)
-    gain_after = 20 * math.log10(after / amplitude)
+    gain_after = 20 * math.log10(after / (amplitude if amplitude_after is None else amplitude_after))
     return gain_before, gain_after, offset
+
+
+def thd_pct(signal, step, frequency, harmonics=5):
+    """Total harmonic distortion of a tone over a whole number of its periods, from the DFT bins of its harmonics."""
+    signal = np.asarray(signal, dtype=float)
+    periods = signal.size * step * frequency
+    if signal.size < 4 * (harmonics + 1) or abs(periods - round(periods)) > 1e-6 * periods or round(periods) < 1:
+        raise MeasureError("the record must hold a whole number of periods, sampled above the harmonics")
+    spectrum = abs(np.fft.rfft(signal - signal.mean()))
+    bins = [round(periods) * k for k in range(1, harmonics + 1)]
+    if bins[-1] >= spectrum.size:
+        raise MeasureError("the sampling is too coarse for the harmonics asked")
+    fundamental = spectrum[bins[0]]
+    if fundamental == 0:
+        raise MeasureError("the tone is missing")
+    return math.sqrt(sum(spectrum[b] ** 2 for b in bins[1:])) / fundamental * 100
+
+
+def tone(time, signal, frequency, amplitude, start, stop):
+    """Gain (dB), distortion (%) and output amplitude of a tone over whole periods from start."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    periods = math.floor((stop - start) * frequency + 1e-9)
+    if periods < 1 or time.size < 2 or time[0] > start or time[-1] < start + periods / frequency - 1e-12:
+        raise MeasureError("the record does not hold a whole period of the tone between start and stop")
+    step = time[1] - time[0]
+    if not np.allclose(np.diff(time), step, rtol=1e-6, atol=0):
+        raise MeasureError("the record must be uniformly sampled")
+    first = int(round((start - time[0]) / step))
+    count = int(round(periods / frequency / step))
+    piece = signal[first:first + count]
+    if piece.size != count:
+        raise MeasureError("the record ends before its last period")
+    output, _, _ = fit_sine(time[first:first + count], piece, frequency, drift=2)
+    return 20 * math.log10(output / amplitude), thd_pct(piece, step, frequency), output
 
 
 def settle_time(time, signal, tolerance):
@@ -218,7 +256,7 @@ def spice_number(text):
 
 
 def main(argv):
-    """Print the figures of one wrdata file: `band FILE MIDBAND_HZ [PREFIX]` or `noise FILE [NAME ...]`, one name a column, the first also split into its 1/f and white parts, `cmrr FILE`, `margin FILE NAME ...` (real and imaginary loop gain, one name a pair), `sine FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S`, `recovery FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S EVENT_S SETTLED_S`, or `settle FILE RAMP_END_S TOLERANCE [COLUMNS]`."""
+    """Print the figures of one wrdata file: `band FILE MIDBAND_HZ [PREFIX]` or `noise FILE [NAME ...]`, one name a column, the first also split into its 1/f and white parts, `cmrr FILE`, `margin FILE NAME ...` (real and imaginary loop gain, one name a pair), `sine FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S`, `recovery FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S EVENT_S SETTLED_S [AMPLITUDE_AFTER]`, `tone FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S STOP_S`, or `settle FILE RAMP_END_S TOLERANCE [COLUMNS]`."""
     if len(argv) < 2:
         raise SystemExit("usage: measure.py band FILE MIDBAND_HZ [PREFIX] | noise FILE [NAME ...] | cmrr FILE | margin FILE NAME ... | sine FILE ... | recovery FILE ... | settle FILE ...")
     if argv[0] == "band":
@@ -261,13 +299,23 @@ def main(argv):
         print(f"{prefix}gain_db = {20 * math.log10(amplitude / float(argv[3])):.4f}")
     elif argv[0] == "recovery":
         if len(argv) < 7:
-            raise SystemExit("usage: measure.py recovery FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S EVENT_S SETTLED_S")
+            raise SystemExit("usage: measure.py recovery FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S EVENT_S SETTLED_S [AMPLITUDE_AFTER]")
         time, data = read_wrdata(argv[1], 1)
-        gain_before, gain_after, offset = recovery(time, data[:, 0], *(float(value) for value in argv[2:7]))
+        after = spice_number(argv[7]) if len(argv) > 7 else None
+        gain_before, gain_after, offset = recovery(time, data[:, 0], *(spice_number(value) for value in argv[2:7]),
+                                                   amplitude_after=after)
         print(f"gain_before_db = {gain_before:.4f}")
         print(f"gain_after_db = {gain_after:.4f}")
         print(f"gain_change_db = {gain_after - gain_before:.4f}")
         print(f"offset_mv = {offset * 1e3:.4g}")
+    elif argv[0] == "tone":
+        if len(argv) < 6:
+            raise SystemExit("usage: measure.py tone FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S STOP_S")
+        time, data = read_wrdata(argv[1], 1)
+        gain, distortion, output = tone(time, data[:, 0], *(spice_number(value) for value in argv[2:6]))
+        print(f"gain_db = {gain:.4f}")
+        print(f"thd_pct = {distortion:.4g}")
+        print(f"out_amplitude_v = {output:.4g}")
     elif argv[0] == "settle":
         if len(argv) < 4:
             raise SystemExit("usage: measure.py settle FILE RAMP_END_S TOLERANCE [COLUMNS]")

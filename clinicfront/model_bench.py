@@ -86,10 +86,24 @@ def simulate(name, text):
     return folder, run_deck(folder, text)
 
 
-def bench_deck(name):
-    """A bench of the project with the corner's header and the cells under test."""
+def gain_step():
+    """The PGA gain step of the run, 3 (60 dB) unless a row sets it."""
+    text = os.environ.get("SIGNOFF_GAIN_STEP", "3")
+    try:
+        step = float(text)
+    except ValueError as error:
+        raise MeasureError(f"gain step {text}: {error}") from error
+    if step not in (0, 1, 2, 3):
+        raise MeasureError(f"gain step {text} is not 0, 1, 2 or 3")
+    return int(step)
+
+
+def bench_deck(name, step):
+    """A bench of the project with the corner's header, the cells under test and the gain step."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    return f'{name} bench for the model\n.include "{header}"\n.include "{netlist}"\n{deck_body(ROOT / "benches" / (name + ".sp"))}\n.end\n'
+    # The bench defaults come after the header, so the step is set again at the end.
+    return (f'{name} bench for the model\n.include "{header}"\n.include "{netlist}"\n'
+            f'{deck_body(ROOT / "benches" / (name + ".sp"))}\n.param gain_step={step}\n.end\n')
 
 
 def model_deck(parameters):
@@ -99,8 +113,9 @@ def model_deck(parameters):
 
 
 def main():
-    lna_folder, lna_log = simulate("lna", bench_deck("lna"))
-    pga_folder, pga_log = simulate("pga", bench_deck("pga"))
+    step = gain_step()
+    lna_folder, lna_log = simulate("lna", bench_deck("lna", 3))
+    pga_folder, pga_log = simulate("pga", bench_deck("pga", step))
     lna = read_figures(lna_log, LNA_FIGURES)
     pga = read_figures(pga_log, PGA_FIGURES)
     lna_freq, lna_density = read_wrdata(lna_folder / "lna_noise.dat", 1)
@@ -114,15 +129,24 @@ def main():
     freq, density = read_wrdata(model_folder / "model_noise.dat", 1)
     model_noise = integrated_noise(freq, density[:, 0], 10, 10e3)
 
-    ac_folder, ac_log = simulate("ac", bench_deck("ac"))
+    ac_folder, ac_log = simulate("ac", bench_deck("ac", step))
     release = read_figures(ac_log, RELEASE_FIGURES)
     freq, gain = read_wrdata(ac_folder / "ac.dat", 1)
     channel_gain, channel_low, channel_high = band_edges(freq, gain[:, 0], 1e3)
-    noise_folder, _ = simulate("noise", bench_deck("noise"))
-    freq, density = read_wrdata(noise_folder / "noise.dat", 1)
-    channel_noise = integrated_noise(freq, density[:, 0], 10, 10e3)
+    figures = {}
+    if step == 3:
+        # The steps below 60 dB compare gain and band edges only, to keep their runs short.
+        noise_folder, _ = simulate("noise", bench_deck("noise", step))
+        freq, density = read_wrdata(noise_folder / "noise.dat", 1)
+        channel_noise = integrated_noise(freq, density[:, 0], 10, 10e3)
+        figures = {
+            "model_irn_uvrms": model_noise * 1e6,
+            "channel_irn_uvrms": channel_noise * 1e6,
+            "irn_error_pct": error_pct(model_noise, channel_noise),
+        }
 
     figures = {
+        **figures,
         **{figure: parameters[name] * scale for name, (figure, scale, _) in PARAMETERS.items()},
         "model_gain_db": model_gain,
         "channel_gain_db": channel_gain,
@@ -134,9 +158,6 @@ def main():
         "model_f_high_khz": model_high / 1e3,
         "channel_f_high_khz": channel_high / 1e3,
         "f_high_error_pct": error_pct(model_high, channel_high),
-        "model_irn_uvrms": model_noise * 1e6,
-        "channel_irn_uvrms": channel_noise * 1e6,
-        "irn_error_pct": error_pct(model_noise, channel_noise),
         "model_out_offset_mv": model_offset,
         "channel_out_offset_mv": release["pga_offset_p_mv"] - release["pga_offset_n_mv"],
         "channel_core_shift_pct": release["core_shift_pct"],

@@ -117,19 +117,3 @@ def welch(signal, step, segment):
     if segment % 2 == 0:
         power[-1] /= 2
     return np.fft.rfftfreq(segment, step), np.sqrt(power)
-
-
-def thd_pct(signal, step, frequency, harmonics=5):
-    """Total harmonic distortion of a tone over a whole number of its periods, from the DFT bins of its harmonics."""
-    signal = np.asarray(signal, dtype=float)
-    periods = signal.size * step * frequency
-    if signal.size < 4 * (harmonics + 1) or abs(periods - round(periods)) > 1e-6 * periods or round(periods) < 1:
-        raise MeasureError("the record must hold a whole number of periods, sampled above the harmonics")
-    spectrum = abs(np.fft.rfft(signal - signal.mean()))
-    bins = [round(periods) * k for k in range(1, harmonics + 1)]
-    if bins[-1] >= spectrum.size:
-        raise MeasureError("the sampling is too coarse for the harmonics asked")
-    fundamental = spectrum[bins[0]]
-    if fundamental == 0:
-        raise MeasureError("the tone is missing")
-    return math.sqrt(sum(spectrum[b] ** 2 for b in bins[1:])) / fundamental * 100

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from clinicfront.measure import MeasureError, read_wrdata
+from clinicfront.measure import MeasureError, read_wrdata, thd_pct
 from clinicfront.model_bench import run_deck
-from clinicfront.model_fit import PARAMETERS, thd_pct, welch
+from clinicfront.model_fit import PARAMETERS, welch
 from clinicfront.printed import figures, simulate as signoff_sim
 
 ROOT = Path.cwd()

@@ -1,5 +1,5 @@
 * clinicfront channel, analog top level
-.subckt channel inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 d7 cal short cmp ready vdd vss
+.subckt channel inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 d7 cal short gain0 gain1 cmp ready vdd vss
 
 * cal complement for the follower and the comparator
 XPcalb calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -7,7 +7,7 @@ XNcalb calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 p
 
 * signal path
 XLNA inp inn lnap lnan vbn vcn vcp short vdd vss lna
-XPGA lnap lnan outp outn vocm ipga short vdd vss pga
+XPGA lnap lnan outp outn vocm ipga short gain0 gain1 vdd vss pga
 
 * bias and calibration
 XCASC iref vcn vcp ipga vocm idac ready vdd vss bias_casc
@@ -25,6 +25,8 @@ CWlnan lnan vss 30f
 CWcal cal vss 40f
 CWcalb calb vss 40f
 CWshort short vss 40f
+CWgain0 gain0 vss 20f
+CWgain1 gain1 vss 20f
 CWready ready vss 10f
 CWiref iref vss 20f
 CWipga ipga vss 20f

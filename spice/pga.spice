@@ -1,8 +1,13 @@
-* pga: capacitive-feedback programmable gain stage, 26 dB
-.subckt pga inp inn outp outn vocm ibias short vdd vss
-
+* pga: capacitive-feedback programmable gain stage, 8 to 26 dB in 6 dB steps
+.subckt pga inp inn outp outn vocm ibias short gain0 gain1 vdd vss
 XOTA gp gn outp outn cmfb ibias vdd vss pga_ota
 XCMFB outp outn vocm cmfb ibias vdd vss pga_cmfb
+XNET inp inn gp gn outp outn vocm ibias short gain0 gain1 vdd vss pga_network
+.ends
+
+* pga_network: C3, the C4 array with its gain switches, the feedback resistors and the shorting switches
+* gp and gn are the amplifier's gates, outp and outn its outputs.
+.subckt pga_network inp inn gp gn outp outn vocm ibias short gain0 gain1 vdd vss
 
 * C3, 20 units of 200 fF each side
 XC3P1 inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -46,9 +51,78 @@ XC3N18 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC3N19 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC3N20 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* C4, one 200 fF unit each side
-XC4P gp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XC4N gn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* C4, eight 200 fF units each side: one fixed, and groups of 1, 2 and 4 switched at their output plates
+* An unselected unit keeps its gate plate and has its output plate on vocm, so the gate always carries all
+* eight units and C3, and no switch touches a released gate.
+XC4P0 gp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC4P1 gp x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC4P2a gp x2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC4P2b gp x2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC4P4a gp x4p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC4P4b gp x4p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC4P4c gp x4p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC4P4d gp x4p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC4N0 gn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC4N1 gn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC4N2a gn x2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC4N2b gn x2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC4N4a gn x4n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC4N4b gn x4n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC4N4c gn x4n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC4N4d gn x4n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* gain switches, transmission gates of low-threshold devices
+* The output swings 0.12 to 1.28 V at ss_cold, where standard devices barely conduct near mid-supply.
+* Each device sits in its own well with its body on the node it connects to the plates (the output or
+* vocm), so its threshold never carries body effect. Widths follow the group, 1 um a unit, for about
+* 3 kohm and 1 ns a unit at ss_cold mid-supply.
+XNP1o x1p sel1 outn outn sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPP1o x1p sel1b outn outn sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNP1m x1p sel1b vocm vocm sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPP1m x1p sel1 vocm vocm sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNP2o x2p sel2 outn outn sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPP2o x2p sel2b outn outn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XNP2m x2p sel2b vocm vocm sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPP2m x2p sel2 vocm vocm sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XNP4o x4p sel4 outn outn sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XPP4o x4p sel4b outn outn sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XNP4m x4p sel4b vocm vocm sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XPP4m x4p sel4 vocm vocm sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XNN1o x1n sel1 outp outp sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPN1o x1n sel1b outp outp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNN1m x1n sel1b vocm vocm sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPN1m x1n sel1 vocm vocm sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNN2o x2n sel2 outp outp sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPN2o x2n sel2b outp outp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XNN2m x2n sel2b vocm vocm sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPN2m x2n sel2 vocm vocm sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XNN4o x4n sel4 outp outp sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XPN4o x4n sel4b outp outp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XNN4m x4n sel4b vocm vocm sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XPN4m x4n sel4 vocm vocm sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* n-wells of the gain switches, one on each output and one on vocm
+XDWSP vss outn sky130_fd_pr__model__parasitic__diode_pd2nw area=12 perim=14
+XDWSN vss outp sky130_fd_pr__model__parasitic__diode_pd2nw area=12 perim=14
+XDWSM vss vocm sky130_fd_pr__model__parasitic__diode_pd2nw area=20 perim=18
+
+* gain decoder: group 1 is on below 60 dB, group 2 below 54 dB, group 4 at 42 dB
+XPd1a sel1 gain0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPd1b sel1 gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNd1a sel1 gain0 nand vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNd1b nand gain1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPd2 sel2 gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNd2 sel2 gain1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPd4a nor gain0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPd4b sel4 gain1 nor vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNd4a sel4 gain0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNd4b sel4 gain1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPi1 sel1b sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNi1 sel1b sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPi2 sel2b sel2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNi2 sel2b sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPi4 sel4b sel4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNi4 sel4b sel4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * feedback resistors, two pseudo-resistors in series
 * Both wells go to the driven output, never the floating midpoint, so no junction on the path is biased.
@@ -64,7 +138,7 @@ XDWP2 vss outn sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
 XDWN1 vss outp sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
 XDWN2 vss outp sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
 
-* shorting switches, closed from the rise of short until about 45 us after its fall
+* shorting switches, closed from the rise of short until 16 to 18 us after its fall
 * Each switch sits in its own p-well over deep n-well with its body on the driven output, so its
 * junction on the gate has no bias. Long channel keeps the channel leakage under 1% of the pseudo-resistor
 * current, but the zero-bias drain junction conducts about as much as the pseudo-resistors at 70 C.
@@ -73,10 +147,10 @@ XSWN gn pshort outp outp sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 
 
 * switch release delay
 * Closing the LNA's switches after an artifact moves its gates, and C1 passes that charge to the electrode,
-* which gives it back through its own 10 kohm and 1 nF over tens of microseconds. The PGA stays shorted
-* about 45 us longer, a ramp of 20 nA into 1 pF to half the supply, and so takes up what the LNA's output
-* moves meanwhile. A rising short closes the switches at once.
-XPrs rs ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ 20 nA, a 25th of the reference diode
+* which gives it back through its own 10 kohm and 1 nF over about 10 us. The PGA stays shorted 16 to 18 us
+* longer (tt and ss_cold in the channel), while a 25th of the PGA's bias current charges 1 pF, and so takes
+* up what the LNA's output moves meanwhile. A rising short closes the switches at once.
+XPrs rs ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ a 25th of the reference diode
 XPrw ramp short rs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XNrr ramp short vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCr1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -93,4 +167,16 @@ C2 gn vss 5f
 C3 midp vss 1f
 C4 midn vss 1f
 C5 pshort vss 2f
+C6 x1p vss 2f
+C7 x2p vss 2f
+C8 x4p vss 3f
+C9 x1n vss 2f
+C10 x2n vss 2f
+C11 x4n vss 3f
+C12 sel1 vss 3f
+C13 sel2 vss 3f
+C14 sel4 vss 3f
+C15 sel1b vss 3f
+C16 sel2b vss 3f
+C17 sel4b vss 3f
 .ends

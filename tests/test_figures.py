@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from clinicfront.figures import row_table, row_values, worst
+from clinicfront.figures import row_table, row_values, step_table, worst
 from clinicfront.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases" / "figures"
@@ -36,3 +36,18 @@ def test_a_missing_row_or_file_fails(tmp_path):
         row_values(CASES, "power")
     with pytest.raises(MeasureError):
         row_table(tmp_path, CASES / "limits.toml")
+
+
+def test_step_table_gives_each_step_worst_over_temperature():
+    lines = step_table(CASES.parent / "steps").splitlines()
+    assert lines[2] == "| 42 dB | 41.6, 41.59, 41.58 | 40, 39, 38 | 2, 3, 4 | 3.6, 3.6, 3.6 |"
+    assert lines[5] == "| 60 dB | 59.5, 59.49, 59.48 | 19, 18, 17 | 4, 5, 6 | 3.6, 3.6, 3.6 |"
+
+
+def test_step_table_refuses_a_missing_step(tmp_path):
+    (tmp_path / "spec").mkdir()
+    text = (CASES.parent / "steps" / "spec" / "values.csv").read_text()
+    kept = [line for line in text.splitlines() if "gain_48" not in line]
+    (tmp_path / "spec" / "values.csv").write_text("\n".join(kept) + "\n")
+    with pytest.raises(MeasureError):
+        step_table(tmp_path)

@@ -254,3 +254,32 @@ def test_spice_number_reads_scale_suffixes():
     assert measure.spice_number("0.01") == pytest.approx(0.01)
     with pytest.raises(measure.MeasureError):
         measure.spice_number("ramp")
+
+
+def test_recovery_with_another_amplitude_after_fast_settle():
+    time = np.linspace(0, 11.7e-3, 11701)
+    before = 0.425e-3 * np.sin(2 * math.pi * 1e3 * time)
+    after = 3.25e-3 * np.sin(2 * math.pi * 1e3 * time)
+    output = np.where(time < 5.49e-3, 1000 * before, 0.0) + (time > 5.5e-3) * (125 * after + 4e-3)
+    gain_before, gain_after, offset = measure.recovery(time, output, 1e3, 0.425e-3, 1.5e-3, 5.49e-3, 5.5e-3,
+                                                       amplitude_after=3.25e-3)
+    assert gain_before == pytest.approx(60.0, abs=1e-3)
+    assert gain_after == pytest.approx(20 * math.log10(125), abs=1e-3)
+    assert offset == pytest.approx(4e-3, abs=1e-6)
+
+
+def test_tone_gain_distortion_and_amplitude():
+    step = 1e-6
+    time = np.arange(0, 5e-3 + step / 2, step)
+    phase = 2 * math.pi * 1e3 * time
+    output = 0.5 * np.sin(phase) + 0.005 * np.sin(3 * phase) + 0.02 + 0.01 * np.exp(-time / 3e-3)
+    gain, distortion, amplitude = measure.tone(time, output, 1e3, 0.5e-3, 1e-3, 5e-3)
+    assert gain == pytest.approx(60.0, abs=0.01)
+    assert amplitude == pytest.approx(0.5, rel=2e-3)
+    assert distortion == pytest.approx(1.0, rel=0.05)
+
+
+def test_tone_refuses_a_record_shorter_than_a_period():
+    time = np.arange(0, 1.5e-3, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time, np.sin(2 * math.pi * 1e3 * time), 1e3, 1e-3, 1e-3, 1.5e-3)

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from clinicfront import model_bench, model_fit
+from clinicfront import measure
 from clinicfront.measure import MeasureError
 
 
@@ -98,9 +99,9 @@ def test_thd_of_a_known_tone():
     step = 1e-6
     time = np.arange(10000) * step
     signal = np.sin(2 * math.pi * 1e3 * time) + 0.01 * np.sin(2 * math.pi * 3e3 * time) + 0.005 * np.sin(2 * math.pi * 2e3 * time)
-    assert model_fit.thd_pct(signal, step, 1e3) == pytest.approx(100 * math.hypot(0.01, 0.005), rel=1e-6)
+    assert measure.thd_pct(signal, step, 1e3) == pytest.approx(100 * math.hypot(0.01, 0.005), rel=1e-6)
     with pytest.raises(MeasureError):
-        model_fit.thd_pct(signal[:9500], step, 1e3 * 1.01)
+        measure.thd_pct(signal[:9500], step, 1e3 * 1.01)
 
 
 def test_bench_body_drops_title_and_end(tmp_path):
