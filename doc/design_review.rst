@@ -185,12 +185,12 @@ Findings P1 to P5 belong to the gain steps and the second channel, which are not
      - A 66 dB step would clip on local field potentials and keep about 10% of band margin.
      - minor
      - The steps go down from 60 dB (42, 48, 54, 60) by switching C4 units, and the unselected units' 1.4 pF is carried into the 60 dB step.
-     - Not built. Rows of our own on each step's gain, upper corner, lower corner and noise at every corner.
+     - Rows ``gain_42``, ``gain_48``, ``gain_54``, ``f_high_steps``, ``f_low_steps`` and ``noise_steps`` at every corner (ac and noise benches at ``gain_step``), and the locked rows ``gain`` and ``f_high`` at 60 dB with the unselected units on the gate.
    * - P4
      - Gain switches near mid-supply barely conduct at 1.6 V.
      - minor
      - Transmission gates of low-threshold devices with their bodies on the driven node.
-     - Not built. The PGA loop's phase margin at the 42 dB step, and each step's gain in transient at ss_cold.
+     - Row ``pga_pm_42`` at every corner (loop bench), and rows ``step_tone_42``, ``step_tone_48``, ``step_tone_54`` and ``step_tone_60``, each step's gain on a 1 mVpp tone in transient at ss_cold (step_tone bench).
    * - P5
      - A 5% target for each channel's current after one search cannot be met with the comparator's own spread and the replica's area.
      - minor

@@ -1,15 +1,15 @@
 # clinicfront
 
-clinicfront is a fully differential neural recording channel for SKY130. It carries local field and action potentials from two electrodes to an on-chip ADC with 60 dB of gain over 10 Hz to 10 kHz. A current-reuse inverter LNA (34 dB) drives a folded-cascode PGA (26 dB). The LNA's bias is trimmed at power-up by an 8-bit current DAC, a current comparator against a half-size replica of one LNA side, and a successive-approximation search in SystemVerilog.
+clinicfront is a fully differential neural recording channel for SKY130. It carries local field and action potentials from two electrodes to an on-chip ADC with 42, 48, 54 or 60 dB of gain over 10 Hz to 10 kHz. A current-reuse inverter LNA (34 dB) drives a folded-cascode PGA (8 to 26 dB in 6 dB steps). The LNA's bias is trimmed at power-up by an 8-bit current DAC, a current comparator against a half-size replica of one LNA side, and a successive-approximation search in SystemVerilog.
 
 ```
              C1   +---------------+  C3  +-------------------+
   inp --Zel--||---|  lna_core     |--||--|  pga_ota+pga_cmfb |--- outp --+ 2 pF
-  inn --Zel--||---|  (two sides)  |--||--|  C3/C4 = 20       |--- outn --+ 2 pF
+  inn --Zel--||---|  (two sides)  |--||--|  C3/C4 = 20 to 2.5|--- outn --+ 2 pF
              C1   +---------------+  C3  +-------------------+
-        vbn vcn vcp ^                          ^ PGA bias, vocm
+        vbn vcn vcp ^                          ^ PGA bias, vocm, gain[1:0]
         bias_dac (8-bit DAC, res_high_po, NMOS diode, follower), bias_casc (from iref)
-        cal_comp (replica, mirrors, inverter chain) --cmp, ready--> cal_sar (1 MHz clk, en, settle) --code, cal, short-->
+        cal_comp (replica, mirrors, inverter chain) --cmp, ready--> cal_sar (1 MHz clk, en, settle, gain_in) --code, cal, short, gain-->
 ```
 
 ## Operation
@@ -17,6 +17,8 @@ clinicfront is a fully differential neural recording channel for SKY130. It carr
 After the supply comes up, en must stay low for at least 50 ms, five time constants of the electrode (10 kohm in series with 1 nF parallel to 10 Mohm), so that the charge drawn by the C1 arrays has decayed before the switches open. The channel raises `ready` once its bias is valid, from any supply ramp of 5 us to 10 ms, and the logic stays in reset while `ready` or en is low, holding code 128 with cal and short high. A rising en starts the search on the 1 MHz clock: four cycles a bit, MSB first, then eight settle cycles, and cal falls 40 cycles after the search starts. The code is then held until en falls, and the clock may stop.
 
 After a stimulation artifact or an electrode-offset step, a pulse of at least 10 us on the logic's `settle` input closes the signal path's switches again with the code held (fast settle). The channel recovers within a millisecond, where its released gates would otherwise take seconds.
+
+The PGA's gain step is chosen by the 2-bit word gain_in on the logic (00 for 42 dB up to 11 for 60 dB, the default). The logic passes it to the channel only while `short` is high, so a new step takes effect at the next calibration or fast settle and never while the gates are released.
 
 The small-signal benches reach the calibrated state with the same search in their control block (`benches/search.ctl`), then open the switches and solve again from the cal-state voltages (`benches/release.ctl`), because the released nodes hang on up to 1e15 ohm. The cal, power and function benches run the logic through d_cosim and the kit's buffer cells.
 
@@ -58,6 +60,7 @@ The project needs ngspice (with d_cosim and OSDI), OpenVAF, Verilator, Icarus Ve
 | `make check` | builds the Verilator library for d_cosim, runs pytest, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make logic-test` | runs the logic testbench and the reset test in Icarus on the RTL and on a Yosys generic gate netlist, as the sign-off's logic bench does (a few seconds) |
 | `make demo` | draws lna_core and runs the whole channel at typical: supply ramp, 50 ms with en low, calibration by the logic through d_cosim, and a 1 kHz tone (the function bench); it prints the run's figures and draws supply, cal, code and output tone into `build/demo/function_tt.png` (matplotlib) |
+| `make input-range` | runs the step_tone bench at typical at 1.8 V 27 C and at 1.6 V 70 C over eight tone amplitudes at each gain step, and prints each step's input range at 1% THD and the output swing there into `build/input_range/table.md` (outside CI) |
 | `make artifact-record` | runs the artifact bench at typical without fast settle into `build/artifact_record`, the record of recovery without it in the datasheet (outside CI) |
 | `make gmid` | regenerates the gm/ID tables in `gmid/` from ngspice sweeps |
 | `make model` | compiles the channel's Verilog-A model with OpenVAF into `build/model/channel.osdi` (run by `make check` before the sign-off) |
@@ -66,7 +69,7 @@ The project needs ngspice (with d_cosim and OSDI), OpenVAF, Verilator, Icarus Ve
 | `make cal-sweep` | runs the cal bench over 21 reference currents from 0.8 to 1.2 times 1.5 uA at each corner and writes `doc/calibration.md` (outside CI, about 45 minutes on 6 cores) |
 | `make flow` | takes cal_sar through the stock OpenROAD flow on sky130hd at 1 MHz with the slow and fast cell libraries and a 5% derate into `build/flow`, and prints its routing and DRC violations, worst slack and power (the `flow` bench runs the same script) |
 | `make records` | fits the model at each corner with the model bench, runs its distortion and noise records, and writes `doc/records.md` with two plots (outside CI, matplotlib) |
-| `make figures` | draws the datasheet's gain, noise and trim-code plots into `doc/` from the run folders of the last `signoff run signoff/channel.toml`, and prints the table of the specification's rows at each corner (matplotlib) |
+| `make figures` | draws the datasheet's gain, gain-step, noise and trim-code plots into `doc/` from the run folders of the last `signoff run signoff/channel.toml`, and prints the table of the specification's rows at each corner and the gain-step table (matplotlib) |
 | `make crossings` | runs the block benches at ss 70 C 1.6 V, ff 0 C 2.0 V, ff 70 C 1.6 V and with the passives against the transistors, and writes `doc/crossings.md` (outside CI) |
 
 CI runs `bash .ci/run`, which checks that the tools are on the path, installs NumPy, pytest and gdstk, and calls `make check`. On 8 cores the whole of it took 21 min 40 s on a fresh clone with an empty HOME on 2026-12-23; `signoff run` ended SIGNOFF PASS on the channel and on the drawn core. The first release took 12 min 7 s, before the artifact, supply_step and slow-ramp startup runs came in.
@@ -78,8 +81,8 @@ CI runs `bash .ci/run`, which checks that the tools are on the path, installs Nu
 | `spice/` | one subcircuit a file |
 | `model/` | `channel.va`, the Verilog-A model of the calibrated signal path |
 | `rtl/` | `cal_sar.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks: the channel benches (ac, noise, cmrr, cal, power, function, startup, loop, hold, artifact, supply_step) with their shared harnesses and control blocks, and the block benches (lna, pga, bias, comp) |
-| `clinicfront/` | `measure.py`, the band-edge, noise, CMRR and sine-fit code that the benches run as post scripts, the model bench with its fitting code, the model records, `printed.py`, which reads the figures that `signoff sim` prints for the sweeps and the records, `figures.py`, which makes the datasheet's plots and row table, and `demo.py`, which draws the demo's picture |
+| `benches/` | ngspice decks: the channel benches (ac, noise, cmrr, cal, power, function, startup, loop, hold, artifact, supply_step, step_tone, gain_change) with their shared harnesses and control blocks, and the block benches (lna, pga, bias, comp) |
+| `clinicfront/` | `measure.py`, the band-edge, noise, CMRR and sine-fit code that the benches run as post scripts, the model bench with its fitting code, the model records, `printed.py`, which reads the figures that `signoff sim` prints for the sweeps and the records, `figures.py`, which makes the datasheet's plots and tables, `input_range.py`, which finds each gain step's input range, and `demo.py`, which draws the demo's picture |
 | `gmid/` | the gm/ID generator and the tables it wrote |
 | `layout/` | `lna_core.py`, the gdstk drawing of the LNA core, and `plot.py`, which renders it |
 | `sweeps/` | the calibration sweep and the crossings run, with the configuration of the passive corners |

@@ -1,6 +1,6 @@
 # clinicfront neural recording channel
 
-clinicfront is a fully differential recording channel for neural signals on SKY130. It takes two electrode inputs and drives the 2 pF sampling capacitors of an on-chip ADC with 60 dB of gain over 10 Hz to 10 kHz, at 3.3 uVrms of input noise and 25 uW. A current-reuse inverter LNA (34 dB) feeds a folded-cascode PGA (26 dB). Every bias and feedback resistor is a pseudo-resistor, which the channel shorts while it calibrates. At power-up the calibration logic trims the LNA's bias with an 8-bit DAC until a half-size replica of one LNA side carries the reference current, so noise and bandwidth hold from 0 to 70 C and from 1.6 to 2.0 V.
+clinicfront is a fully differential recording channel for neural signals on SKY130. It takes two electrode inputs and drives the 2 pF sampling capacitors of an on-chip ADC with 42, 48, 54 or 60 dB of gain over 10 Hz to 10 kHz, at 3.3 uVrms of input noise and 25 uW. A current-reuse inverter LNA (34 dB) feeds a folded-cascode PGA (8 to 26 dB in 6 dB steps). Every bias and feedback resistor is a pseudo-resistor, which the channel shorts while it calibrates. At power-up the calibration logic trims the LNA's bias with an 8-bit DAC until a half-size replica of one LNA side carries the reference current, so noise and bandwidth hold from 0 to 70 C and from 1.6 to 2.0 V.
 
 The channel comes as two parts. `channel` is the analog macro (`spice/channel.spice` with its blocks, lna_core drawn in `layout/lna_core.py`), and `cal_sar` is the calibration logic (`rtl/cal_sar.sv`), which goes through the standard-cell flow. A Verilog-A model of the calibrated signal path (`model/channel.va`) stands in for the channel in long system simulations.
 
@@ -16,6 +16,7 @@ The channel comes as two parts. `channel` is the analog macro (`spice/channel.sp
 | d0 to d7 | input | bias code from cal_sar, d7 the most significant bit |
 | cal | input | high while calibrating: replica, comparator and the follower's extra segments on |
 | short | input | high closes the LNA and PGA shorting switches, during calibration and fast settle |
+| gain0, gain1 | input | PGA gain step from cal_sar, gain1 the more significant bit |
 | cmp | output | high when the replica current exceeds iref, valid while cal is high |
 | ready | output | high once the bias is valid |
 | vdd, vss | supply | 1.6 to 2.0 V |
@@ -27,12 +28,14 @@ The channel comes as two parts. `channel` is the analog macro (`spice/channel.sp
 | ready | input | from the channel, low holds the logic in reset as en does |
 | cmp | input | comparator decision, taken through a two-flop synchroniser |
 | settle | input | high closes the signal path's switches once the code is held (fast settle) |
+| gain_in[1:0] | input | requested gain step, 00 for 42 dB to 11 for 60 dB |
 | code[7:0] | output | 128 in reset, then the search result, held until en or ready falls |
 | cal | output | high in reset and for the 40 cycles of the calibration |
 | short | output | high while cal is high or settle is high |
 | done | output | high while the code is held |
+| gain[1:0] | output | the gain step, which follows gain_in while short is high and holds while short is low |
 
-cal_sar's code, cal and short drive the channel's d0 to d7, cal and short through buffers of the standard-cell library, and the channel's cmp and ready go back to cal_sar, ready through a buffer of the same library.
+cal_sar's code, cal, short and gain drive the channel's d0 to d7, cal, short, gain0 and gain1 through buffers of the standard-cell library, and the channel's cmp and ready go back to cal_sar, ready through a buffer of the same library.
 
 ## Operating conditions
 
@@ -101,7 +104,7 @@ All figures come from `signoff run signoff/channel.toml` on 2026-12-23, which en
 
 The lower corner moves about a hundredfold over the corners with the pseudo-resistors, from 0.016 Hz at ss_cold to 5.07 Hz at ff_hot and 70 C. The small-signal benches solve at a gmin of 1e-14 S, which parallels the pseudo-resistors, so below 27 C the lower corner reads high, on the safe side. ngspice's devices are silent in transient, so the noise figures come from `.noise` in the calibrated state with the switches open, and the source's own noise excluded.
 
-The logic's own power is 2.10 uW, the larger of the flow's two corners (ss, 1.60 V, 100 C), with the clock at 1 MHz and the inputs at 0.1 transitions a cycle. It adds to the 24.4 uW of the transistors at tt, which the power bench measures without it because d_cosim draws no supply current. With the clock stopped after calibration the logic draws only its leakage.
+The logic's own power is 2.17 uW, the larger of the flow's two corners (ss, 1.60 V, 100 C), with the clock at 1 MHz and the inputs at 0.1 transitions a cycle. It adds to the 24.4 uW of the transistors at tt, which the power bench measures without it because d_cosim draws no supply current. With the clock stopped after calibration the logic draws only its leakage.
 
 ## Curves
 
@@ -117,9 +120,9 @@ The plots are drawn from the same run by `make figures`. The trim code stays ins
 
 A stimulation pulse or an electrode-offset step drives the channel's outputs into the rails, and while they clip the pseudo-resistors pump charge onto the released gates. Those gates then drain through 1e13 to 1e15 ohm, so without help the channel stays blind for seconds. Fast settle closes the signal path's switches again with the code held, which ties every LNA gate to vbn or to its own output through a few kohm, and every PGA gate to its output. No search runs, and the clock may be stopped.
 
-Raise `settle` on cal_sar once the event is over, for at least 10 us, and lower it again. cal_sar passes it straight to `short`, without the clock. The LNA's switches open as `short` falls, and the PGA's switches about 45 us later. Closing the LNA's switches moves its gates, and C1 hands that charge to the electrode, which gives it back through its own series resistance and capacitance over some tens of microseconds. The PGA's reset takes up what the LNA's outputs move meanwhile. The follower stays in its released mode, and vbn moves by less than 0.1 mV.
+Raise `settle` on cal_sar once the event is over, for at least 10 us, and lower it again. cal_sar passes it straight to `short`, without the clock. The LNA's switches open as `short` falls, and the PGA's switches 16 to 18 us later. Closing the LNA's switches moves its gates, and C1 hands that charge to the electrode, which gives it back through its own series resistance and capacitance over some tens of microseconds. The PGA's reset takes up what the LNA's outputs move meanwhile. The follower stays in its released mode, and vbn moves by less than 0.1 mV.
 
-The input present as `settle` falls is stored as the new zero. A signal at that instant therefore shows at the output as an offset of the gain times its value, which decays only with the channel's lower corner. The artifact bench ends fast settle as its test tone crosses zero for that reason. The electrode's own slow recovery after a pulse, through its 10 Mohm and 1 nF, still reaches the output for a few milliseconds.
+The input present as the PGA's switches open, 16 to 18 us after `settle` falls, is stored as the new zero. A signal at that instant therefore shows at the output as an offset of the gain times its value, which decays only with the channel's lower corner. The artifact bench ends fast settle as its test tone crosses zero for that reason, and the tone's movement over the PGA's delay still accounts for about 5 mV of the offsets below. The electrode's own slow recovery after a pulse, through its 10 Mohm and 1 nF, still reaches the output for a few milliseconds.
 
 The figures below come from the artifact and supply_step benches in `signoff run signoff/channel.toml` on 2026-12-23, with lna_core extracted and every other block from its schematic. The artifact bench calibrates the channel, releases it with a 100 uVpp tone at 1 kHz, applies the event at 5 ms through the electrodes, and raises fast settle for 10 us from 0.1 ms after the pulse ends.
 

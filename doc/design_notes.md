@@ -165,7 +165,7 @@ The first artifact runs read -25.6 mV of output offset 1 ms after fast settle at
 
 ## Electrode charge after fast settle
 
-With every switch on `short`, the artifact bench read -397 mV at ss_cold after the 50 mV pulse, and +291 mV at tt after the 10 mV step, where the other cases read under 10 mV. Closing the LNA's switches moves its pumped gates back, and C1 passes that charge to the input node, which the electrode's 10 kohm and 1 nF return over about 10 us. After 10 us of fast settle some 0.1 to 0.2 mV was still left on the inputs, and the released channel amplified its return by 944. The PGA's switches now open about 45 us after the LNA's, through a ramp of 20 nA into 1 pF in `spice/pga.spice`, so the PGA's reset takes up what the LNA moves while the inputs settle. The two cases now read 9.7 mV and -12.3 mV (artifact bench).
+With every switch on `short`, the artifact bench read -397 mV at ss_cold after the 50 mV pulse, and +291 mV at tt after the 10 mV step, where the other cases read under 10 mV. Closing the LNA's switches moves its pumped gates back, and C1 passes that charge to the input node, which the electrode's 10 kohm and 1 nF return over about 10 us. After 10 us of fast settle some 0.1 to 0.2 mV was still left on the inputs, and the released channel amplified its return by 944. The PGA's switches now open 16 to 18 us after the LNA's, through a ramp of a 25th of the PGA's bias current into 1 pF in `spice/pga.spice`, so the PGA's reset takes up what the LNA moves while the inputs settle. The delay was first written down as 45 us, from 20 nA to half the supply; measured in the channel it is 15.7 us at tt (gain_change bench) and 17.5 us at ss_cold (artifact bench). The two cases now read 9.7 mV and -12.3 mV (artifact bench).
 
 ## Reference diode on vcn
 
@@ -199,3 +199,18 @@ With the switch that feeds the comparator's cascode bias sized w=1 l=1, the cal 
 ## Four-state reset with no clock
 
 In Icarus, with en high and ready low from time zero and ready rising before the clock's first edge, every output stays unknown, in the RTL and in the gate netlist alike. The search flops never see a falling reset, because a four-state simulator applies an asynchronous reset only on an edge. In silicon the reset is held from power-up, and Verilator's two-state model starts every flop at zero, so the channel benches do not show it. The reset test's instance with en high from time zero keeps its clock running while ready is low, and reads no unknown output.
+
+## Gain steps
+
+The PGA's C4 is eight 200 fF units a side. One is fixed, and groups of 1, 2 and 4 units have their output plates switched between the output and vocm by transmission gates of low-threshold devices, so the gate always carries all eight units with C3. At 60 dB the seven unselected units add 1.4 pF to the gate and lower the PGA's feedback factor from 1/21 to 1/28. The PGA's own upper corner fell from 24.1 to 20.2 kHz and its input noise rose from 20.5 to 27.2 uVrms (pga bench, tt), and the channel's upper corner at ss_cold fell from 21.9 to 18.3 kHz (ac bench, schematic core). The channel's noise barely moves, because the PGA's noise is divided by the LNA's 34 dB. Every step carries the same gate capacitance, so the PGA's input noise is the same at each step. At 42 dB the feedback factor is 0.29, and the PGA loop keeps 106 to 110 degrees (loop bench, schematic core).
+
+The pga bench's swing test drove a fixed 0.2 V tone. At 42 dB that is only 0.5 V at the output, so it read the tone's linear amplitude as the swing (0.50 V against 1.16 V) and the model's soft limit would have been fitted from it. The drive now doubles for each step below 60 dB.
+
+## Gain change with a tone
+
+The gain_change bench first read 30.6 mV of output offset 1 ms after the fast settle that takes the 42 dB step. The tone rose to its 42 dB amplitude as settle fell, at a zero crossing, but the PGA's switches open about 16 us later and store the input present then as the new zero. The LNA's output had moved by 18 mV by then. The bench now raises the tone at the next zero crossing after the PGA's release, and reads 3.0 mV (gain_change bench, schematic core, with the tones of 0.625 and 6.8 mVpp that the input-range run set). The artifact bench's offsets carry the same effect at about 5 mV, since its tone has moved for 17 us when the PGA releases. Half a period on, the second tone source started with the wrong sign and cancelled the first, which read 38.96 dB at 42 dB until the sign was turned.
+
+## Gain latch in the logic
+
+A latch on `short` alone left gain unknown in the Yosys gate netlist (268 unknown outputs in the reset test), because short is high from time zero and the simulator's latch cell updates only when a pin changes. gain now shows gain_in itself while reset is held, and the latch opens on short only once reset is released, an event every instance sees. The select moves only as reset is asserted or released, so gain cannot glitch when short falls. Verilator stopped the build three times on the way. It rejected `<=` in `always_latch`, it reported no latch where the latch drove a slice of an output vector, and it read a comment line beginning with its own name as a pragma.
+
