@@ -52,8 +52,8 @@ XC3N19 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC3N20 inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * C4, eight 200 fF units each side: one fixed, and groups of 1, 2 and 4 switched at their output plates
-* An unselected unit keeps its gate plate and has its output plate on vocm, so the gate always carries all
-* eight units and C3, and no switch touches a released gate.
+* An unselected unit keeps its gate plate and has its output plate on vocm once the gates are released, so
+* the gate always carries all eight units and C3, and no switch touches a released gate.
 XC4P0 gp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC4P1 gp x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC4P2a gp x2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -106,17 +106,28 @@ XDWSP vss outn sky130_fd_pr__model__parasitic__diode_pd2nw area=12 perim=14
 XDWSN vss outp sky130_fd_pr__model__parasitic__diode_pd2nw area=12 perim=14
 XDWSM vss vocm sky130_fd_pr__model__parasitic__diode_pd2nw area=20 perim=18
 
-* gain decoder: group 1 is on below 60 dB, group 2 below 54 dB, group 4 at 42 dB
+* gain decoder: group 1 is on below 60 dB, group 2 below 54 dB, group 4 at 42 dB, and every group while short is high
+* With the gates tied to their outputs, every free plate then follows the output, and vocm carries none of the
+* unselected units' 2.8 pF as the outputs come up at power-up. The unselected plates move to vocm as short falls,
+* while the PGA's own switches are still closed.
+XPds shortb short vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNds shortb short vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XPd1a sel1 gain0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XPd1b sel1 gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XNd1a sel1 gain0 nand vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XNd1b nand gain1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XPd2 sel2 gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XNd2 sel2 gain1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPd1c sel1 shortb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNd1a sel1 gain0 nand1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNd1b nand1 gain1 nand2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNd1c nand2 shortb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPd2a sel2 gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPd2b sel2 shortb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNd2a sel2 gain1 nand3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNd2b nand3 shortb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XPd4a nor gain0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XPd4b sel4 gain1 nor vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XNd4a sel4 gain0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XNd4b sel4 gain1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPd4c sel4 shortb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNd4a sel4 gain0 oai vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNd4b sel4 gain1 oai vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNd4c oai shortb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XPi1 sel1b sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XNi1 sel1b sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XPi2 sel2b sel2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -116,6 +116,34 @@ The logic's own power is 2.17 uW, the larger of the flow's two corners (ss, 1.60
 
 The plots are drawn from the same run by `make figures`. The trim code stays inside the range of 16 to 239 with room for the reference and mismatch. Over iref from 1.2 to 1.8 uA it spans 86 to 167 over the three corners, and the calibration error stays within 2.68% (`doc/calibration.md`, `make cal-sweep` on 2026-12-23 with the present bias blocks).
 
+## Gain steps
+
+The PGA's feedback capacitor C4 is an array of eight 200 fF units on each side, one fixed and three groups of 1, 2 and 4 units, against 20 units of C3. The gain word selects how many of them close the loop from the output. An unselected unit keeps its plate on the PGA gate and has its other plate on vocm, so the gate always carries the same capacitance and no switch touches it. While `short` is high every unit's plate follows the output, so vocm carries none of them as the outputs come up at power-up, and the unselected plates move to vocm as `short` falls, while the PGA's own switches are still closed. The switches are transmission gates of low-threshold devices with their bodies on the node that they drive, which conduct over the whole output swing at 1.6 V.
+
+| gain[1:0] | C4 units | PGA gain | Channel gain |
+|---|---|---|---|
+| 00 | 8 | 8 dB | 42 dB |
+| 01 | 4 | 14 dB | 48 dB |
+| 10 | 2 | 20 dB | 54 dB |
+| 11 | 1 | 26 dB | 60 dB, the default |
+
+cal_sar takes gain_in into gain only while `short` is high, so a new step takes effect at the next calibration or fast settle, while the PGA's gates are tied to their outputs. Each bit is latched on its own, so gain_in must be steady as `short` falls. At 60 dB the seven unselected units lower the PGA's feedback factor from 1/21 to 1/28, which is carried into the 60 dB rows above. The PGA's input noise is the same at every step, because the gate capacitance is.
+
+STEP_TABLE
+
+![Differential gain of the four steps at tt](gain_steps.png)
+
+The input range of each step is the differential tone amplitude at 1% THD, found by `make input-range` on 2026-12-23. It runs the step_tone bench at the tt process, released at the searched code, over eight amplitudes around the planned range at each step, with lna_core from its schematic, and reads the THD over four periods of a 1 kHz tone.
+
+| Step | Input range at 1.8 V, 27 C | Output there | Input range at 1.6 V, 70 C | Output there |
+|---|---|---|---|---|
+| 42 dB | 13.6 mVpp | 1.64 Vpp | 10.2 mVpp | 1.22 Vpp |
+| 48 dB | 5.66 mVpp | 1.35 Vpp | 4.41 mVpp | 1.05 Vpp |
+| 54 dB | 2.61 mVpp | 1.24 Vpp | 1.97 mVpp | 0.93 Vpp |
+| 60 dB | 1.25 mVpp | 1.17 Vpp | 0.92 mVpp | 0.85 Vpp |
+
+The output figures are differential peak-to-peak. The output at 1% THD falls from 1.64 Vpp at 42 dB to 1.17 Vpp at 60 dB, so the range shrinks by a little more than the 6 dB steps. The PGA's loop gain falls with its feedback factor at the higher steps, which is the likely cause, but this run did not separate the PGA's share of the distortion from the LNA's. At 1.6 V and 70 C the range is about three quarters of that at 1.8 V and 27 C.
+
 ## Fast settle
 
 A stimulation pulse or an electrode-offset step drives the channel's outputs into the rails, and while they clip the pseudo-resistors pump charge onto the released gates. Those gates then drain through 1e13 to 1e15 ohm, so without help the channel stays blind for seconds. Fast settle closes the signal path's switches again with the code held, which ties every LNA gate to vbn or to its own output through a few kohm, and every PGA gate to its output. No search runs, and the clock may be stopped.

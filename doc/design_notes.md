@@ -206,6 +206,10 @@ The PGA's C4 is eight 200 fF units a side. One is fixed, and groups of 1, 2 and 
 
 The pga bench's swing test drove a fixed 0.2 V tone. At 42 dB that is only 0.5 V at the output, so it read the tone's linear amplitude as the swing (0.50 V against 1.16 V) and the model's soft limit would have been fitted from it. The drive now doubles for each step below 60 dB.
 
+## vocm at power-up
+
+With the unselected units' plates on vocm at all times, the first sign-off run with the gain steps missed the startup row at every corner, 28.5 to 34.5 us against 20 us, and ready rose 23 us before the bias had settled at ff_hot. vocm comes from 0.1 uA into a diode, and at power-up the outputs rose under the 2.8 pF of the unselected units at 60 dB and dragged it about, so that it settled only 30 to 39 us after the ramp began. Five times the current in that branch brought it to 19.8 us at ss_cold, but ready still rose before it, and the supply peaked at 1.98 times its cal-state current on the 10 ms ramp at ff_hot. The decoder now selects every group while short is high instead. The plates then follow the outputs while the gates are tied to them, vocm carries no unit at power-up, and the unselected plates move to vocm as short falls, while the PGA's own switches are still closed. Start-up reads 17.5 us at ss_cold again, ready rises 2.6 us after the bias at the least, the artifact bench reads 7.1 mV and -11.3 mV at ss_cold, and the gain change 3.1 mV (startup, artifact and gain_change benches, schematic core).
+
 ## Gain change with a tone
 
 The gain_change bench first read 30.6 mV of output offset 1 ms after the fast settle that takes the 42 dB step. The tone rose to its 42 dB amplitude as settle fell, at a zero crossing, but the PGA's switches open about 16 us later and store the input present then as the new zero. The LNA's output had moved by 18 mV by then. The bench now raises the tone at the next zero crossing after the PGA's release, and reads 3.0 mV (gain_change bench, schematic core, with the tones of 0.625 and 6.8 mVpp that the input-range run set). The artifact bench's offsets carry the same effect at about 5 mV, since its tone has moved for 17 us when the PGA releases. Half a period on, the second tone source started with the wrong sign and cancelled the first, which read 38.96 dB at 42 dB until the sign was turned.
