@@ -156,8 +156,10 @@ def steps_plot(run, out):
     """The four gain steps at tt."""
     fig, axes = figure()
     for step, nominal in reversed(STEPS.items()):
-        folder = "tt" if step == 3 else f"tt_gain_step_{step:.1f}"
-        freq, data = read_wrdata(run_file(run, "ac", folder, "ac.dat"), 1)
+        # signoff run names the folder from the row's integer, signoff sim from the number it parsed
+        names = ["tt"] if step == 3 else [f"tt_gain_step_{step}", f"tt_gain_step_{step:.1f}"]
+        found = [name for name in names if (Path(run) / "spec" / "ac" / name / "ac.dat").is_file()]
+        freq, data = read_wrdata(run_file(run, "ac", found[0] if found else names[0], "ac.dat"), 1)
         axes.plot(freq, data[:, 0], label=f"{nominal} dB, gain[1:0] = {step:02b}")
     axes.set_xscale("log")
     axes.set_xlim(0.01, 1e6)

@@ -28,26 +28,32 @@ Figures from `signoff run signoff/channel.toml` on 2026-12-23, which ended SIGNO
 
 | Figure | Specification | Result | Source |
 |---|---|---|---|
-| Midband gain | 60 dB within 1.5 dB | 59.51 to 59.52 dB | ac bench, extracted core |
-| Input noise, 10 Hz to 10 kHz | at most 6 uVrms | 3.62 uVrms worst (ff_hot), 3.30 at tt | noise bench, extracted core |
-| Upper corner | at least 10 kHz | 21.9 kHz worst (ss_cold) | ac bench, extracted core |
-| Lower corner, also at 0 and 70 C | at most 10 Hz | 5.07 Hz worst (ff_hot 70 C), 0.060 Hz at tt | ac bench, extracted core; below 27 C it reads high, see `doc/design_notes.md` |
+| Midband gain | 60 dB within 1.5 dB | 59.49 to 59.50 dB | ac bench, extracted core |
+| Input noise, 10 Hz to 10 kHz | at most 6 uVrms | 3.64 uVrms worst (ff_hot), 3.33 at tt | noise bench, extracted core |
+| Upper corner | at least 10 kHz | 18.3 kHz worst (ss_cold) | ac bench, extracted core |
+| Lower corner, also at 0 and 70 C | at most 10 Hz | 5.05 Hz worst (ff_hot 70 C), 0.060 Hz at tt | ac bench, extracted core; below 27 C it reads high, see `doc/design_notes.md` |
 | Calibration error | within 10% | 1.44% worst (ss_cold); 2.68% worst over 21 values of iref at each corner | cal bench with the logic, extracted core; `doc/calibration.md` |
-| CMRR at 1 kHz, worst of 20 | at least 50 dB | 61.8 dB at tt | cmrr bench, extracted core |
-| Power at 1.8 V, 27 C | at most 30 uW | 24.7 uW worst (ff process), and 2.10 uW in the logic | power bench with the logic, extracted core; flow bench |
-| Gain in transient with the logic | 60 dB within 1.5 dB | 59.50 dB worst | function bench, extracted core |
-| Phase margin, LNA, PGA, CMFB | at least 45 degrees | 114, 111 and 57 degrees worst | loop bench, extracted core |
+| CMRR at 1 kHz, worst of 20 | at least 50 dB | 62.1 dB at tt | cmrr bench, extracted core |
+| Power at 1.8 V, 27 C | at most 30 uW | 24.7 uW worst (ff process), and 2.17 uW in the logic | power bench with the logic, extracted core; flow bench |
+| Gain in transient with the logic | 60 dB within 1.5 dB | 59.48 dB worst | function bench, extracted core |
+| Phase margin, LNA, PGA, CMFB | at least 45 degrees | 114, 102 and 53 degrees worst | loop bench, extracted core |
 | Start-up from a 0 V supply, 5 us ramp | at most 20 us | 17.5 us worst (ss_cold) | startup bench, extracted core |
-| Model midband gain against the transistors | within 0.5 dB | 0.014 dB worst (ss_cold) | model bench, model fitted from the block benches |
+| Model midband gain against the transistors | within 0.5 dB | 0.018 dB worst (ss_cold) | model bench, model fitted from the block benches |
 | Logic testbench failures and unknown outputs after reset | none | none | logic bench, RTL and gates in Icarus |
 | Logic routing and DRC violations, worst slack | none, at least 0 ns | none, 99.73 ns setup and 0.11 ns hold | flow bench, stock OpenROAD flow on sky130hd |
-| Start-up on 5 us, 1 ms and 10 ms ramps (rows of our own) | vbn overshoot at most 50 mV, peak supply at most twice the cal-state supply, ready after the bias settles | 0.79 mV, 1.41 times (ff_hot, 5 us), ready 2.5 us after the bias at the least (ss_cold, 5 us) | startup bench, extracted core |
-| Output 1 ms after fast settle (rows of our own) | within 20 mV, tone gain within 1 dB of before | 9.6 mV after a 50 mV pulse, -14.2 mV after a 10 mV step (ss_cold), gain within 0.06 dB | artifact bench, extracted core |
-| vbn through fast settle (row of our own) | within 0.5 mV | 0.013 mV worst | artifact bench, extracted core |
-| LNA current after a 100 mV supply step and fast settle (row of our own) | within 2% | 1.29% worst (ff_hot) | supply_step bench, extracted core |
+| Start-up on 5 us, 1 ms and 10 ms ramps (rows of our own) | vbn overshoot at most 50 mV, peak supply at most twice the cal-state supply, ready after the bias settles | 0.80 mV, 1.42 times (ff_hot, 5 us), ready 2.6 us after the bias at the least (tt, 5 us) | startup bench, extracted core |
+| Output 1 ms after fast settle (rows of our own) | within 20 mV, tone gain within 1 dB of before | 8.1 mV after a 50 mV pulse (tt), -11.9 mV after a 10 mV step (tt), gain within 0.06 dB | artifact bench, extracted core |
+| vbn through fast settle (row of our own) | within 0.5 mV | 0.021 mV worst | artifact bench, extracted core |
+| LNA current after a 100 mV supply step and fast settle (row of our own) | within 2% | 1.67% worst (ss_cold) | supply_step bench, extracted core |
+| Gain at the 42, 48 and 54 dB steps (rows of our own) | nominal within 1.5 dB | 41.59 to 41.60, 47.59 to 47.60, 53.56 to 53.57 dB | ac bench, extracted core |
+| Upper corner, lower corner at 0 and 70 C, noise at the lower steps (rows of our own) | at least 10 kHz, at most 10 Hz, at most 6 uVrms | 28.0 kHz (54 dB, ss_cold), 3.39 Hz (54 dB, ff_hot 70 C), 3.64 uVrms (ff_hot) | ac and noise benches, extracted core |
+| PGA phase margin at 42 dB (row of our own) | at least 45 degrees | 107 degrees worst (ff_hot) | loop bench, extracted core |
+| Gain of a 1 mVpp tone in transient at ss_cold, each step (rows of our own) | nominal within 1.5 dB | 41.59, 47.59, 53.56, 59.49 dB | step_tone bench, extracted core |
+| Gain change from 60 to 42 dB in fast settle with the logic, tt (rows of our own) | both gains within 1.5 dB, offset within 20 mV | 59.44 and 41.60 dB, 3.05 mV | gain_change bench, extracted core |
+| Model gain at the lower steps against the transistors (row of our own) | within 0.5 dB | 0.010 dB worst (ss_cold) | model bench |
 | LNA open-loop gain, drawn core alone | at least 72 dB (row of our own) | 73.37 dB worst (ff_hot); `signoff run signoff/lna_core.toml` ends SIGNOFF PASS | lna bench, extracted core |
 
-The drawn core (17,269 um2, `doc/lna_core.png`) passes the kit's KLayout DRC deck and Magic's full rules with no error, and its extraction matches the schematic in netgen. The sign-off plants five faults in copies of the project, and each is caught: a PGA switch body on vss (row `pga_gate_offset_p_ss70`), a missing C2 unit in the LNA (row `model_midband`, on the model's fitted gain), PGA switches left on cal, so that fast settle resets only the LNA (row `artifact_offset`), a dropped gate contact in the drawn core (LVS), and a search that reads cmp before its synchroniser (row `logic_bench`). `signoff/pending` lists only the parts of the second release that are not built yet: the gain steps, the second channel and the drawn PGA amplifier and comparator. The design failures are in `doc/design_notes.md`, the review findings with the bench that covers each in `doc/design_review.rst`, and the block benches at the crossings of supply, temperature and passives in `doc/crossings.md`.
+The drawn core (17,269 um2, `doc/lna_core.png`) passes the kit's KLayout DRC deck and Magic's full rules with no error, and its extraction matches the schematic in netgen. The sign-off plants six faults in copies of the project, and each is caught: a PGA switch body on vss (row `pga_gate_offset_p_ss70`), a missing C2 unit in the LNA (row `model_midband`, on the model's fitted gain), PGA switches left on cal, so that fast settle resets only the LNA (row `artifact_offset`), a dropped gate contact in the drawn core (LVS), a search that reads cmp before its synchroniser (row `logic_bench`), and a gain word passed to the channel while the gates are released (row `logic_bench`). `signoff/pending` lists only the parts of the second release that are not built yet: the second channel and the drawn PGA amplifier and comparator. The design failures are in `doc/design_notes.md`, the review findings with the bench that covers each in `doc/design_review.rst`, and the block benches at the crossings of supply, temperature and passives in `doc/crossings.md`.
 
 ## Tools
 

@@ -61,9 +61,9 @@ On each ramp `ready` rises after vbn, vcn, vocm and vdd minus vcp have all settl
 
 | Supply ramp | vbn overshoot, mV | Peak supply against the cal-state supply | ready after the bias settled | Limit |
 |---|---|---|---|---|
-| 5 us | 0.55, 0.53, 0.50 | 1.16, 1.07, 1.41 | 2.7, 2.5, 2.9 us | 50 mV, 2, after |
-| 1 ms | 0.73, 0.67, 0.79 | 1.15, 1.09, 1.24 | 0.54, 0.67, 0.44 ms | 50 mV, 2, after |
-| 10 ms | 0.73, 0.67, 0.42 | 1.15, 1.09, 1.15 | 3.1, 4.8, 1.7 ms | 50 mV, 2, after |
+| 5 us | 0.55, 0.55, 0.51 | 1.17, 1.07, 1.42 | 2.6, 2.6, 2.7 us | 50 mV, 2, after |
+| 1 ms | 0.74, 0.67, 0.80 | 1.16, 1.09, 1.24 | 0.54, 0.67, 0.44 ms | 50 mV, 2, after |
+| 10 ms | 0.69, 0.66, 0.13 | 1.01, 1.07, 1.00 | 3.1, 4.8, 1.7 ms | 50 mV, 2, after |
 
 Each cell gives tt, ss_cold and ff_hot in that order. On the 5 us ramp `ready` rises 16.0, 21.7 and 18.5 us after the ramp starts, and on the 10 ms ramp up to 4.8 ms after the ramp ends.
 
@@ -81,28 +81,28 @@ All figures come from `signoff run signoff/channel.toml` on 2026-12-23, which en
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| Midband gain at 1 kHz | 58.5 to 61.5 dB | 59.52 | 59.51 | 59.51 | ac bench, extracted core |
-| Input noise, 10 Hz to 10 kHz | at most 6 uVrms | 3.30 | 3.11 | 3.62 | noise bench, extracted core |
-| Upper -3 dB corner into 2 pF | at least 10 kHz | 23.4 | 21.9 | 24.4 | ac bench, extracted core |
-| Lower -3 dB corner, worst of 0, 27 and 70 C | at most 10 Hz | 4.38 | 3.82 | 5.07 | ac bench, extracted core |
+| Midband gain at 1 kHz | 58.5 to 61.5 dB | 59.50 | 59.49 | 59.49 | ac bench, extracted core |
+| Input noise, 10 Hz to 10 kHz | at most 6 uVrms | 3.33 | 3.14 | 3.64 | noise bench, extracted core |
+| Upper -3 dB corner into 2 pF | at least 10 kHz | 19.6 | 18.3 | 20.5 | ac bench, extracted core |
+| Lower -3 dB corner, worst of 0, 27 and 70 C | at most 10 Hz | 4.37 | 3.81 | 5.05 | ac bench, extracted core |
 | Replica current against iref after calibration | within 10% | 0.02 | 1.44 | 0.65 | cal bench with the logic, extracted core |
-| CMRR at 1 kHz, worst of 20 mismatch samples | at least 50 dB | 61.8 | | | cmrr bench, extracted core |
+| CMRR at 1 kHz, worst of 20 mismatch samples | at least 50 dB | 62.1 | | | cmrr bench, extracted core |
 | Supply power at 1.8 V and 27 C | at most 30 uW | 24.4 | 24.2 | 24.7 | power bench with the logic, extracted core |
-| Gain of a 1 kHz tone after power-up and calibration | 58.5 to 61.5 dB | 59.50 | 59.50 | 59.53 | function bench with the logic, extracted core |
-| LNA loop phase margin | at least 45 degrees | 117 | 120 | 114 | loop bench, extracted core |
-| PGA loop phase margin | at least 45 degrees | 111 | 111 | 112 | loop bench, extracted core |
-| PGA common-mode loop phase margin | at least 45 degrees | 59.2 | 60.8 | 57.2 | loop bench, extracted core |
-| Bias settled after a 5 us supply ramp from 0 V | at most 20 us | 11.1 | 17.5 | 8.3 | startup bench, extracted core |
-| Model midband gain against the transistors | within 0.5 dB | 0.010 | 0.014 | 0.011 | model bench, model against extracted core |
+| Gain of a 1 kHz tone after power-up and calibration | 58.5 to 61.5 dB | 59.48 | 59.48 | 59.51 | function bench with the logic, extracted core |
+| LNA loop phase margin | at least 45 degrees | 115 | 116 | 114 | loop bench, extracted core |
+| PGA loop phase margin | at least 45 degrees | 102 | 102 | 102 | loop bench, extracted core |
+| PGA common-mode loop phase margin | at least 45 degrees | 55.4 | 57.0 | 53.4 | loop bench, extracted core |
+| Bias settled after a 5 us supply ramp from 0 V | at most 20 us | 11.1 | 17.5 | 8.4 | startup bench, extracted core |
+| Model midband gain against the transistors | within 0.5 dB | 0.014 | 0.018 | 0.011 | model bench, model against extracted core |
 | Logic testbench failures | 0 | 0 | | | logic bench, RTL and gates in Icarus |
 | Unknown logic outputs after reset | 0 | 0 | | | logic bench, RTL and gates in Icarus |
 | Routing and DRC violations of the logic | 0 | 0 | | | flow bench, OpenROAD |
 | Worst setup slack, slow and fast, 5% derate | at least 0 ns | 99.73 | | | flow bench, OpenROAD |
 | Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.11 | | | flow bench, OpenROAD |
-| Input noise at typical (stretch) | at most 4 uVrms | 3.30 | | | noise bench, extracted core |
+| Input noise at typical (stretch) | at most 4 uVrms | 3.33 | | | noise bench, extracted core |
 | Lower corner at typical (stretch) | at most 1 Hz | 0.060 | | | ac bench, extracted core |
 
-The lower corner moves about a hundredfold over the corners with the pseudo-resistors, from 0.016 Hz at ss_cold to 5.07 Hz at ff_hot and 70 C. The small-signal benches solve at a gmin of 1e-14 S, which parallels the pseudo-resistors, so below 27 C the lower corner reads high, on the safe side. ngspice's devices are silent in transient, so the noise figures come from `.noise` in the calibrated state with the switches open, and the source's own noise excluded.
+The lower corner moves about a hundredfold over the corners with the pseudo-resistors, from 0.016 Hz at ss_cold to 5.05 Hz at ff_hot and 70 C. The small-signal benches solve at a gmin of 1e-14 S, which parallels the pseudo-resistors, so below 27 C the lower corner reads high, on the safe side. ngspice's devices are silent in transient, so the noise figures come from `.noise` in the calibrated state with the switches open, and the source's own noise excluded.
 
 The logic's own power is 2.17 uW, the larger of the flow's two corners (ss, 1.60 V, 100 C), with the clock at 1 MHz and the inputs at 0.1 transitions a cycle. It adds to the 24.4 uW of the transistors at tt, which the power bench measures without it because d_cosim draws no supply current. With the clock stopped after calibration the logic draws only its leakage.
 
@@ -129,11 +129,20 @@ The PGA's feedback capacitor C4 is an array of eight 200 fF units on each side, 
 
 cal_sar takes gain_in into gain only while `short` is high, so a new step takes effect at the next calibration or fast settle, while the PGA's gates are tied to their outputs. Each bit is latched on its own, so gain_in must be steady as `short` falls. At 60 dB the seven unselected units lower the PGA's feedback factor from 1/21 to 1/28, which is carried into the 60 dB rows above. The PGA's input noise is the same at every step, because the gate capacitance is.
 
-STEP_TABLE
+The figures below come from the same sign-off run as the characteristics above, with lna_core extracted. Each cell gives tt, ss_cold and ff_hot in that order, and the lower corner is the worst of 0 and 70 C.
+
+| Step | Gain, dB | Upper corner, kHz | Lower corner at 0 and 70 C, Hz | Noise, uVrms |
+|---|---|---|---|---|
+| 42 dB | 41.60, 41.59, 41.60 | 49.6, 46.4, 52.0 | 2.06, 1.79, 2.39 | 3.33, 3.14, 3.64 |
+| 48 dB | 47.60, 47.59, 47.60 | 40.8, 38.0, 42.9 | 2.29, 1.99, 2.66 | 3.33, 3.14, 3.64 |
+| 54 dB | 53.57, 53.56, 53.57 | 30.0, 28.0, 31.6 | 2.93, 2.55, 3.39 | 3.33, 3.14, 3.64 |
+| 60 dB | 59.50, 59.49, 59.49 | 19.6, 18.3, 20.5 | 4.37, 3.81, 5.05 | 3.33, 3.14, 3.64 |
+
+The limits are those of the 60 dB step, each step's gain within 1.5 dB of its nominal value. The PGA loop keeps 107 to 110 degrees of phase margin at 42 dB, where its feedback factor is largest. The model's gain at each step lies within 0.018 dB of the transistors'. At ss_cold a 1 mVpp tone in transient reads 41.59, 47.59, 53.56 and 59.49 dB at the four steps (step_tone bench). In the gain_change bench at tt the logic powers up and calibrates at 60 dB with a 0.625 mVpp tone (59.44 dB), gain_in moves to 42 dB, and a 10 us fast settle takes it. The output then reads 3.05 mV of offset 1 ms later, and a 6.8 mVpp tone reads 41.60 dB.
 
 ![Differential gain of the four steps at tt](gain_steps.png)
 
-The input range of each step is the differential tone amplitude at 1% THD, found by `make input-range` on 2026-12-23. It runs the step_tone bench at the tt process, released at the searched code, over eight amplitudes around the planned range at each step, with lna_core from its schematic, and reads the THD over four periods of a 1 kHz tone.
+The input range of each step is the differential tone amplitude at 1% THD, found by `make input-range` on 2026-12-23. That run came just before the decoder began to select every group while `short` is high, which leaves the released circuit that it measures unchanged. It runs the step_tone bench at the tt process, released at the searched code, over eight amplitudes around the planned range at each step, with lna_core from its schematic, and reads the THD over four periods of a 1 kHz tone.
 
 | Step | Input range at 1.8 V, 27 C | Output there | Input range at 1.6 V, 70 C | Output there |
 |---|---|---|---|---|
@@ -156,11 +165,11 @@ The figures below come from the artifact and supply_step benches in `signoff run
 
 | Event | Output offset 1 ms after fast settle, mV | Tone gain 2 to 6 ms after, against before, dB | Limit |
 |---|---|---|---|
-| 50 mV differential pulse, 0.5 ms | 8.1, 9.6, 7.1 | 0.002, 0.003, -0.053 | 20 mV, 1 dB |
-| 10 mV differential electrode-offset step | -12.4, -14.2, -10.1 | -0.001, -0.001, -0.056 | 20 mV, 1 dB |
-| vdd step of 100 mV in 10 us (LNA current 1 ms after fast settle) | 0.07, 0.69, 1.29% | | 2% |
+| 50 mV differential pulse, 0.5 ms | 8.1, 7.1, 6.9 | 0.002, 0.002, -0.054 | 20 mV, 1 dB |
+| 10 mV differential electrode-offset step | -11.9, -11.3, -10.2 | -0.001, -0.001, -0.057 | 20 mV, 1 dB |
+| vdd step of 100 mV in 10 us (LNA current 1 ms after fast settle) | 0.95, 1.67, 1.56% | | 2% |
 
-Each cell gives tt, ss_cold and ff_hot in that order. vbn moves by -0.006, 0.013 and -0.012 mV through fast settle (limit 0.5 mV). The supply steps toward the middle of the supply range, down at tt and ff_hot and up at ss_cold, and fast settle starts 0.1 ms after it.
+Each cell gives tt, ss_cold and ff_hot in that order. vbn moves by -0.005, 0.021 and -0.021 mV through fast settle (limit 0.5 mV). The supply steps toward the middle of the supply range, down at tt and ff_hot and up at ss_cold, and fast settle starts 0.1 ms after it.
 
 Without fast settle the same bench at tt reads an output offset of -753 mV at the same instant after the pulse, with the tone's gain 2.9 dB low because the outputs still clip, and -382 mV after the step (`make artifact-record`, run on 2026-12-23 with the design above). The channel then recovers only through its pseudo-resistors, over seconds.
 
