@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VL := build/vl
 OSDI := build/model/channel.osdi
 
-.PHONY: all check demo artifact-record gmid layout logic logic-test model plot test signoff flow records figures crossings cal-sweep input-range clean
+.PHONY: all check demo artifact-record gmid layout logic logic-test model plot test signoff flow records figures crossings cal-sweep dual-seeds input-range clean
 
 all: logic model
 
@@ -90,6 +90,10 @@ crossings:
 # calibration over 21 reference currents at each corner, outside CI
 cal-sweep: logic
 	$(PYTHON) -m sweeps.cal_sweep
+
+# dual's search with the logic over 20 mismatch seeds at typical, into doc/calibration.md, outside CI
+dual-seeds: logic layout
+	$(PYTHON) -m sweeps.dual_seeds
 
 clean:
 	rm -rf build

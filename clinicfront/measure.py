@@ -218,6 +218,16 @@ def tone(time, signal, frequency, amplitude, start, stop):
     return 20 * math.log10(output / amplitude), thd_pct(piece, step, frequency), output
 
 
+def crosstalk_db(time, driven, idle, frequency):
+    """The idle channel's tone over the driven channel's, in dB: the idle output referred to its input,
+    over the driven input, where both channels have the same gain. Each baseline may drift."""
+    driven_amplitude, _, _ = fit_sine(time, driven, frequency, drift=2)
+    idle_amplitude, _, _ = fit_sine(time, idle, frequency, drift=2)
+    if driven_amplitude <= 0:
+        raise MeasureError("the driven channel carries no tone")
+    return 20 * math.log10(max(idle_amplitude, 1e-300) / driven_amplitude)
+
+
 def settle_time(time, signal, tolerance):
     """Time after which a signal stays within tolerance (a share) of its final value.
 
@@ -253,6 +263,13 @@ def spice_number(text):
         return float(word)
     except ValueError as error:
         raise MeasureError(f"not a number: {text!r}") from error
+
+
+def _record_from(path, columns, start):
+    """A wrdata record from the instant start on."""
+    time, data = read_wrdata(path, columns)
+    keep = time >= spice_number(start)
+    return time[keep], data[keep]
 
 
 def main(argv):
@@ -293,10 +310,15 @@ def main(argv):
         if len(argv) < 5:
             raise SystemExit("usage: measure.py sine FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S [PREFIX]")
         prefix = argv[5] if len(argv) > 5 else ""
-        time, data = read_wrdata(argv[1], 1)
-        keep = time >= float(argv[4])
-        amplitude, _, _ = fit_sine(time[keep], data[keep, 0], float(argv[2]))
+        time, data = _record_from(argv[1], 1, argv[4])
+        amplitude, _, _ = fit_sine(time, data[:, 0], float(argv[2]))
         print(f"{prefix}gain_db = {20 * math.log10(amplitude / float(argv[3])):.4f}")
+    elif argv[0] == "crosstalk":
+        if len(argv) < 4:
+            raise SystemExit("usage: measure.py crosstalk FILE FREQUENCY_HZ START_S [NAME]")
+        name = argv[4] if len(argv) > 4 else "crosstalk"
+        time, data = _record_from(argv[1], 2, argv[3])
+        print(f"{name}_db = {crosstalk_db(time, data[:, 0], data[:, 1], float(argv[2])):.4f}")
     elif argv[0] == "recovery":
         if len(argv) < 7:
             raise SystemExit("usage: measure.py recovery FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S EVENT_S SETTLED_S [AMPLITUDE_AFTER]")

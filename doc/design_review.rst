@@ -160,7 +160,7 @@ The channel that met every row was run beyond its rows: artifacts and electrode-
 Review of the second release's plan
 -----------------------------------
 
-Findings P1 to P5 belong to the gain steps and the second channel, which are not built yet. The column on the right names the bench that will cover each.
+Findings P1 to P5 belong to the gain steps and the second channel. Rows named here sit in ``signoff/channel.toml`` (P3, P4) and ``signoff/dual.toml`` (P1, P2, P5).
 
 .. list-table::
    :header-rows: 1
@@ -175,12 +175,12 @@ Findings P1 to P5 belong to the gain steps and the second channel, which are not
      - Twenty mismatch samples of a two-channel search with the logic need about 164 core-minutes at tt, which does not fit CI.
      - major
      - The 20 samples come from the control-block search, one search with the logic runs at each corner, and 20 seeds of it are a make target.
-     - Not built. The dual configuration's per-channel current bench, CI's run time in the README, and the recorded 20-seed run.
+     - Rows ``mismatch_lna_side_a`` and ``mismatch_lna_side_b`` over 20 samples at tt (mismatch bench of dual, control-block search); rows ``cal``, ``vbn_settle``, ``lna_side_a``, ``lna_side_b`` and ``follower_shift`` from one search with the logic at each corner (cal bench of dual); ``make dual-seeds`` for the 20 seeds with the logic, recorded in ``doc/calibration.md``; CI's run time in the README.
    * - P2
      - Doubling the follower's output segments for two channels halves its internal pole and uses up the ss_cold settling margin.
      - major
      - The compensation scales with the load: about half the zero resistor, twice the Miller capacitor and the first-stage tail.
-     - Not built. The dual cal bench's vbn error at each decision at every corner, and the calibration sweep at iref of 1.2 uA.
+     - Row ``vbn_settle`` at every corner (cal bench of dual, 0.34 mV worst at ss_cold), rows ``follower_shift`` and ``settle_vbn`` for release and fast settle, and the dual cal bench at iref of 1.2 uA, recorded in ``doc/design_notes.md``. Every output segment scales with the load as well, not only the compensation (``spice/bias_dac.spice``, parameter ``lnas``).
    * - P3
      - A 66 dB step would clip on local field potentials and keep about 10% of band margin.
      - minor
@@ -195,4 +195,4 @@ Findings P1 to P5 belong to the gain steps and the second channel, which are not
      - A 5% target for each channel's current after one search cannot be met with the comparator's own spread and the replica's area.
      - minor
      - The target is 8%, within the 10% limit.
-     - Not built. The dual configuration's per-channel current over 20 samples, and a single-device mismatch run recorded in the design notes.
+     - Rows ``mismatch_lna_side_a`` and ``mismatch_lna_side_b``: -3.01 to +1.76% over 20 samples at tt. The single-device mismatch run at the LNA's current density is not made.

@@ -1,5 +1,8 @@
 * bias_dac
-.subckt bias_dac d0 d1 d2 d3 d4 d5 d6 d7 cal calb idac iref vbn vdd vss
+.subckt bias_dac d0 d1 d2 d3 d4 d5 d6 d7 cal calb idac iref vbn vdd vss params: lnas=1
+* lnas is the number of LNAs whose gates vbn drives while cal is high: 1 in channel, 2 in dual.
+* It scales the follower with its load (first stage, Miller capacitor, zero resistor and every
+* output segment), so that its poles and zero stay where they are with one LNA.
 
 * code inverters
 XPinv0 db0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -406,99 +409,103 @@ XNcm7 qn7 iref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 as=1.015 ad=1.015 ps=7.
 XNcl7 ql7 live qn7 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XNcw7 pcal cal ql7 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* first stage
+* first stage, lnas times these widths
 * vbn drives the diode side, so that the inverting output stage closes the loop.
-XPs0 ts0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPt0 tail ptail ts0 vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 as=3.19 ad=3.19 ps=22.58 pd=22.58   $ two units, 0.44 uA at tt
-XPs1 ts1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPt1 tail ptail ts1 vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 as=3.19 ad=3.19 ps=22.58 pd=22.58
-XPa da vbn tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ low threshold leaves the tail headroom at code 255, ss_cold
-XPb g top tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XNa da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ the output segments' density, so da sits at g
-XNb g da vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPs0 ts0 vss vdd vdd sky130_fd_pr__pfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}
+XPt0 tail ptail ts0 vdd sky130_fd_pr__pfet_01v8 w={11*lnas} l=0.5 as={3.19*lnas} ad={3.19*lnas} ps={22*lnas+0.58} pd={22*lnas+0.58}   $ two units, 0.44 uA at tt
+XPs1 ts1 vss vdd vdd sky130_fd_pr__pfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}
+XPt1 tail ptail ts1 vdd sky130_fd_pr__pfet_01v8 w={11*lnas} l=0.5 as={3.19*lnas} ad={3.19*lnas} ps={22*lnas+0.58} pd={22*lnas+0.58}
+XPa da vbn tail vdd sky130_fd_pr__pfet_01v8_lvt w={4*lnas} l=1 as={1.16*lnas} ad={1.16*lnas} ps={8*lnas+0.58} pd={8*lnas+0.58}   $ low threshold leaves the tail headroom at code 255, ss_cold
+XPb g top tail vdd sky130_fd_pr__pfet_01v8_lvt w={4*lnas} l=1 as={1.16*lnas} ad={1.16*lnas} ps={8*lnas+0.58} pd={8*lnas+0.58}
+XNa da da vss vss sky130_fd_pr__nfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}   $ the output segments' density, so da sits at g
+XNb g da vss vss sky130_fd_pr__nfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}
 
 * miller capacitor and zero resistor
 * About 230 kohm puts the zero near the output pole in both modes: 16 segments into the LNA gates
 * while cal is high, 2 segments into the replica gates after release. With 190 kohm vbn still rang
 * by 0.59 mV at the ss_cold sampling instant.
-XCc1 g cz sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCc2 g cz sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCc3 g cz sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCc4 g cz sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCc5 g cz sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XRz1 cz z1 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=38
-XRz2 z1 z2 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=38
-XRz3 z2 z3 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=38
-XRz4 z3 z4 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=38
-XRz5 z4 z5 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=38
-XRz6 z5 vbn vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=38
+* With two LNAs the capacitor doubles and the resistor halves: the zero stays put, and the internal pole
+* at g, which the doubled segment gates load, stays put as well.
+XCc1 g cz sky130_fd_pr__cap_mim_m3_1 w={9.85*lnas} l=9.85
+XCc2 g cz sky130_fd_pr__cap_mim_m3_1 w={9.85*lnas} l=9.85
+XCc3 g cz sky130_fd_pr__cap_mim_m3_1 w={9.85*lnas} l=9.85
+XCc4 g cz sky130_fd_pr__cap_mim_m3_1 w={9.85*lnas} l=9.85
+XCc5 g cz sky130_fd_pr__cap_mim_m3_1 w={9.85*lnas} l=9.85
+XRz1 cz z1 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l={38/lnas}
+XRz2 z1 z2 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l={38/lnas}
+XRz3 z2 z3 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l={38/lnas}
+XRz4 z3 z4 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l={38/lnas}
+XRz5 z4 z5 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l={38/lnas}
+XRz6 z5 vbn vss sky130_fd_pr__res_high_po_0p35 w=0.35 l={38/lnas}
 
 * output segments, 0.45 uA each at tt
+* Every segment is lnas times these widths, as many segments again for each LNA on vbn. With two LNAs,
+* doubling only segments 2 to 15 read 0.43 mV of vbn error at ss_cold, and doubling all 0.35 mV.
 * An idle segment is cut from vbn at its drain, and its sink pulls the drain to vss.
-XPos0 os0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPo0 o0 ptail os0 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 as=6.38 ad=6.38 ps=44.58 pd=44.58   $ ten times the line diode
-XNo0 o0 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ short, so 16 gates load g lightly
-XNos0 vbn vdd o0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPos1 os1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPo1 o1 ptail os1 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 as=6.38 ad=6.38 ps=44.58 pd=44.58
-XNo1 o1 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XNos1 vbn vdd o1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPos2 os2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPo2 o2 pcal os2 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 as=6.38 ad=6.38 ps=44.58 pd=44.58
-XNo2 o2 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XNos2 vbn cal o2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPos3 os3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPo3 o3 pcal os3 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 as=6.38 ad=6.38 ps=44.58 pd=44.58
-XNo3 o3 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XNos3 vbn cal o3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPos4 os4 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPo4 o4 pcal os4 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 as=6.38 ad=6.38 ps=44.58 pd=44.58
-XNo4 o4 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XNos4 vbn cal o4 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPos5 os5 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPo5 o5 pcal os5 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 as=6.38 ad=6.38 ps=44.58 pd=44.58
-XNo5 o5 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XNos5 vbn cal o5 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPos6 os6 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPo6 o6 pcal os6 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 as=6.38 ad=6.38 ps=44.58 pd=44.58
-XNo6 o6 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XNos6 vbn cal o6 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPos7 os7 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPo7 o7 pcal os7 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 as=6.38 ad=6.38 ps=44.58 pd=44.58
-XNo7 o7 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XNos7 vbn cal o7 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPos8 os8 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPo8 o8 pcal os8 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 as=6.38 ad=6.38 ps=44.58 pd=44.58
-XNo8 o8 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XNos8 vbn cal o8 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPos9 os9 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPo9 o9 pcal os9 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 as=6.38 ad=6.38 ps=44.58 pd=44.58
-XNo9 o9 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XNos9 vbn cal o9 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPos10 os10 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPo10 o10 pcal os10 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 as=6.38 ad=6.38 ps=44.58 pd=44.58
-XNo10 o10 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XNos10 vbn cal o10 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPos11 os11 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPo11 o11 pcal os11 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 as=6.38 ad=6.38 ps=44.58 pd=44.58
-XNo11 o11 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XNos11 vbn cal o11 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPos12 os12 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPo12 o12 pcal os12 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 as=6.38 ad=6.38 ps=44.58 pd=44.58
-XNo12 o12 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XNos12 vbn cal o12 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPos13 os13 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPo13 o13 pcal os13 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 as=6.38 ad=6.38 ps=44.58 pd=44.58
-XNo13 o13 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XNos13 vbn cal o13 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPos14 os14 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPo14 o14 pcal os14 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 as=6.38 ad=6.38 ps=44.58 pd=44.58
-XNo14 o14 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XNos14 vbn cal o14 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPos15 os15 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XPo15 o15 pcal os15 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 as=6.38 ad=6.38 ps=44.58 pd=44.58
-XNo15 o15 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XNos15 vbn cal o15 vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPos0 os0 vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*lnas} l=1 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XPo0 o0 ptail os0 vdd sky130_fd_pr__pfet_01v8 w={22*lnas} l=0.5 as={6.38*lnas} ad={6.38*lnas} ps={44*lnas+0.58} pd={44*lnas+0.58}   $ ten times the line diode
+XNo0 o0 g vss vss sky130_fd_pr__nfet_01v8 w={2*lnas} l=0.5 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}   $ short, so 16 gates load g lightly
+XNos0 vbn vdd o0 vss sky130_fd_pr__nfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}
+XPos1 os1 vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*lnas} l=1 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XPo1 o1 ptail os1 vdd sky130_fd_pr__pfet_01v8 w={22*lnas} l=0.5 as={6.38*lnas} ad={6.38*lnas} ps={44*lnas+0.58} pd={44*lnas+0.58}
+XNo1 o1 g vss vss sky130_fd_pr__nfet_01v8 w={2*lnas} l=0.5 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XNos1 vbn vdd o1 vss sky130_fd_pr__nfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}
+XPos2 os2 vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*lnas} l=1 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XPo2 o2 pcal os2 vdd sky130_fd_pr__pfet_01v8 w={22*lnas} l=0.5 as={6.38*lnas} ad={6.38*lnas} ps={44*lnas+0.58} pd={44*lnas+0.58}
+XNo2 o2 g vss vss sky130_fd_pr__nfet_01v8 w={2*lnas} l=0.5 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XNos2 vbn cal o2 vss sky130_fd_pr__nfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}
+XPos3 os3 vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*lnas} l=1 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XPo3 o3 pcal os3 vdd sky130_fd_pr__pfet_01v8 w={22*lnas} l=0.5 as={6.38*lnas} ad={6.38*lnas} ps={44*lnas+0.58} pd={44*lnas+0.58}
+XNo3 o3 g vss vss sky130_fd_pr__nfet_01v8 w={2*lnas} l=0.5 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XNos3 vbn cal o3 vss sky130_fd_pr__nfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}
+XPos4 os4 vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*lnas} l=1 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XPo4 o4 pcal os4 vdd sky130_fd_pr__pfet_01v8 w={22*lnas} l=0.5 as={6.38*lnas} ad={6.38*lnas} ps={44*lnas+0.58} pd={44*lnas+0.58}
+XNo4 o4 g vss vss sky130_fd_pr__nfet_01v8 w={2*lnas} l=0.5 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XNos4 vbn cal o4 vss sky130_fd_pr__nfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}
+XPos5 os5 vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*lnas} l=1 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XPo5 o5 pcal os5 vdd sky130_fd_pr__pfet_01v8 w={22*lnas} l=0.5 as={6.38*lnas} ad={6.38*lnas} ps={44*lnas+0.58} pd={44*lnas+0.58}
+XNo5 o5 g vss vss sky130_fd_pr__nfet_01v8 w={2*lnas} l=0.5 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XNos5 vbn cal o5 vss sky130_fd_pr__nfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}
+XPos6 os6 vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*lnas} l=1 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XPo6 o6 pcal os6 vdd sky130_fd_pr__pfet_01v8 w={22*lnas} l=0.5 as={6.38*lnas} ad={6.38*lnas} ps={44*lnas+0.58} pd={44*lnas+0.58}
+XNo6 o6 g vss vss sky130_fd_pr__nfet_01v8 w={2*lnas} l=0.5 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XNos6 vbn cal o6 vss sky130_fd_pr__nfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}
+XPos7 os7 vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*lnas} l=1 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XPo7 o7 pcal os7 vdd sky130_fd_pr__pfet_01v8 w={22*lnas} l=0.5 as={6.38*lnas} ad={6.38*lnas} ps={44*lnas+0.58} pd={44*lnas+0.58}
+XNo7 o7 g vss vss sky130_fd_pr__nfet_01v8 w={2*lnas} l=0.5 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XNos7 vbn cal o7 vss sky130_fd_pr__nfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}
+XPos8 os8 vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*lnas} l=1 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XPo8 o8 pcal os8 vdd sky130_fd_pr__pfet_01v8 w={22*lnas} l=0.5 as={6.38*lnas} ad={6.38*lnas} ps={44*lnas+0.58} pd={44*lnas+0.58}
+XNo8 o8 g vss vss sky130_fd_pr__nfet_01v8 w={2*lnas} l=0.5 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XNos8 vbn cal o8 vss sky130_fd_pr__nfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}
+XPos9 os9 vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*lnas} l=1 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XPo9 o9 pcal os9 vdd sky130_fd_pr__pfet_01v8 w={22*lnas} l=0.5 as={6.38*lnas} ad={6.38*lnas} ps={44*lnas+0.58} pd={44*lnas+0.58}
+XNo9 o9 g vss vss sky130_fd_pr__nfet_01v8 w={2*lnas} l=0.5 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XNos9 vbn cal o9 vss sky130_fd_pr__nfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}
+XPos10 os10 vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*lnas} l=1 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XPo10 o10 pcal os10 vdd sky130_fd_pr__pfet_01v8 w={22*lnas} l=0.5 as={6.38*lnas} ad={6.38*lnas} ps={44*lnas+0.58} pd={44*lnas+0.58}
+XNo10 o10 g vss vss sky130_fd_pr__nfet_01v8 w={2*lnas} l=0.5 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XNos10 vbn cal o10 vss sky130_fd_pr__nfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}
+XPos11 os11 vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*lnas} l=1 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XPo11 o11 pcal os11 vdd sky130_fd_pr__pfet_01v8 w={22*lnas} l=0.5 as={6.38*lnas} ad={6.38*lnas} ps={44*lnas+0.58} pd={44*lnas+0.58}
+XNo11 o11 g vss vss sky130_fd_pr__nfet_01v8 w={2*lnas} l=0.5 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XNos11 vbn cal o11 vss sky130_fd_pr__nfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}
+XPos12 os12 vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*lnas} l=1 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XPo12 o12 pcal os12 vdd sky130_fd_pr__pfet_01v8 w={22*lnas} l=0.5 as={6.38*lnas} ad={6.38*lnas} ps={44*lnas+0.58} pd={44*lnas+0.58}
+XNo12 o12 g vss vss sky130_fd_pr__nfet_01v8 w={2*lnas} l=0.5 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XNos12 vbn cal o12 vss sky130_fd_pr__nfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}
+XPos13 os13 vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*lnas} l=1 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XPo13 o13 pcal os13 vdd sky130_fd_pr__pfet_01v8 w={22*lnas} l=0.5 as={6.38*lnas} ad={6.38*lnas} ps={44*lnas+0.58} pd={44*lnas+0.58}
+XNo13 o13 g vss vss sky130_fd_pr__nfet_01v8 w={2*lnas} l=0.5 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XNos13 vbn cal o13 vss sky130_fd_pr__nfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}
+XPos14 os14 vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*lnas} l=1 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XPo14 o14 pcal os14 vdd sky130_fd_pr__pfet_01v8 w={22*lnas} l=0.5 as={6.38*lnas} ad={6.38*lnas} ps={44*lnas+0.58} pd={44*lnas+0.58}
+XNo14 o14 g vss vss sky130_fd_pr__nfet_01v8 w={2*lnas} l=0.5 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XNos14 vbn cal o14 vss sky130_fd_pr__nfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}
+XPos15 os15 vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*lnas} l=1 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XPo15 o15 pcal os15 vdd sky130_fd_pr__pfet_01v8 w={22*lnas} l=0.5 as={6.38*lnas} ad={6.38*lnas} ps={44*lnas+0.58} pd={44*lnas+0.58}
+XNo15 o15 g vss vss sky130_fd_pr__nfet_01v8 w={2*lnas} l=0.5 as={0.58*lnas} ad={0.58*lnas} ps={4*lnas+0.58} pd={4*lnas+0.58}
+XNos15 vbn cal o15 vss sky130_fd_pr__nfet_01v8 w={1*lnas} l=1 as={0.29*lnas} ad={0.29*lnas} ps={2*lnas+0.58} pd={2*lnas+0.58}
 
 * wire loads, 2 fF per net from estimated route length
 Cw_top top vss 2f

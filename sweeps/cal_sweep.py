@@ -5,6 +5,7 @@ import os
 import re
 
 from clinicfront.printed import figures, simulate
+from sweeps.dual_seeds import HEADING as DUAL_HEADING
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 NOMINAL = 1.5e-6
@@ -48,8 +49,15 @@ def main():
                    "|---|" + "---|" * len(COLUMNS)]
         for reference, printed in runs:
             tables.append(f"| {reference * 1e6:.3f} | " + " | ".join(printed[name] for name, _ in COLUMNS) + " |")
+    # the dual section, which sweeps/dual_seeds.py writes, is kept
+    dual = ""
+    if os.path.exists("doc/calibration.md"):
+        with open("doc/calibration.md") as handle:
+            text = handle.read()
+        if DUAL_HEADING in text:
+            dual = "\n" + DUAL_HEADING + text.split(DUAL_HEADING, 1)[1]
     with open("doc/calibration.md", "w") as out:
-        out.write("\n".join(lines + tables) + "\n")
+        out.write("\n".join(lines + tables) + "\n" + dual)
 
 
 if __name__ == "__main__":

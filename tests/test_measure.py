@@ -283,3 +283,20 @@ def test_tone_refuses_a_record_shorter_than_a_period():
     time = np.arange(0, 1.5e-3, 1e-6)
     with pytest.raises(measure.MeasureError):
         measure.tone(time, np.sin(2 * math.pi * 1e3 * time), 1e3, 1e-3, 1e-3, 1.5e-3)
+
+
+def test_crosstalk_of_a_small_tone_on_a_drifting_idle_channel(tmp_path, capsys):
+    time = np.linspace(0, 5e-3, 5001)
+    driven = 0.5 * np.sin(2 * math.pi * 1e3 * time)
+    idle = 0.02 + 3 * time + 5e-4 * np.sin(2 * math.pi * 1e3 * time + 0.3)
+    assert measure.crosstalk_db(time, driven, idle, 1e3) == pytest.approx(-60, abs=0.01)
+    path = tmp_path / "tone.dat"
+    np.savetxt(path, np.column_stack([time, driven, time, idle]))
+    measure.main(["crosstalk", str(path), "1000", "1m", "crosstalk_a_to_b"])
+    assert capsys.readouterr().out.startswith("crosstalk_a_to_b_db = -60.0")
+
+
+def test_crosstalk_refuses_a_silent_driven_channel():
+    time = np.linspace(0, 5e-3, 501)
+    with pytest.raises(measure.MeasureError):
+        measure.crosstalk_db(time, np.zeros(time.size), np.zeros(time.size), 1e3)

@@ -2,6 +2,8 @@
 
 clinicfront is a fully differential neural recording channel for SKY130. It carries local field and action potentials from two electrodes to an on-chip ADC with 42, 48, 54 or 60 dB of gain over 10 Hz to 10 kHz. A current-reuse inverter LNA (34 dB) drives a folded-cascode PGA (8 to 26 dB in 6 dB steps). The LNA's bias is trimmed at power-up by an 8-bit current DAC, a current comparator against a half-size replica of one LNA side, and a successive-approximation search in SystemVerilog.
 
+The IP has two analog tops. `channel` (`spice/channel.spice`) is one channel with its bias generator, comparator and logic interface, and `dual` (`spice/dual.spice`) places two signal paths on one bias generator, one comparator and one cal_sar, so that one search trims both. Each has its own sign-off configuration: `signoff/channel.toml` holds the specification's locked rows and the channel's own, and `signoff/dual.toml` holds dual's own rows, those that sharing the bias can move.
+
 ```
              C1   +---------------+  C3  +-------------------+
   inp --Zel--||---|  lna_core     |--||--|  pga_ota+pga_cmfb |--- outp --+ 2 pF
@@ -53,7 +55,18 @@ Figures from `signoff run signoff/channel.toml` on 2026-12-23, which ended SIGNO
 | Model gain at the lower steps against the transistors (row of our own) | within 0.5 dB | 0.010 dB worst (ss_cold) | model bench |
 | LNA open-loop gain, drawn core alone | at least 72 dB (row of our own) | 73.37 dB worst (ff_hot); `signoff run signoff/lna_core.toml` ends SIGNOFF PASS | lna bench, extracted core |
 
-The drawn core (17,269 um2, `doc/lna_core.png`) passes the kit's KLayout DRC deck and Magic's full rules with no error, and its extraction matches the schematic in netgen. The sign-off plants six faults in copies of the project, and each is caught: a PGA switch body on vss (row `pga_gate_offset_p_ss70`), a missing C2 unit in the LNA (row `model_midband`, on the model's fitted gain), PGA switches left on cal, so that fast settle resets only the LNA (row `artifact_offset`), a dropped gate contact in the drawn core (LVS), a search that reads cmp before its synchroniser (row `logic_bench`), and a gain word passed to the channel while the gates are released (row `logic_bench`). `signoff/pending` lists only the parts of the second release that are not built yet: the second channel and the drawn PGA amplifier and comparator. The design failures are in `doc/design_notes.md`, the review findings with the bench that covers each in `doc/design_review.rst`, and the block benches at the crossings of supply, temperature and passives in `doc/crossings.md`.
+`signoff run signoff/dual.toml` on 2026-12-23 ended SIGNOFF PASS on its 26 rows of our own, with lna_core extracted in both channels:
+
+| Figure of dual | Limit | Result | Source |
+|---|---|---|---|
+| Each channel's gain, upper corner, lower corner at 0 and 70 C, noise | as for channel | 59.49 dB, 18.3 kHz (ss_cold), 5.05 Hz (ff_hot 70 C), 3.63 uVrms (ff_hot) worst, both channels alike | ac and noise benches of dual |
+| Crosstalk at 1 kHz, each way | at most -60 dB | -209.5 dB worst over the corners, -196.1 dB worst over 20 mismatch samples at tt, -110.3 dB in transient with the logic at tt | ac, mismatch and function benches of dual |
+| Each channel's LNA current after one search | within 10% of twice iref | -3.01 to +1.76% over 20 mismatch samples at tt; -0.45 to +2.37% with the logic at the corners | mismatch and cal benches of dual |
+| vbn error at each decision, shift at release and through fast settle | at most 0.4 mV, within 0.5 mV | 0.34 mV (ss_cold), 0.0005 mV, 0.003 mV worst | cal bench of dual, with the logic |
+| Start-up after a 5 us ramp | at most 20 us | 15.0 us worst (ss_cold) | startup bench of dual |
+| Power of dual at 1.8 V, 27 C | at most 60 uW | 43.1 uW worst (ff process), 21.6 uW a channel | power bench of dual |
+
+The drawn core (17,269 um2, `doc/lna_core.png`) passes the kit's KLayout DRC deck and Magic's full rules with no error, and its extraction matches the schematic in netgen. The sign-off plants seven faults in copies of the project, and each is caught: a PGA switch body on vss (row `pga_gate_offset_p_ss70`), a missing C2 unit in the LNA (row `model_midband`, on the model's fitted gain), PGA switches left on cal, so that fast settle resets only the LNA (row `artifact_offset`), a dropped gate contact in the drawn core (LVS), a search that reads cmp before its synchroniser (row `logic_bench`), a gain word passed to the channel while the gates are released (row `logic_bench`), and, in dual, both PGAs fed from one bias line (row `pga_bias_a`, since neither crosstalk nor gain can see it; see `doc/design_notes.md`). `signoff/pending` lists only the parts of the second release that are not built yet: the drawn PGA amplifier and comparator. The design failures are in `doc/design_notes.md`, the review findings with the bench that covers each in `doc/design_review.rst`, and the block benches at the crossings of supply, temperature and passives in `doc/crossings.md`.
 
 ## Tools
 
@@ -72,6 +85,7 @@ The project needs ngspice (with d_cosim and OSDI), OpenVAF, Verilator, Icarus Ve
 | `make model` | compiles the channel's Verilog-A model with OpenVAF into `build/model/channel.osdi` (run by `make check` before the sign-off) |
 | `make layout` | draws lna_core with gdstk into `build/gds/` (run by `make check` before the sign-off) |
 | `make plot` | renders the drawn core to `doc/lna_core.png` with KLayout |
+| `make dual-seeds` | runs dual's cal bench, the search with the logic, over 20 mismatch seeds at typical and writes its section of `doc/calibration.md`, failures too (outside CI) |
 | `make cal-sweep` | runs the cal bench over 21 reference currents from 0.8 to 1.2 times 1.5 uA at each corner and writes `doc/calibration.md` (outside CI, about 45 minutes on 6 cores) |
 | `make flow` | takes cal_sar through the stock OpenROAD flow on sky130hd at 1 MHz with the slow and fast cell libraries and a 5% derate into `build/flow`, and prints its routing and DRC violations, worst slack and power (the `flow` bench runs the same script) |
 | `make records` | fits the model at each corner with the model bench, runs its distortion and noise records, and writes `doc/records.md` with two plots (outside CI, matplotlib) |
@@ -84,16 +98,16 @@ CI runs `bash .ci/run`, which checks that the tools are on the path, installs Nu
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a file |
+| `spice/` | one subcircuit a file; `channel.spice` and `dual.spice` are the two tops |
 | `model/` | `channel.va`, the Verilog-A model of the calibrated signal path |
 | `rtl/` | `cal_sar.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks: the channel benches (ac, noise, cmrr, cal, power, function, startup, loop, hold, artifact, supply_step, step_tone, gain_change) with their shared harnesses and control blocks, and the block benches (lna, pga, bias, comp) |
+| `benches/` | ngspice decks: the channel benches (ac, noise, cmrr, cal, power, function, startup, loop, hold, artifact, supply_step, step_tone, gain_change), the dual benches (`dual_*.sp`), their shared harnesses and control blocks, and the block benches (lna, pga, bias, comp) |
 | `clinicfront/` | `measure.py`, the band-edge, noise, CMRR and sine-fit code that the benches run as post scripts, the model bench with its fitting code, the model records, `printed.py`, which reads the figures that `signoff sim` prints for the sweeps and the records, `figures.py`, which makes the datasheet's plots and tables, `input_range.py`, which finds each gain step's input range, and `demo.py`, which draws the demo's picture |
 | `gmid/` | the gm/ID generator and the tables it wrote |
 | `layout/` | `lna_core.py`, the gdstk drawing of the LNA core, and `plot.py`, which renders it |
-| `sweeps/` | the calibration sweep and the crossings run, with the configuration of the passive corners |
+| `sweeps/` | the calibration sweep, dual's 20-seed search and the crossings run, with the configuration of the passive corners |
 | `tb/` | the self-checking testbench of cal_sar with its comparator and DAC model, the reset test, and the script that runs both as the logic bench |
 | `tests/` | pytest cases of the measurement code, and `faults/`, the deliberate test bugs that the sign-off plants in a copy |
 | `flow/` | `run.py`, which runs the stock OpenROAD flow and reads its reports, and the flow configuration and SDC of cal_sar |
-| `signoff/` | the locked limits copy, the channel configuration (kind models), the drawn core's configuration (kind analog) and the pending list |
+| `signoff/` | the locked limits copy, the channel configuration and the dual configuration (kind models), the drawn core's configuration (kind analog) and the pending list |
 | `doc/` | the datasheet, design notes, the design review table, the calibration sweep, crossings and model records, and the plots |

@@ -173,6 +173,37 @@ Each cell gives tt, ss_cold and ff_hot in that order. vbn moves by -0.005, 0.021
 
 Without fast settle the same bench at tt reads an output offset of -753 mV at the same instant after the pulse, with the tone's gain 2.9 dB low because the outputs still clip, and -382 mV after the step (`make artifact-record`, run on 2026-12-23 with the design above). The channel then recovers only through its pseudo-resistors, over seconds.
 
+## Dual
+
+`dual` (`spice/dual.spice`) places two signal paths, each an lna and a pga, on one bias_dac, one cal_comp and bias_casc with a second PGA bias sink and vocm source (`spice/bias_casc_dual.spice`). Both LNAs take the same vbn, vcn and vcp, each PGA has its own bias line and vocm, and both channels share `short`, `cal` and the gain word, so one cal_sar drives both as it drives channel. One search trims both channels: the replica is still half of one LNA side. The follower is the channel's with its parameter `lnas` at 2, which doubles its first stage, Miller capacitor and output segments and halves its zero resistor for the doubled load on vbn.
+
+| dual pin | Direction | Description |
+|---|---|---|
+| inpa, inna, inpb, innb | input | electrode inputs of channel a and channel b |
+| outpa, outna, outpb, outnb | output | differential outputs of channel a and channel b, each for a 2 pF load on each side |
+| iref, d0 to d7, cal, short, gain0, gain1 | input | as on channel, shared by both channels |
+| cmp, ready | output | as on channel |
+| vdd, vss | supply | 1.6 to 2.0 V |
+
+The figures below come from `signoff run signoff/dual.toml` on 2026-12-23, which ended SIGNOFF PASS (26 of 26 rows, and the planted fault caught), with lna_core extracted in both channels and every other block from its schematic. Each cell gives tt, ss_cold and ff_hot in that order, and both channels read the same to the digits shown.
+
+| Figure | Each channel | Limit |
+|---|---|---|
+| Midband gain, dB | 59.50, 59.49, 59.49 | 60 within 1.5 |
+| Upper corner, kHz | 19.6, 18.3, 20.6 | at least 10 |
+| Lower corner at 0 and 70 C, Hz | 4.37, 3.81, 5.05 | at most 10 |
+| Input noise, uVrms | 3.33, 3.13, 3.63 | at most 6 |
+| Crosstalk at 1 kHz, either way, dB | -210.7, -211.5, -209.5 | at most -60 |
+| LNA side current after the search with the logic, against twice iref, % | -0.45, 1.33, 2.37 | within 10 |
+| Power of dual at 1.8 V and 27 C, uW (half a channel) | 42.1, 41.8, 43.1 (21.0, 20.9, 21.6) | at most 60 |
+| Start-up after a 5 us ramp, us | 11.8, 15.0, 9.1 | at most 20 |
+
+vbn settles to 0.21, 0.34 and 0.05 mV at each decision with both LNAs on it (limit 0.4 mV), and moves by less than 0.001 mV at release and 0.003 mV through fast settle (limit 0.5 mV). The power is the released operating point after the control-block search. For channel at tt, the power bench, which runs the logic in transient and averages over 1 ms after release, reads 24.40 uW, and the same operating point 24.36 uW (`signoff sim` of the power and ac benches on 2026-12-23).
+
+Crosstalk is the idle channel's output referred to its input, over a differential drive on the other channel through both channels' electrodes. Each channel's two sides move the shared vbn, vcn and vcp in opposite directions, so the coupling cancels: without mismatch the figures are the simulator's floor. Over 20 mismatch samples at tt the worst is -196.9 dB from a to b and -196.1 dB from b to a. In transient with the logic at tt, a 1 mVpp 1 kHz tone on channel a reads 59.32 dB of gain, and channel b's output carries it at -110.3 dB against channel a's, the floor of that run's fit.
+
+Each channel's trim spread over 20 mismatch samples at tt, from the control-block search, is -3.01 to +1.50% on channel a and -2.93 to +1.76% on channel b, against 10%. The same search with the logic over 20 seeds at tt is recorded in `doc/calibration.md` (`make dual-seeds`).
+
 ## Model
 
 `model/channel.va` holds the differential gain, a first-order lower corner, the LNA and PGA poles, an input offset, the input noise density as a white floor with a 1/f corner, and a soft output limit at the PGA's swing. Its parameters are fitted at each corner from the lna and pga block benches by the model bench, which then compares the model with the transistor channel in the same run.

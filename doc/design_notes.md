@@ -218,3 +218,17 @@ The gain_change bench first read 30.6 mV of output offset 1 ms after the fast se
 
 A latch on `short` alone left gain unknown in the Yosys gate netlist (268 unknown outputs in the reset test), because short is high from time zero and the simulator's latch cell updates only when a pin changes. gain now shows gain_in itself while reset is held, and the latch opens on short only once reset is released, an event every instance sees. The select moves only as reset is asserted or released, so gain cannot glitch when short falls. Verilator stopped the build three times on the way. It rejected `<=` in `always_latch`, it reported no latch where the latch drove a slice of an output vector, and it read a comment line beginning with its own name as a pragma.
 
+
+## Follower with two LNAs on vbn
+
+dual puts four LNA sides with their C1 and C2 arrays on vbn while cal is high. The follower takes a parameter, `lnas`, that multiplies the widths of its first stage, its Miller capacitor and its output segments, and divides its zero resistor, so that the zero and the internal pole at g stay where they are with one LNA. With every segment doubled but the two that stay on after release, the dual cal bench read 0.43 mV of vbn error at ss_cold against 0.4 mV, and 0.25 mV of shift at release. Run by hand on that deck at ss_cold, 1.3 and 0.75 times the scaled zero resistor read 0.98 and 0.87 mV, 1.5 times the Miller capacitor 3.6 mV, and 1.5 times the first-stage tail 0.49 mV. Doubling the two permanent segments as well read 0.35 mV and no shift at release (0.34, 0.21 and 0.05 mV at ss_cold, tt and ff_hot in the dual cal bench), for about 0.9 uA more after release. With `lnas` at 1 the single channel's follower is the one it had.
+
+## Both PGAs on one bias line
+
+The planted fault that feeds both PGAs from channel a's bias line halves each PGA's current. Neither the crosstalk rows nor the gain rows can see it: each channel's sides move the shared node in opposite directions, so the ac bench read -211 dB of crosstalk both ways with the fault and without it, and 59.47 dB of gain at ss_cold. The upper corner fell from 19.6 to 11.9 kHz at tt and to 11.1 kHz at ss_cold, still inside its row. The ac bench therefore reads each PGA's reference current against a third of iref, the share that its own line carries, and rows `pga_bias_a` and `pga_bias_b` hold it within 10%.
+
+At iref of 1.2 uA, the lowest point of the calibration sweep, the dual cal bench reads 0.83 mV of vbn error at tt and 1.14 mV at ss_cold, against 0.86 and 1.31 mV for channel in the sweep, with the calibration error at 1.72% and 0.38% (`signoff sim signoff/dual.toml cal --corner tt,ss_cold --at iref=1.2e-6` on 2026-12-23). The follower's current follows iref, so a low reference slows it in both tops alike. The rows hold at 1.5 uA.
+
+## Crosstalk at the simulator's floor
+
+Each channel's two sides move vbn, vcn and vcp in opposite directions, so with no mismatch the ac bench reads -209.5 to -211.6 dB of crosstalk, which is the floor of the solve, not a coupling. Over 20 mismatch samples at tt the worst is -196.1 dB (mismatch bench). The function bench's figure, -110.3 dB, is the floor of a sine fit over 4.5 ms of a transient with 5 us steps.
