@@ -232,3 +232,7 @@ At iref of 1.2 uA, the lowest point of the calibration sweep, the dual cal bench
 ## Crosstalk at the simulator's floor
 
 Each channel's two sides move vbn, vcn and vcp in opposite directions, so with no mismatch the ac bench reads -209.5 to -211.6 dB of crosstalk, which is the floor of the solve, not a coupling. Over 20 mismatch samples at tt the worst is -196.1 dB (mismatch bench). The function bench's figure, -110.3 dB, is the floor of a sine fit over 4.5 ms of a transient with 5 us steps.
+
+## vbn error over mismatch in dual
+
+The 20 seeds of dual's search with the logic at tt (`make dual-seeds`, `doc/calibration.md`) read 0.61 and 0.71 mV of vbn error in the two seeds that ended at code 129, against 0.4 mV, and 0.14 to 0.30 mV in the other 18, which ended at codes 109 to 125. Every seed's calibration error and channel currents stay within 4.2%. Channel's calibration sweep shows the same step at tt: 0.31 mV at code 127 and 0.62 to 0.86 mV at codes 129 to 146. The row `vbn_settle` holds at the nominal reference at every corner; codes above 128 at tt, reached by a low reference or by mismatch, are where the follower's settling is short of the limit.
