@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VL := build/vl
 OSDI := build/model/channel.osdi
 
-.PHONY: all check demo artifact-record gmid layout logic logic-test model plot test signoff flow records figures crossings cal-sweep dual-seeds input-range clean
+.PHONY: all check demo artifact-record gmid layout logic logic-test model plot test signoff flow records figures crossings cal-sweep dual-seeds device-mismatch input-range clean
 
 all: logic model
 
@@ -90,6 +90,10 @@ crossings:
 # calibration over 21 reference currents at each corner, outside CI
 cal-sweep: logic
 	$(PYTHON) -m sweeps.cal_sweep
+
+# one LNA side's input NMOS against the replica's over 80 mismatch samples at typical, outside CI
+device-mismatch:
+	signoff sim sweeps/device_mismatch.toml device --corner tt --samples 80 -j 1 --out build/device_mismatch
 
 # dual's search with the logic over 20 mismatch seeds at typical, into doc/calibration.md, outside CI
 dual-seeds: logic layout

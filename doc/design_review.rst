@@ -195,4 +195,4 @@ Findings P1 to P5 belong to the gain steps and the second channel. Rows named he
      - A 5% target for each channel's current after one search cannot be met with the comparator's own spread and the replica's area.
      - minor
      - The target is 8%, within the 10% limit.
-     - Rows ``mismatch_lna_side_a`` and ``mismatch_lna_side_b``: -3.01 to +1.76% over 20 samples at tt. The single-device mismatch run at the LNA's current density is not made.
+     - Rows ``mismatch_lna_side_a`` and ``mismatch_lna_side_b``: -3.01 to +1.76% over 20 samples at tt. One LNA side against the replica over 80 mismatch samples at the LNA's current density reads -1.23 to +1.11% (``make device-mismatch``, recorded in ``doc/design_notes.md``).

@@ -86,6 +86,7 @@ The project needs ngspice (with d_cosim and OSDI), OpenVAF, Verilator, Icarus Ve
 | `make layout` | draws lna_core with gdstk into `build/gds/` (run by `make check` before the sign-off) |
 | `make plot` | renders the drawn core to `doc/lna_core.png` with KLayout |
 | `make dual-seeds` | runs dual's cal bench, the search with the logic, over 20 mismatch seeds at typical and writes its section of `doc/calibration.md`, failures too (outside CI) |
+| `make device-mismatch` | prints one LNA side's input NMOS against the replica's over 80 mismatch samples at typical, the calibration error that these devices alone leave on a channel (outside CI) |
 | `make cal-sweep` | runs the cal bench over 21 reference currents from 0.8 to 1.2 times 1.5 uA at each corner and writes `doc/calibration.md` (outside CI, about 45 minutes on 6 cores) |
 | `make flow` | takes cal_sar through the stock OpenROAD flow on sky130hd at 1 MHz with the slow and fast cell libraries and a 5% derate into `build/flow`, and prints its routing and DRC violations, worst slack and power (the `flow` bench runs the same script) |
 | `make records` | fits the model at each corner with the model bench, runs its distortion and noise records, and writes `doc/records.md` with two plots (outside CI, matplotlib) |

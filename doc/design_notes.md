@@ -236,3 +236,7 @@ Each channel's two sides move vbn, vcn and vcp in opposite directions, so with n
 ## vbn error over mismatch in dual
 
 The 20 seeds of dual's search with the logic at tt (`make dual-seeds`, `doc/calibration.md`) read 0.61 and 0.71 mV of vbn error in the two seeds that ended at code 129, against 0.4 mV, and 0.14 to 0.30 mV in the other 18, which ended at codes 109 to 125. Every seed's calibration error and channel currents stay within 4.2%. Channel's calibration sweep shows the same step at tt: 0.31 mV at code 127 and 0.62 to 0.86 mV at codes 129 to 146. The row `vbn_settle` holds at the nominal reference at every corner; codes above 128 at tt, reached by a low reference or by mismatch, are where the follower's settling is short of the limit.
+
+## One LNA side against the replica over mismatch
+
+One LNA side's ten w=100 l=1 input NMOS carry 3 uA as a diode, and the replica's five units share their gate at the same drain voltage, 0.397 V at tt. Over 80 mismatch samples the replica's current against half the side's reads -1.23 to +1.11%, sigma 0.50% (`make device-mismatch`, `signoff sim sweeps/device_mismatch.toml device --corner tt --samples 80` on 2026-12-23). The kit's mismatch at this density, in weak to moderate inversion, adds about as much as the review's area estimate of 1.5%, not the ten per cent that a large voff term would give. The rest of the 3% that dual's per-channel rows read over 20 samples is the comparator's spread and the search's step.
