@@ -239,4 +239,4 @@ The 20 seeds of dual's search with the logic at tt (`make dual-seeds`, `doc/cali
 
 ## One LNA side against the replica over mismatch
 
-One LNA side's ten w=100 l=1 input NMOS carry 3 uA as a diode, and the replica's five units share their gate at the same drain voltage, 0.397 V at tt. Over 80 mismatch samples the replica's current against half the side's reads -1.23 to +1.11%, sigma 0.50% (`make device-mismatch`, `signoff sim sweeps/device_mismatch.toml device --corner tt --samples 80` on 2026-12-23). The kit's mismatch at this density, in weak to moderate inversion, adds about as much as the review's area estimate of 1.5%, not the ten per cent that a large voff term would give. The rest of the 3% that dual's per-channel rows read over 20 samples is the comparator's spread and the search's step.
+One LNA side's ten w=100 l=1 input NMOS carry 3 uA as a diode, and the replica's five units share their gate at the same drain voltage, 0.397 V at tt. Over 80 mismatch samples the replica's current against half the side's reads -1.23 to +1.11%, sigma 0.50% (`make device-mismatch`, `signoff sim sweeps/device_mismatch.toml device --corner tt --samples 80` on 2026-12-23). The kit's mismatch at this density, in weak to moderate inversion, adds about as much as the review's area estimate of 1.5%, not the ten per cent that a large voff term would give. The review's budget puts the comparator's spread and the search's step under the rest of the 3% that dual's per-channel rows read over 20 samples; that split was not run.
