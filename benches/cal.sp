@@ -6,53 +6,11 @@ clinicfront cal bench: trim search with the logic, replica against the reference
 save i(vlgsense) v(vlg) v(lgcal) v(xlg.vbn) v(lgd0) v(lgd1) v(lgd2) v(lgd3) v(lgd4) v(lgd5) v(lgd6) v(lgd7)
 save @m.xlg.xcmp.xnrc.msky130_fd_pr__nfet_01v8[id] i(v.xlg.xlna.vcore)
 tran 10n 90u
-let half = v(vlg)[length(v(vlg))-1]/2
-meas tran calfall when v(lgcal)=half fall=1
+.endc
+.include benches/cal_search.ctl
 
-* logic's code and the replica at the end of the last search cycle
-let code = 0
-let weight = 1
-foreach bit lgd0 lgd1 lgd2 lgd3 lgd4 lgd5 lgd6 lgd7
-  meas tran level find v($bit) at=85u
-  if level > half
-    let code = code + weight
-  end
-  let weight = 2*weight
-end
-echo "logic_code = $&code"
-let before = calfall - 0.1u
-meas tran replica find @m.xlg.xcmp.xnrc.msky130_fd_pr__nfet_01v8[id] at=before
-meas tran reference find i(vlgsense) at=before
-let signed_error_pct = (replica/reference - 1)*100
-let error_pct = abs(signed_error_pct)
-echo "signed_error_pct = $&signed_error_pct"
-echo "error_pct = $&error_pct"
-
-* vbn at each decision against its value just before the next code change
-* Decisions read cmp 2 us after each code change, and the changes fall 4 us apart, the last 8 us before cal falls.
-let worst = 0
-let change = calfall - 40u
-while change < calfall - 7u
-  let sample = change + 2u
-  let settled = change + 3.98u
-  meas tran atsample find v(xlg.vbn) at=sample
-  meas tran atsettled find v(xlg.vbn) at=settled
-  if abs(atsample - atsettled) > worst
-    let worst = abs(atsample - atsettled)
-  end
-  let change = change + 4u
-end
-let vbn_error_mv = worst*1e3
-echo "vbn_error_mv = $&vbn_error_mv"
-
-* follower shift at release and the LNA sides against twice the reference
-* The switches and the cal-only segments kick vbn down by about 10 mV at release, and it takes
-* some 12 us to recover, so the shift is read once vbn has settled.
-let late = calfall + 20u
-meas tran vbnbefore find v(xlg.vbn) at=before
-meas tran vbnafter find v(xlg.vbn) at=late
-let follower_shift_mv = (vbnafter - vbnbefore)*1e3
-echo "follower_shift_mv = $&follower_shift_mv"
+.control
+* the LNA sides against twice the reference, once vbn has settled after release
 meas tran sides find i(v.xlg.xlna.vcore) at=late
 let lna_side_error_pct = (sides/(4*reference) - 1)*100
 echo "lna_side_error_pct = $&lna_side_error_pct"

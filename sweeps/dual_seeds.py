@@ -10,10 +10,10 @@ from clinicfront.printed import simulate
 
 SAMPLES = 20
 HEADING = "# Dual: search with the logic over 20 mismatch seeds"
-COLUMNS = [("logic_code", "Code"), ("error_pct", "Error, %"), ("a_lna_side_error_pct", "Channel a sides, %"),
+COLUMNS = [("logic_code", "Code"), ("signed_error_pct", "Error, %"), ("a_lna_side_error_pct", "Channel a sides, %"),
            ("b_lna_side_error_pct", "Channel b sides, %"), ("vbn_error_mv", "vbn error, mV"),
            ("follower_shift_mv", "Release shift, mV"), ("settle_vbn_shift_mv", "Settle shift, mV")]
-LIMITS = {"error_pct": 10, "a_lna_side_error_pct": 10, "b_lna_side_error_pct": 10, "vbn_error_mv": 0.4,
+LIMITS = {"signed_error_pct": 10, "a_lna_side_error_pct": 10, "b_lna_side_error_pct": 10, "vbn_error_mv": 0.4,
           "follower_shift_mv": 0.5, "settle_vbn_shift_mv": 0.5}
 
 
