@@ -93,7 +93,7 @@ The project needs ngspice (with d_cosim and OSDI), OpenVAF, Verilator, Icarus Ve
 | `make figures` | draws the datasheet's gain, gain-step, noise and trim-code plots into `doc/` from the run folders of the last `signoff run signoff/channel.toml`, and prints the table of the specification's rows at each corner and the gain-step table (matplotlib) |
 | `make crossings` | runs the block benches at ss 70 C 1.6 V, ff 0 C 2.0 V, ff 70 C 1.6 V and with the passives against the transistors, and writes `doc/crossings.md` (outside CI) |
 
-CI runs `bash .ci/run`, which checks that the tools are on the path, installs NumPy, pytest and gdstk, and calls `make check`. On 8 cores, with dual, the whole of it took 73 min 19 s on a fresh clone of 50c9ada with an empty HOME on 2026-12-23, and `signoff run` ended SIGNOFF PASS on the channel, on dual and on the drawn core: the channel's rows took 2219 s and its five faults 941 s, dual's rows 844 s and its fault 139 s, and the drawn core's configuration about 4 minutes. The run before it, on a83b854 with the same circuits and benches but for the cal benches' shared control block, took 54 min 12 s on the same machine (channel 1589 and 766 s, dual 592 and 110 s), so the machine's speed moved the time by a third. Either is well over the 30 minutes that CI is meant to stay near: the gain steps' rows brought it from 21 min 40 s to 36 min 54 s, and dual's configuration takes 12 to 16 minutes of the rest, most of it the 20 mismatch samples of its control-block search. The first release took 12 min 7 s, before the artifact, supply_step and slow-ramp startup runs came in.
+CI runs `bash .ci/run`, which checks that the tools are on the path, installs NumPy, pytest and gdstk, and calls `make check`. On 8 cores, with dual, the whole of it took 73 min 19 s on a fresh clone of 50c9ada with an empty HOME on 2026-12-23, and `signoff run` ended SIGNOFF PASS on the channel, on dual and on the drawn core: the channel's rows took 2219 s and its five faults 941 s, dual's rows 844 s and its fault 139 s, and the drawn core's configuration about 4 minutes. The run before it, on a83b854 with the same circuits and benches but for the cal benches' shared control block, took 54 min 12 s on the same machine (channel 1589 and 766 s, dual 592 and 110 s), so the same work ran a third longer in this run; the cause was not looked into. Either is well over the 30 minutes that CI is meant to stay near: the gain steps' rows brought it from 21 min 40 s to 36 min 54 s, and dual's configuration takes 12 to 16 minutes of the rest, most of it the 20 mismatch samples of its control-block search. The first release took 12 min 7 s, before the artifact, supply_step and slow-ramp startup runs came in.
 
 ## Layout of the repository
 
