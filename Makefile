@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VL := build/vl
 OSDI := build/model/channel.osdi
 
-.PHONY: all check demo artifact-record gmid layout logic logic-test model plot test signoff flow records figures crossings cal-sweep dual-seeds device-mismatch input-range clean
+.PHONY: all check demo runtime artifact-record gmid layout logic logic-test model plot test signoff flow records figures crossings cal-sweep dual-seeds device-mismatch input-range clean
 
 all: logic model
 
@@ -45,11 +45,24 @@ plot: layout
 test:
 	$(PYTHON) -m pytest -v tests
 
+# The channel's configuration runs on five eighths of the cores while the others share the rest in turn, so
+# that the longest runs of one configuration overlap the other's and no core is shared by two runs.
+CORES ?= $(shell nproc)
+CHANNEL_CORES := $(shell echo $$(( $(CORES)*5/8 > 0 ? $(CORES)*5/8 : 1 )))
+OTHER_CORES := $(shell echo $$(( $(CORES) - $(CHANNEL_CORES) > 0 ? $(CORES) - $(CHANNEL_CORES) : 1 )))
+
 signoff: logic layout model
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@signoff run signoff/channel.toml -j $(CHANNEL_CORES) > build/signoff-channel.log 2>&1 & channel=$$!; \
+	status=0; \
+	for config in $(filter-out signoff/channel.toml,$(CONFIGS)); do \
+		echo "== signoff run $$config -j $(OTHER_CORES)"; \
+		signoff run $$config -j $(OTHER_CORES) || status=1; \
+	done; \
+	wait $$channel || status=1; \
+	echo "== signoff run signoff/channel.toml -j $(CHANNEL_CORES)"; \
+	cat build/signoff-channel.log; \
+	exit $$status
 
 check: logic model test signoff
 	@echo "== signoff/pending"
@@ -76,6 +89,10 @@ input-range: layout
 # distortion and noise records of the model at each corner, outside CI
 records: model
 	$(PYTHON) -m clinicfront.records
+
+# run time of each bench from the run folders of the last sign-off runs
+runtime:
+	$(PYTHON) -m clinicfront.runtime build/signoff
 
 # datasheet plots and row table from the last signoff run of the channel
 figures:

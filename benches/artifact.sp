@@ -1,5 +1,7 @@
 clinicfront artifact bench: recovery from an electrode event with fast settle
 .option num_threads=1
+* KLU solves this circuit about twice as fast as the default solver, and this deck runs no noise analysis.
+.option klu
 .include benches/channel_static.inc
 .include benches/search.ctl
 * 100 uVpp tone, a 50 mV differential pulse of 0.5 ms at 5 ms, and fast settle for 10 us 0.1 ms after it

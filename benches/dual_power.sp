@@ -1,5 +1,7 @@
 clinicfront dual power bench: supply power after the control-block search and release
 .option num_threads=1
+* KLU solves this circuit about twice as fast as the default solver, and this deck runs no noise analysis.
+.option klu
 .include benches/dual_static.inc
 .include benches/search.ctl
 .include benches/dual_release.ctl

@@ -1,8 +1,12 @@
 * release of both channels from the seeded cal state at the searched code
 .control
-* cal state at the final code
-alterparam code = $&code
-reset
+* cal state at the final code, set by alter as in the search; alterparam code holds it through the reset below
+let place = 1
+foreach source vd0 vd1 vd2 vd3 vd4 vd5 vd6 vd7
+  let level = vddv*(floor(code/place) - 2*floor(code/(2*place)))
+  alter $source dc = $&level
+  let place = 2*place
+end
 op
 let cal_supply = -i(vdd)
 set cal_supply = "$&cal_supply"
@@ -63,6 +67,10 @@ alterparam ns_outnb = $&node
 alterparam calhigh = 0
 reset
 op
+* every drain current of the released solution, for the current balance at the amplifier outputs
+set altshow
+show all : id > released_id.txt
+unset altshow
 let supply_ua = -i(vdd)*1e6
 let cal_supply_ua = $cal_supply*1e6
 echo "cal_supply_ua = $&cal_supply_ua"

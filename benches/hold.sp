@@ -1,5 +1,7 @@
 clinicfront hold bench: LNA current 10 ms after release against its calibrated value
 .option num_threads=1
+* KLU solves this circuit about twice as fast as the default solver, and this deck runs no noise analysis.
+.option klu
 .include benches/channel_static.inc
 .include benches/search.ctl
 

@@ -1,7 +1,8 @@
 LNA block bench
 .option num_threads=1
-* With the PGA as the load, the cal-state solves at ss_cold need more Newton steps than the default 100.
-.option itl1=1000
+* With the PGA as the load, the cal-state solves at ss_cold need a direct Newton attempt before gmin stepping.
+* 100 steps of it left one solve to the transient fall-back there, and 300 left none.
+.option itl1=300
 .include spice/lna.spice
 .include spice/pga.spice
 

@@ -153,6 +153,11 @@ Icm 0 cmfb dc 0 ac 0
 set num_threads=1
 
 * vbn search for 3.0 uA a side, switches closed
+* Its solves go straight to gmin stepping, where the direct solve spent its 10000 steps for nothing, and use KLU.
+* reset restores the deck's options, so the cal-state and released solves below try the direct solve first,
+* which the released circuit at ss_cold needs, with the default solver.
+option noopiter
+option klu
 set lo = 0.2
 set hi = 0.7
 let k = 0
@@ -206,6 +211,10 @@ alterparam ns_outn = $&node
 alterparam calhigh = 0
 reset
 op
+* every drain current of the released solution, for the current balance at the amplifier outputs
+set altshow
+show all : id > released_id.txt
+unset altshow
 let supply = -(i(vdd) + i(vddlna))
 let loop_cal_supply_ua = $calsupply*1e6
 let loop_supply_ua = supply*1e6

@@ -1,20 +1,29 @@
 * trim search of the control block, as the logic runs it
+* Each trial sets the code sources by alter, so the circuit is not set up again between trials.
+* The trials solve with KLU, about twice as fast here as the default solver. The release's reset brings the
+* default back, which the noise analysis needs.
 .control
 set num_threads=1
-option itl1=500
+option klu
 
-* search, MSB first, trial bit kept while cmp is low
+let vddv = @vdd[pwl][1]
 let code = 0
 let weight = 128
 while weight >= 1
   let trial = code + weight
-  alterparam code = $&trial
-  reset
+  let place = 1
+  foreach source vd0 vd1 vd2 vd3 vd4 vd5 vd6 vd7
+    let level = vddv*(floor(trial/place) - 2*floor(trial/(2*place)))
+    alter $source dc = $&level
+    let place = 2*place
+  end
   op
   if v(cmp) < v(vdd)/2
     let code = trial
   end
   let weight = weight/2
 end
+* The code parameter carries the result through later resets.
+alterparam code = $&code
 echo "control_code = $&code"
 .endc

@@ -5,6 +5,9 @@
 * Every junction on a released node sits on its driven end, so 1e-14 S of gmin only parallels the pseudo-resistors
 * there: it moves no released gate, and it raises the lower corner where they exceed 1e13 ohm, at 27 C and below.
 .option gmin=1e-14
+* Every op goes straight to gmin stepping. A direct Newton solve of this circuit rarely converges, and its
+* failed attempt cost up to itl1 steps of each op before the fall-back.
+.option noopiter
 
 * supply and reference
 * A transient bench may step the supply by dvdd at tstep, over 10 us.

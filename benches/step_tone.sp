@@ -1,5 +1,7 @@
 clinicfront step tone bench: gain and distortion of a 1 kHz tone in transient at the gain step
 .option num_threads=1
+* KLU solves this circuit about twice as fast as the default solver, and this deck runs no noise analysis.
+.option klu
 .include benches/channel_static.inc
 .include benches/search.ctl
 * released 1 us in at the searched code, a 1 mVpp tone from the start

@@ -1,5 +1,7 @@
 clinicfront supply_step bench: LNA current after a supply step and fast settle
 .option num_threads=1
+* KLU solves this circuit about twice as fast as the default solver, and this deck runs no noise analysis.
+.option klu
 .include benches/channel_static.inc
 .include benches/search.ctl
 * 100 mV in 10 us at 1 ms, toward the middle of the supply range, then fast settle for 10 us 0.1 ms later

@@ -1,4 +1,4 @@
-"""Band edges, integrated noise, CMRR and sine fits from ngspice wrdata files."""
+"""Band edges, integrated noise, CMRR and sine fits from ngspice wrdata files, and current balance from `show`."""
 import math
 import sys
 
@@ -272,8 +272,92 @@ def _record_from(path, columns, start):
     return time[keep], data[keep]
 
 
+def read_shown(path):
+    """Drain currents from `show all : id` with altshow set: a device name line ending in a colon, then its id."""
+    currents, device = {}, None
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            if not line[0].isspace() and line.rstrip().endswith(":"):
+                device = line.strip()[:-1].lower()
+            elif words[0] == "id" and device is not None:
+                if len(words) != 2:
+                    raise MeasureError(f"{path}: unread id line {line.strip()!r}")
+                if device.startswith("m."):
+                    try:
+                        currents[device] = float(words[1])
+                    except ValueError as error:
+                        raise MeasureError(f"{path}: {device} has id {words[1]!r}") from error
+                device = None
+    if not currents:
+        raise MeasureError(f"{path} holds no MOS drain current")
+    return currents
+
+
+def subckt_devices(path, cell):
+    """The ports and the MOS devices (name, drain, gate, source, model) of one subcircuit of a netlist."""
+    lines, ports, devices, inside = [], None, [], False
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            ports, inside = [word.lower() for word in words[2:] if "=" not in word], True
+        elif inside and head.startswith(".ends"):
+            break
+        elif inside and head.startswith("x"):
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            model = nodes[-1] if nodes else ""
+            if ("nfet" in model or "pfet" in model) and len(nodes) == 5:
+                devices.append((head, nodes[0], nodes[1], nodes[2], model))
+    if ports is None:
+        raise MeasureError(f"{path} has no subcircuit {cell}")
+    return ports, devices
+
+
+def worst_signed(values):
+    """The value farthest from zero, with its sign."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values")
+    return max(values, key=abs)
+
+
+def output_balance(currents, ports, devices, path, gates=("vcn", "vcp"), outputs=("outp", "outn")):
+    """Signed imbalance of each output, in percent of its branch current: the PMOS cascode current into the
+    output against the NMOS cascode current out of it. A cascode is a device with its gate on vcn or vcp and
+    its drain or source on the output. Every finger of a cascode conducts one way, and the simulator gives
+    a device's id in the orientation it solved it in, so each finger counts by its magnitude.
+    Returns {output: (imbalance_pct, branch_a)}."""
+    found = {}
+    for output in outputs:
+        if output not in ports:
+            raise MeasureError(f"the cell has no port {output}")
+        branch = {"pfet": 0.0, "nfet": 0.0}
+        for name, drain, gate, source, model in devices:
+            if gate not in gates or output not in (drain, source) or drain == source:
+                continue
+            key = f"m.{path}.{name}."
+            matches = [value for device, value in currents.items() if device.startswith(key)]
+            if len(matches) != 1:
+                raise MeasureError(f"{len(matches)} shown devices match {key}")
+            branch["pfet" if "pfet" in model else "nfet"] += abs(matches[0])
+        if branch["pfet"] <= 0 or branch["nfet"] <= 0:
+            raise MeasureError(f"{path} {output}: no PMOS or no NMOS cascode current, {branch}")
+        mean = (branch["pfet"] + branch["nfet"]) / 2
+        found[output] = ((branch["pfet"] - branch["nfet"]) / mean * 100, mean)
+    return found
+
 def main(argv):
-    """Print the figures of one wrdata file: `band FILE MIDBAND_HZ [PREFIX]` or `noise FILE [NAME ...]`, one name a column, the first also split into its 1/f and white parts, `cmrr FILE`, `margin FILE NAME ...` (real and imaginary loop gain, one name a pair), `sine FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S`, `recovery FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S EVENT_S SETTLED_S [AMPLITUDE_AFTER]`, `tone FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S STOP_S`, or `settle FILE RAMP_END_S TOLERANCE [COLUMNS]`."""
+    """Print the figures of one wrdata file: `band FILE MIDBAND_HZ [PREFIX]` or `noise FILE [NAME ...]`, one name a column, the first also split into its 1/f and white parts, `cmrr FILE`, `margin FILE NAME ...` (real and imaginary loop gain, one name a pair), `sine FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S`, `recovery FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S EVENT_S SETTLED_S [AMPLITUDE_AFTER]`, `tone FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S STOP_S`, `settle FILE RAMP_END_S TOLERANCE [COLUMNS]`, or `balance SHOWN NETLIST LABEL:CELL:PATH ...`."""
     if len(argv) < 2:
         raise SystemExit("usage: measure.py band FILE MIDBAND_HZ [PREFIX] | noise FILE [NAME ...] | cmrr FILE | margin FILE NAME ... | sine FILE ... | recovery FILE ... | settle FILE ...")
     if argv[0] == "band":
@@ -345,6 +429,23 @@ def main(argv):
         time, data = read_wrdata(argv[1], columns)
         latest = max(settle_time(time, data[:, column], float(argv[3])) for column in range(columns))
         print(f"settle_us = {max(latest - spice_number(argv[2]), 0) * 1e6:.4g}")
+    elif argv[0] == "balance":
+        if len(argv) < 4:
+            raise SystemExit("usage: measure.py balance SHOWN NETLIST LABEL:CELL:PATH ...")
+        currents = read_shown(argv[1])
+        worst_all = 0.0
+        for item in argv[3:]:
+            try:
+                label, cell, path = item.split(":")
+            except ValueError:
+                raise SystemExit(f"balance: {item} is not LABEL:CELL:PATH")
+            ports, devices = subckt_devices(argv[2], cell.lower())
+            found = output_balance(currents, ports, devices, path.lower())
+            worst_one = worst_signed(value for value, _ in found.values())
+            worst_all = worst_signed([worst_all, worst_one])
+            print(f"{label}_balance_pct = {worst_one:.4g}")
+            print(f"{label}_branch_ua = {min(branch for _, branch in found.values()) * 1e6:.4g}")
+        print(f"balance_pct = {worst_all:.4g}")
     else:
         raise SystemExit(f"unknown measurement {argv[0]}")
 

@@ -196,3 +196,60 @@ Findings P1 to P5 belong to the gain steps and the second channel. Rows named he
      - minor
      - The target is 8%, within the 10% limit.
      - Rows ``mismatch_lna_side_a`` and ``mismatch_lna_side_b``: -3.01 to +1.76% over 20 samples at tt. One LNA side against the replica over 80 mismatch samples at the LNA's current density reads -1.23 to +1.11% (``make device-mismatch``, recorded in ``doc/design_notes.md``).
+
+Review of the second release
+----------------------------
+
+The second release was run beyond its rows in copies of its benches, with lna_core extracted, and its netlists and benches were read for device-level faults. Findings that a later part of the third release builds are marked not built; their test or run is the one that part will add.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The junctions across C4 and C2 distort low-frequency signals at 70 C: 6.6% THD at 30 Hz at the PGA's 60 dB step, against 0.50% at 1 kHz.
+     - major
+     - Not built. Every junction and pseudo-resistor across C4 and C2 held in its linear range over the stated output swing.
+     - Not built: THD of a 30 Hz tone at each step's stated input range, at every corner and at 0 and 70 C, and the datasheet's input range as the worst over the band.
+   * - E2
+     - Isolated p-wells carry no junction to their deep n-well, and a pga bench with those junctions added converged to a point that broke Kirchhoff's current law at an output by 73 nA, which the supply check did not see.
+     - major
+     - The current-balance check is built: every released solution writes the drain current of every device (``show all : id``), and ``clinicfront/measure.py balance`` compares the PMOS and NMOS cascode currents at each LNA and PGA output, read from the netlist that was simulated, extracted or not. The junctions themselves are not built.
+     - Rows ``balance_ac``, ``balance_ac_temps``, ``balance_noise``, ``balance_cmrr`` (20 samples) and ``balance_loop`` in ``signoff/channel.toml``, and ``balance_ac``, ``balance_noise`` and ``balance_mismatch`` (20 samples) in ``signoff/dual.toml``, each within 0.1% of the branch current. Not built: the pw2dn junctions and their true solution.
+   * - E3
+     - The PGA's release delay is 15.7 us at tt and 17.5 us at ss_cold, where a comment and this table stated 45 us, and no row holds it.
+     - minor
+     - Not built. The ramp source sized for the delay wanted, with one stated figure.
+     - Not built: a row on the PGA release delay at every corner.
+   * - E4
+     - ``ready`` rises before the supply is final on a 100 ms ramp, and a dip to 1.5 V leaves it high with the LNA current 9.7% off.
+     - major
+     - Not built. ``ready`` held low until the supply has stopped rising inside its range, and dropped on a dip below it.
+     - Not built: the startup bench on a 100 ms ramp, a calibration bench from power-up with en high, and a supply-dip bench with the logic, each with a row on the LNA current.
+   * - E5
+     - After a monophasic pulse the electrode's own charge keeps the output moving after fast settle, and fast settle stores the input present as it ends.
+     - minor
+     - Not built. The datasheet states the figures; no circuit change.
+     - Not built: a charge-balanced 200 mV pulse at every corner, and the datasheet's figures.
+   * - E6
+     - ``short`` falls in the same cycle as ``cal``, so the LNA's switches open while the follower's extra segments turn off.
+     - minor
+     - Not built. ``short`` falls one cycle before ``cal``.
+     - Not built: the logic testbench's check of the order, with the cal bench's LNA side row.
+   * - E7
+     - Smaller faults: an ideal 0 V source inside the LNA subcircuit, documents that disagree with the netlists, the gain_change bench's early en, and ``make demo`` failing on a fresh machine for want of matplotlib.
+     - minor
+     - ``.ci/run`` installs matplotlib and runs ``make demo`` after ``make check``. The rest is not built.
+     - ``make demo`` on the fresh clone in CI, which must write ``build/demo/function_tt.png``. Not built: reading of the netlists and documents, the current read from devices, and the gain_change bench's sequence.
+   * - E8
+     - Crosstalk rows read the simulator's floor with ideal rails, and differential PSRR (66.3 dB worst of 8 samples at tt) has no row.
+     - minor
+     - Not built. A PSRR bench, and dual's benches on a shared supply and ground resistance.
+     - Not built: PSRR rows at 1 kHz, worst of 20 samples at tt and nominal at every corner, and the crosstalk rows on shared rails.
+
+The sign-off itself took over an hour on 8 cores. Its small-signal benches now set the trim code by ``alter`` between the search's trials instead of setting the circuit up again, every ``op`` goes straight to gmin stepping (``option noopiter``), the cmrr bench's common-mode drive is set by ``alter``, and the fault of a missing C2 unit is caught by the lna bench's gain row instead of by the model bench. The README gives CI's time and each bench's share.

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -300,3 +301,49 @@ def test_crosstalk_refuses_a_silent_driven_channel():
     time = np.linspace(0, 5e-3, 501)
     with pytest.raises(measure.MeasureError):
         measure.crosstalk_db(time, np.zeros(time.size), np.zeros(time.size), 1e3)
+
+
+BALANCE = Path(__file__).parent / "cases" / "balance"
+
+
+def test_balance_reads_fingers_either_way_and_finds_the_worst_output():
+    currents = measure.read_shown(BALANCE / "shown.txt")
+    assert "vdd" not in currents
+    ports, devices = measure.subckt_devices(BALANCE / "cells.spice", "stage")
+    assert ports == ["outp", "outn", "vcn", "vcp", "vdd", "vss"]
+    found = measure.output_balance(currents, ports, devices, "xa")
+    # outp: 3.0 uA in through one PMOS, 1.5 + 1.5 uA out through two NMOS fingers, the switch left out
+    assert found["outp"][0] == pytest.approx(0.0, abs=1e-9)
+    assert found["outp"][1] == pytest.approx(3.0e-6)
+    # outn: 3.0 uA in, 2.97 uA out, 1% of the mean branch current
+    assert found["outn"][0] == pytest.approx(0.03 / 2.985 * 100)
+
+
+def test_balance_refuses_a_missing_device():
+    currents = measure.read_shown(BALANCE / "shown.txt")
+    ports, devices = measure.subckt_devices(BALANCE / "cells.spice", "stage")
+    with pytest.raises(measure.MeasureError):
+        measure.output_balance(currents, ports, devices, "xb")
+
+
+def test_balance_refuses_an_unknown_cell():
+    with pytest.raises(measure.MeasureError):
+        measure.subckt_devices(BALANCE / "cells.spice", "nocell")
+
+
+def test_worst_signed_in_both_orders():
+    assert measure.worst_signed([0.02, -0.05]) == -0.05
+    assert measure.worst_signed([-0.05, 0.02]) == -0.05
+    assert measure.worst_signed([0.05, -0.02]) == 0.05
+    with pytest.raises(measure.MeasureError):
+        measure.worst_signed([])
+
+
+def test_shown_with_a_garbled_current_fails(tmp_path):
+    shown = tmp_path / "shown.txt"
+    shown.write_text("m.xa.x0.msky130_fd_pr__nfet_01v8:\n    model = xa.x0:n\n         id           1.5e-06 extra\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_shown(shown)
+    shown.write_text("vdd:\n    model = V\n         id             ?????????\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_shown(shown)
