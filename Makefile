@@ -45,11 +45,12 @@ plot: layout
 test:
 	$(PYTHON) -m pytest -v tests
 
-# The channel's configuration runs on five eighths of the cores while the others share the rest in turn, so
-# that the longest runs of one configuration overlap the other's and no core is shared by two runs.
+# The channel's configuration runs on three quarters of the cores while dual's and the drawn core's take three
+# eighths in turn, so that each configuration's longest runs overlap the other's. On 8 cores that is 6 and 3
+# runs at once, and the ninth shares a core only while both configurations run.
 CORES ?= $(shell nproc)
-CHANNEL_CORES := $(shell echo $$(( $(CORES)*5/8 > 0 ? $(CORES)*5/8 : 1 )))
-OTHER_CORES := $(shell echo $$(( $(CORES) - $(CHANNEL_CORES) > 0 ? $(CORES) - $(CHANNEL_CORES) : 1 )))
+CHANNEL_CORES := $(shell echo $$(( $(CORES)*3/4 > 0 ? $(CORES)*3/4 : 1 )))
+OTHER_CORES := $(shell echo $$(( $(CORES)*3/8 > 0 ? $(CORES)*3/8 : 1 )))
 
 signoff: logic layout model
 	@mkdir -p build

@@ -133,10 +133,6 @@ let loadgp = (v(xpga.gp) - v(pgan))*1e3
 let loadgn = (v(xpga.gn) - v(pgap))*1e3
 echo "lna_load_gate_offset_p_mv = $&loadgp"
 echo "lna_load_gate_offset_n_mv = $&loadgn"
-let ol1=v(outol)
-let ol2=v(xol.xpp)
-let ol3=v(xol.xnp)
-let ol4=v(gpol)
 ac dec 20 1e-4 1e7
 let vd = db(v(outp) - v(outn))
 let vol = db(v(outol))

@@ -98,12 +98,29 @@ def gain_step():
     return int(step)
 
 
+def without_open_loop(body):
+    """The lna bench less its open-loop copy of the core, which only its own open-loop gain reads.
+    The copy doubles the core's devices in every solve of the bench's vbn search."""
+    lines = body.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith("* open loop copy")]
+    if len(starts) != 1:
+        raise MeasureError("the lna bench has no single open-loop block")
+    end = next((index for index in range(starts[0], len(lines)) if not lines[index].strip()), len(lines))
+    kept = [line for line in lines[:starts[0]] + lines[end:] if "outol" not in line and "lna_aol" not in line]
+    if any(re.search(r"\b(xol|gnol|gpol|vddol)\b", line, re.I) for line in kept):
+        raise MeasureError("the lna bench names its open-loop copy outside the block")
+    return "\n".join(kept)
+
+
 def bench_deck(name, step):
     """A bench of the project with the corner's header, the cells under test and the gain step."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    body = deck_body(ROOT / "benches" / (name + ".sp"))
+    if name == "lna":
+        body = without_open_loop(body)
     # The bench defaults come after the header, so the step is set again at the end.
     return (f'{name} bench for the model\n.include "{header}"\n.include "{netlist}"\n'
-            f'{deck_body(ROOT / "benches" / (name + ".sp"))}\n.param gain_step={step}\n.end\n')
+            f'{body}\n.param gain_step={step}\n.end\n')
 
 
 def model_deck(parameters):
@@ -112,41 +129,49 @@ def model_deck(parameters):
     return MODEL_DECK.format(corner=os.environ["SIGNOFF_CORNER"], osdi=MODEL, **{k: f"{v:.6g}" for k, v in parameters.items()})
 
 
-def main():
-    step = gain_step()
-    lna_folder, lna_log = simulate("lna", bench_deck("lna", 3))
-    pga_folder, pga_log = simulate("pga", bench_deck("pga", step))
-    lna = read_figures(lna_log, LNA_FIGURES)
-    pga = read_figures(pga_log, PGA_FIGURES)
-    lna_freq, lna_density = read_wrdata(lna_folder / "lna_noise.dat", 1)
-    pga_freq, pga_density = read_wrdata(pga_folder / "pga_noise.dat", 1)
-    parameters = fit(lna, pga, (lna_freq, lna_density[:, 0]), (pga_freq, pga_density[:, 0]))
-
-    model_folder, model_log = simulate("model", model_deck(parameters))
-    model_offset = read_figures(model_log, ["model_out_offset_mv"])["model_out_offset_mv"]
+def model_response(parameters, folder):
+    """The fitted model's midband gain, band edges, input noise and output offset, from its own deck."""
+    model_folder, model_log = simulate(folder, model_deck(parameters))
+    offset = read_figures(model_log, ["model_out_offset_mv"])["model_out_offset_mv"]
     freq, gain = read_wrdata(model_folder / "model_ac.dat", 1)
-    model_gain, model_low, model_high = band_edges(freq, gain[:, 0], 1e3)
+    midband, low, high = band_edges(freq, gain[:, 0], 1e3)
     freq, density = read_wrdata(model_folder / "model_noise.dat", 1)
-    model_noise = integrated_noise(freq, density[:, 0], 10, 10e3)
+    return midband, low, high, integrated_noise(freq, density[:, 0], 10, 10e3), offset
 
-    ac_folder, ac_log = simulate("ac", bench_deck("ac", step))
-    release = read_figures(ac_log, RELEASE_FIGURES)
+
+def step_fit(lna, lna_noise, step, suffix):
+    """The model fitted at one gain step from the LNA's figures and that step's pga bench, with the model's
+    response and the transistor channel's ac bench at the step."""
+    pga_folder, pga_log = simulate("pga" + suffix, bench_deck("pga", step))
+    pga = read_figures(pga_log, PGA_FIGURES)
+    pga_freq, pga_density = read_wrdata(pga_folder / "pga_noise.dat", 1)
+    parameters = fit(lna, pga, lna_noise, (pga_freq, pga_density[:, 0]))
+    model = model_response(parameters, "model" + suffix)
+    ac_folder, ac_log = simulate("ac" + suffix, bench_deck("ac", step))
     freq, gain = read_wrdata(ac_folder / "ac.dat", 1)
-    channel_gain, channel_low, channel_high = band_edges(freq, gain[:, 0], 1e3)
-    figures = {}
-    if step == 3:
-        # The steps below 60 dB compare gain and band edges only, to keep their runs short.
-        noise_folder, _ = simulate("noise", bench_deck("noise", step))
-        freq, density = read_wrdata(noise_folder / "noise.dat", 1)
-        channel_noise = integrated_noise(freq, density[:, 0], 10, 10e3)
-        figures = {
-            "model_irn_uvrms": model_noise * 1e6,
-            "channel_irn_uvrms": channel_noise * 1e6,
-            "irn_error_pct": error_pct(model_noise, channel_noise),
-        }
+    return parameters, model, band_edges(freq, gain[:, 0], 1e3), read_figures(ac_log, RELEASE_FIGURES)
+
+
+def main():
+    if gain_step() != 3:
+        raise MeasureError("the model bench fits the 60 dB step and compares the lower steps in the same run")
+    # The LNA does not change with the PGA's step, so one lna bench serves every step.
+    lna_folder, lna_log = simulate("lna", bench_deck("lna", 3))
+    lna = read_figures(lna_log, LNA_FIGURES)
+    lna_freq, lna_density = read_wrdata(lna_folder / "lna_noise.dat", 1)
+    lna_noise = (lna_freq, lna_density[:, 0])
+
+    parameters, model, channel, release = step_fit(lna, lna_noise, 3, "")
+    model_gain, model_low, model_high, model_noise, model_offset = model
+    channel_gain, channel_low, channel_high = channel
+    noise_folder, _ = simulate("noise", bench_deck("noise", 3))
+    freq, density = read_wrdata(noise_folder / "noise.dat", 1)
+    channel_noise = integrated_noise(freq, density[:, 0], 10, 10e3)
 
     figures = {
-        **figures,
+        "model_irn_uvrms": model_noise * 1e6,
+        "channel_irn_uvrms": channel_noise * 1e6,
+        "irn_error_pct": error_pct(model_noise, channel_noise),
         **{figure: parameters[name] * scale for name, (figure, scale, _) in PARAMETERS.items()},
         "model_gain_db": model_gain,
         "channel_gain_db": channel_gain,
@@ -162,6 +187,18 @@ def main():
         "channel_out_offset_mv": release["pga_offset_p_mv"] - release["pga_offset_n_mv"],
         "channel_core_shift_pct": release["core_shift_pct"],
     }
+
+    # The lower steps compare midband gain only.
+    errors = []
+    for step in (0, 1, 2):
+        nominal = 42 + 6 * step
+        _, model, channel, _ = step_fit(lna, lna_noise, step, f"_{nominal}")
+        figures[f"model_gain_{nominal}_db"] = model[0]
+        figures[f"channel_gain_{nominal}_db"] = channel[0]
+        figures[f"signed_gain_error_{nominal}_db"] = model[0] - channel[0]
+        errors.append(abs(model[0] - channel[0]))
+    figures["steps_gain_error_db"] = max(errors)
+
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is {value}")

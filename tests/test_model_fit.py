@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -121,3 +122,13 @@ def test_noise_record_holds_the_fitted_density():
         band = (freq >= low) & (freq < high)
         expected = np.mean(20e-9 ** 2 * (1 + 500 / freq[band]))
         assert np.mean(density[band] ** 2) == pytest.approx(expected, rel=0.1)
+
+
+def test_lna_deck_for_the_model_leaves_out_the_open_loop_copy():
+    body = model_bench.deck_body(Path("benches/lna.sp"))
+    kept = model_bench.without_open_loop(body)
+    assert "XOL" in body and "lna_aol_db" in body
+    assert "XOL" not in kept and "outol" not in kept and "lna_aol_db" not in kept
+    assert "meas ac lna_gain_db" in kept and "XLNA " in kept and "noise v(outp,outn)" in kept
+    with pytest.raises(MeasureError):
+        model_bench.without_open_loop(kept)

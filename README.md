@@ -72,11 +72,17 @@ The drawn core (17,269 um2, `doc/lna_core.png`) passes the kit's KLayout DRC dec
 
 The project needs ngspice (with d_cosim and OSDI), OpenVAF, Verilator, Icarus Verilog and Yosys for the logic testbenches, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout for the logic's flow, Python 3 with NumPy, pytest and gdstk, KLayout's Python module for the picture of the core, matplotlib for the datasheet plots, the model records and the demo's picture, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
+The Python packages install from PyPI with one command, which `.ci/run` also runs:
+
+```
+python3 -m pip install numpy pytest gdstk matplotlib
+```
+
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make check` | builds the Verilator library for d_cosim, runs pytest, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make check` | builds the Verilator library for d_cosim, runs pytest, runs `signoff run` on each configuration in `signoff/` (the channel's on three quarters of the cores, dual's and the drawn core's in turn on three eighths), and prints `signoff/pending` |
 | `make logic-test` | runs the logic testbench and the reset test in Icarus on the RTL and on a Yosys generic gate netlist, as the sign-off's logic bench does (a few seconds) |
 | `make demo` | draws lna_core and runs the whole channel at typical: supply ramp, 50 ms with en low, calibration by the logic through d_cosim, and a 1 kHz tone (the function bench); it prints the run's figures and draws supply, cal, code and output tone into `build/demo/function_tt.png` (matplotlib) |
 | `make input-range` | runs the step_tone bench at typical at 1.8 V 27 C and at 1.6 V 70 C over eight tone amplitudes at each gain step, and prints each step's input range at 1% THD and the output swing there into `build/input_range/table.md` (outside CI) |
@@ -90,6 +96,7 @@ The project needs ngspice (with d_cosim and OSDI), OpenVAF, Verilator, Icarus Ve
 | `make cal-sweep` | runs the cal bench over 21 reference currents from 0.8 to 1.2 times 1.5 uA at each corner and writes `doc/calibration.md` (outside CI, about 45 minutes on 6 cores) |
 | `make flow` | takes cal_sar through the stock OpenROAD flow on sky130hd at 1 MHz with the slow and fast cell libraries and a 5% derate into `build/flow`, and prints its routing and DRC violations, worst slack and power (the `flow` bench runs the same script) |
 | `make records` | fits the model at each corner with the model bench, runs its distortion and noise records, and writes `doc/records.md` with two plots (outside CI, matplotlib) |
+| `make runtime` | prints the run time of each bench from the run folders of the last sign-off runs in `build/signoff` (`clinicfront/runtime.py`) |
 | `make figures` | draws the datasheet's gain, gain-step, noise and trim-code plots into `doc/` from the run folders of the last `signoff run signoff/channel.toml`, and prints the table of the specification's rows at each corner and the gain-step table (matplotlib) |
 | `make crossings` | runs the block benches at ss 70 C 1.6 V, ff 0 C 2.0 V, ff 70 C 1.6 V and with the passives against the transistors, and writes `doc/crossings.md` (outside CI) |
 

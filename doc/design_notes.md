@@ -240,3 +240,20 @@ The 20 seeds of dual's search with the logic at tt (`make dual-seeds`, `doc/cali
 ## One LNA side against the replica over mismatch
 
 One LNA side's ten w=100 l=1 input NMOS carry 3 uA as a diode, and the replica's five units share their gate at the same drain voltage, 0.397 V at tt. Over 80 mismatch samples the replica's current against half the side's reads -1.23 to +1.11%, sigma 0.50% (`make device-mismatch`, `signoff sim sweeps/device_mismatch.toml device --corner tt --samples 80` on 2026-12-23). The kit's mismatch at this density, in weak to moderate inversion, adds about as much as the review's area estimate of 1.5%, not the ten per cent that a large voff term would give. The review's budget puts the comparator's spread and the search's step under the rest of the 3% that dual's per-channel rows read over 20 samples; that split was not run.
+
+## Operating points in the sign-off benches
+
+The sign-off took over an hour on 8 cores, and most of it went into `op`. On the channel at tt one operating point takes about 1700 Newton steps of dynamic gmin stepping, 3.7 s, and before it the direct Newton attempt spent its whole itl1 (500 in the search, 10000 in the loop and pga benches) without converging. Each `reset` also set the circuit up again, about 1 s.
+
+- The search sets the eight code sources by `alter` between its trials and keeps the code in the `code` parameter for later resets. The release's cal state at the final code is set the same way.
+- The small-signal harness (`benches/static_drive.inc`) goes straight to gmin stepping (`option noopiter`) in every solve, search, release, analyses and transients alike.
+- KLU solves the same operating point in 1.9 s instead of 3.7 s, to within 2 nV at tt. It breaks `.noise`, so the search selects it in its control block and the release's `reset` brings the default solver back, and only the decks that run no noise analysis (ac, cmrr, artifact, hold, step_tone, supply_step and dual's ac, mismatch and power) select it for the whole deck.
+- The cmrr bench sets its common-mode drive by `alter` on the electrode sources instead of by a reset.
+
+Three of these failed where the benches are hardest:
+
+- With `option noopiter` for the whole deck, the lna, pga and loop block benches at ss_cold fell back to source stepping and a transient op. The pga bench then read 213 mV of released gate offset, a false solution that its supply check passed. Gmin stepping from the nodesets alone does not converge there, while after a failed direct attempt it starts from that attempt's last point and does. The lna bench now keeps a direct attempt of 300 steps before gmin stepping (100 left one solve to the transient fall-back at ss_cold), the pga bench keeps its settings, and the loop bench's vbn search goes straight to gmin stepping while its `reset` restores the direct attempt for the cal-state and released solves. The lna bench takes about 52 s instead of 130 s at tt, and the loop bench about 20 s instead of 62 s.
+- KLU in the lna bench's vbn search at ss_cold left 14 solves to the transient fall-back and a cal-state supply of 5.95 uA against 6.00 uA, so that bench keeps the default solver.
+- KLU in the logic harness (cal bench at tt) stopped on a singular matrix at vbn and ran slower than the default solver, so the logic benches keep it.
+
+Every released solution now also writes the drain current of every device (`show all : id`), and `clinicfront/measure.py balance` compares the PMOS and NMOS cascode currents at each LNA and PGA output, read from the netlist that was simulated, so that the extracted core's renamed and swapped devices count. `show` prints six digits, so an imbalance under about 3e-4 % reads as zero. A false solution such as the pga bench's above, or the one with pw2dn junctions in the review, reads tens of per cent.
