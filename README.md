@@ -26,7 +26,7 @@ The small-signal benches reach the calibrated state with the same search in thei
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml` on 2026-12-23, which ended SIGNOFF PASS, over tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (2.0 V, 70 C) unless a row says otherwise. lna_core is simulated from its drawing, extracted by Magic with wiring capacitance (`signoff/lna_core.toml`); every other block is simulated from its schematic. The result is the worst corner. `doc/datasheet.md` gives every row at each corner.
+Figures from `signoff run signoff/channel.toml` in CI's run on a fresh clone of c793601 on 2026-12-24, which ended SIGNOFF PASS, over tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (2.0 V, 70 C) unless a row says otherwise. lna_core is simulated from its drawing, extracted by Magic with wiring capacitance (`signoff/lna_core.toml`); every other block is simulated from its schematic. The result is the worst corner. `doc/datasheet.md` gives every row at each corner.
 
 | Figure | Specification | Result | Source |
 |---|---|---|---|
@@ -53,20 +53,23 @@ Figures from `signoff run signoff/channel.toml` on 2026-12-23, which ended SIGNO
 | Gain of a 1 mVpp tone in transient at ss_cold, each step (rows of our own) | nominal within 1.5 dB | 41.59, 47.59, 53.56, 59.49 dB | step_tone bench, extracted core |
 | Gain change from 60 to 42 dB in fast settle with the logic, tt (rows of our own) | both gains within 1.5 dB, offset within 20 mV | 59.44 and 41.60 dB, 3.05 mV | gain_change bench, extracted core |
 | Model gain at the lower steps against the transistors (row of our own) | within 0.5 dB | 0.010 dB worst (ss_cold) | model bench |
+| Current balance of every released solution, PMOS against NMOS cascode at each LNA and PGA output (rows of our own) | within 0.1% of the branch current | 0.0072% worst (tt, 0 C), 0.0007% over the cmrr bench's 20 samples | ac, noise, cmrr and loop benches, extracted core |
+| LNA block gain into the PGA (row of our own) | 34 dB within 1 dB | 33.65 to 33.67 dB | lna bench, extracted core |
 | LNA open-loop gain, drawn core alone | at least 72 dB (row of our own) | 73.37 dB worst (ff_hot); `signoff run signoff/lna_core.toml` ends SIGNOFF PASS | lna bench, extracted core |
 
-`signoff run signoff/dual.toml` on 2026-12-23 ended SIGNOFF PASS on its 26 rows of our own, with lna_core extracted in both channels:
+`signoff run signoff/dual.toml` in the same CI run ended SIGNOFF PASS on its 29 rows of our own, with lna_core extracted in both channels:
 
 | Figure of dual | Limit | Result | Source |
 |---|---|---|---|
 | Each channel's gain, upper corner, lower corner at 0 and 70 C, noise | as for channel | 59.49 dB, 18.3 kHz (ss_cold), 5.05 Hz (ff_hot 70 C), 3.63 uVrms (ff_hot) worst, both channels alike | ac and noise benches of dual |
-| Crosstalk at 1 kHz, each way | at most -60 dB | -209.5 dB worst over the corners, -196.1 dB worst over 20 mismatch samples at tt, -110.3 dB in transient with the logic at tt | ac, mismatch and function benches of dual |
-| Each channel's LNA current after one search | within 10% of twice iref | -3.01 to +1.76% over 20 mismatch samples at tt; -0.45 to +2.37% with the logic at the corners | mismatch and cal benches of dual |
+| Crosstalk at 1 kHz, each way | at most -60 dB | -209.5 dB worst over the corners, -196.0 dB worst over 20 mismatch samples at tt, -110.3 dB in transient with the logic at tt | ac, mismatch and function benches of dual |
+| Each channel's LNA current after one search | within 10% of twice iref | -3.00 to +1.77% over 20 mismatch samples at tt; -0.45 to +2.37% with the logic at the corners | mismatch and cal benches of dual |
 | vbn error at each decision, shift at release and through fast settle | at most 0.4 mV, within 0.5 mV | 0.34 mV (ss_cold), 0.0005 mV, 0.003 mV worst | cal bench of dual, with the logic |
+| Current balance of every released solution, both channels (rows of our own) | within 0.1% of the branch current | 0.0006% worst, over the corners and 20 mismatch samples | ac, noise and mismatch benches of dual |
 | Start-up after a 5 us ramp | at most 20 us | 15.0 us worst (ss_cold) | startup bench of dual |
 | Power of dual at 1.8 V, 27 C | at most 60 uW | 43.1 uW worst (ff process), 21.6 uW a channel | power bench of dual |
 
-The drawn core (17,269 um2, `doc/lna_core.png`) passes the kit's KLayout DRC deck and Magic's full rules with no error, and its extraction matches the schematic in netgen. The sign-off plants seven faults in copies of the project, and each is caught: a PGA switch body on vss (row `pga_gate_offset_p_ss70`), a missing C2 unit in the LNA (row `model_midband`, on the model's fitted gain), PGA switches left on cal, so that fast settle resets only the LNA (row `artifact_offset`), a dropped gate contact in the drawn core (LVS), a search that reads cmp before its synchroniser (row `logic_bench`), a gain word passed to the channel while the gates are released (row `logic_bench`), and, in dual, both PGAs fed from one bias line (row `pga_bias_a`, since neither crosstalk nor gain can see it; see `doc/design_notes.md`). `signoff/pending` lists only the parts of the second release that are not built yet: the drawn PGA amplifier and comparator. The design failures are in `doc/design_notes.md`, the review findings with the bench that covers each in `doc/design_review.rst`, and the block benches at the crossings of supply, temperature and passives in `doc/crossings.md`.
+The drawn core (17,269 um2, `doc/lna_core.png`) passes the kit's KLayout DRC deck and Magic's full rules with no error, and its extraction matches the schematic in netgen. The sign-off plants seven faults in copies of the project, and each is caught: a PGA switch body on vss (row `pga_gate_offset_p_ss70`), a missing C2 unit in the LNA (row `lna_gain`, on the lna bench's gain), PGA switches left on cal, so that fast settle resets only the LNA (row `artifact_offset`), a dropped gate contact in the drawn core (LVS), a search that reads cmp before its synchroniser (row `logic_bench`), a gain word passed to the channel while the gates are released (row `logic_bench`), and, in dual, both PGAs fed from one bias line (row `pga_bias_a`, since neither crosstalk nor gain can see it; see `doc/design_notes.md`). `signoff/pending` lists the parts that are not built yet: the drawn PGA amplifier and comparator, and the junctions, linearity, release-delay, supply-range, edge-order and PSRR parts of the third release. The design failures are in `doc/design_notes.md`, the review findings with the bench that covers each in `doc/design_review.rst`, and the block benches at the crossings of supply, temperature and passives in `doc/crossings.md`.
 
 ## Tools
 
@@ -100,7 +103,46 @@ python3 -m pip install numpy pytest gdstk matplotlib
 | `make figures` | draws the datasheet's gain, gain-step, noise and trim-code plots into `doc/` from the run folders of the last `signoff run signoff/channel.toml`, and prints the table of the specification's rows at each corner and the gain-step table (matplotlib) |
 | `make crossings` | runs the block benches at ss 70 C 1.6 V, ff 0 C 2.0 V, ff 70 C 1.6 V and with the passives against the transistors, and writes `doc/crossings.md` (outside CI) |
 
-CI runs `bash .ci/run`, which checks that the tools are on the path, installs NumPy, pytest and gdstk, and calls `make check`. On 8 cores, with dual, the whole of it took 73 min 19 s on a fresh clone of 50c9ada with an empty HOME on 2026-12-23, and `signoff run` ended SIGNOFF PASS on the channel, on dual and on the drawn core: the channel's rows took 2219 s and its five faults 941 s, dual's rows 844 s and its fault 139 s, and the drawn core's configuration about 4 minutes. The run before it, on a83b854 with the same circuits and benches but for the cal benches' shared control block, took 54 min 12 s on the same machine (channel 1589 and 766 s, dual 592 and 110 s), so the same work ran a third longer in this run; the cause was not looked into. Either is well over the 30 minutes that CI is meant to stay near: the gain steps' rows brought it from 21 min 40 s to 36 min 54 s, and dual's configuration takes 12 to 16 minutes of the rest, most of it the 20 mismatch samples of its control-block search. The first release took 12 min 7 s, before the artifact, supply_step and slow-ramp startup runs came in.
+CI runs `bash .ci/run`, which checks that the tools are on the path, installs NumPy, pytest, gdstk and matplotlib, calls `make check`, then runs `make demo` and checks that it wrote its picture, and prints its wall time and the CPU time of everything it ran. On a fresh clone of c793601 with an empty HOME on 2026-12-24, on 8 cores, it took 23 min 21 s and 149 CPU-minutes (146 min 37 s user and 2 min 41 s system), and `signoff run` ended SIGNOFF PASS on the channel (rows 1115 s, five faults 189 s, on 6 cores), on dual (rows 994 s, its fault 73 s, on 3 cores) and on the drawn core (rows 91 s). The run before this release's changes, on 9b13694, took 61 min 54 s and 293 CPU-minutes.
+
+Each bench's time below is summed over its run folders, from the first file a run writes to its last, by `make runtime` (`python3 -m clinicfront.runtime build/signoff`) after that run. ngspice runs on one thread, so a run's time is its CPU time while it has a core to itself. The channel's six runs and dual's three shared 8 cores while both configurations ran, so those times read up to an eighth high. The faults' runs are not in the table, and `channel.sim.function` is the demo's run.
+
+| Configuration | Bench | Runs | Seconds |
+|---|---|---|---|
+| channel | ac | 37 | 1172 |
+| channel | cmrr | 20 | 809 |
+| channel | model | 3 | 672 |
+| channel | cal | 3 | 525 |
+| channel | noise | 15 | 508 |
+| channel | startup | 12 | 473 |
+| channel | function | 3 | 368 |
+| channel | artifact | 6 | 281 |
+| channel | power | 3 | 277 |
+| channel | loop | 6 | 229 |
+| channel | lna | 3 | 217 |
+| channel | step_tone | 4 | 204 |
+| channel | bias | 3 | 203 |
+| channel | flow | 1 | 106 |
+| channel | gain_change | 1 | 104 |
+| channel | supply_step | 3 | 93 |
+| channel | hold | 1 | 27 |
+| channel | logic | 1 | 8 |
+| channel | pga | 4 | 5 |
+| channel.sim.function | function | 1 | 82 |
+| dual | mismatch | 20 | 1071 |
+| dual | cal | 3 | 767 |
+| dual | ac | 9 | 453 |
+| dual | noise | 3 | 171 |
+| dual | function | 1 | 119 |
+| dual | power | 3 | 102 |
+| dual | startup | 3 | 91 |
+| lna_core | lna | 3 | 204 |
+| channel | all rows | 129 | 6281 |
+| channel.sim.function | all rows | 1 | 82 |
+| dual | all rows | 42 | 2774 |
+| lna_core | all rows | 3 | 204 |
+
+The time went into operating points, and `doc/design_notes.md` ("Operating points in the sign-off benches", "Model bench runs") gives what changed and the figures that moved with it.
 
 ## Layout of the repository
 
@@ -110,7 +152,7 @@ CI runs `bash .ci/run`, which checks that the tools are on the path, installs Nu
 | `model/` | `channel.va`, the Verilog-A model of the calibrated signal path |
 | `rtl/` | `cal_sar.sv` and its d_cosim wrapper |
 | `benches/` | ngspice decks: the channel benches (ac, noise, cmrr, cal, power, function, startup, loop, hold, artifact, supply_step, step_tone, gain_change), the dual benches (`dual_*.sp`), their shared harnesses and control blocks, and the block benches (lna, pga, bias, comp) |
-| `clinicfront/` | `measure.py`, the band-edge, noise, CMRR and sine-fit code that the benches run as post scripts, the model bench with its fitting code, the model records, `printed.py`, which reads the figures that `signoff sim` prints for the sweeps and the records, `figures.py`, which makes the datasheet's plots and tables, `input_range.py`, which finds each gain step's input range, and `demo.py`, which draws the demo's picture |
+| `clinicfront/` | `measure.py`, the band-edge, noise, CMRR, sine-fit and current-balance code that the benches run as post scripts, the model bench with its fitting code, the model records, `printed.py`, which reads the figures that `signoff sim` prints for the sweeps and the records, `figures.py`, which makes the datasheet's plots and tables, `input_range.py`, which finds each gain step's input range, `demo.py`, which draws the demo's picture, and `runtime.py`, which sums each bench's run time from the run folders |
 | `gmid/` | the gm/ID generator and the tables it wrote |
 | `layout/` | `lna_core.py`, the gdstk drawing of the LNA core, and `plot.py`, which renders it |
 | `sweeps/` | the calibration sweep, dual's 20-seed search and the crossings run, with the configuration of the passive corners |

@@ -243,17 +243,35 @@ One LNA side's ten w=100 l=1 input NMOS carry 3 uA as a diode, and the replica's
 
 ## Operating points in the sign-off benches
 
-The sign-off took over an hour on 8 cores, and most of it went into `op`. On the channel at tt one operating point takes about 1700 Newton steps of dynamic gmin stepping, 3.7 s, and before it the direct Newton attempt spent its whole itl1 (500 in the search, 10000 in the loop and pga benches) without converging. Each `reset` also set the circuit up again, about 1 s.
+The sign-off took over an hour on 8 cores, and most of it went into `op`. In the ac bench's search at tt one operating point took about 1700 Newton steps of dynamic gmin stepping, 3.7 s, after a direct Newton attempt that spent its whole itl1 (500 in the search, 10000 in the loop and pga benches) without converging. Each `reset` also set the circuit up again, about 1 s.
 
 - The search sets the eight code sources by `alter` between its trials and keeps the code in the `code` parameter for later resets. The release's cal state at the final code is set the same way.
 - The small-signal harness (`benches/static_drive.inc`) goes straight to gmin stepping (`option noopiter`) in every solve, search, release, analyses and transients alike.
-- KLU solves the same operating point in 1.9 s instead of 3.7 s, to within 2 nV at tt. It breaks `.noise`, so the search selects it in its control block and the release's `reset` brings the default solver back, and only the decks that run no noise analysis (ac, cmrr, artifact, hold, step_tone, supply_step and dual's ac, mismatch and power) select it for the whole deck.
+- KLU solves that operating point in 1.9 s instead of 3.7 s, to within 2 nV. It breaks `.noise`, so the search selects it in its control block and the release's `reset` brings the default solver back, and only the decks that run no noise analysis (ac, cmrr, artifact, hold, step_tone, supply_step and dual's ac, mismatch and power) select it for the whole deck.
 - The cmrr bench sets its common-mode drive by `alter` on the electrode sources instead of by a reset.
 
 Three of these failed where the benches are hardest:
 
-- With `option noopiter` for the whole deck, the lna, pga and loop block benches at ss_cold fell back to source stepping and a transient op. The pga bench then read 213 mV of released gate offset, a false solution that its supply check passed. Gmin stepping from the nodesets alone does not converge there, while after a failed direct attempt it starts from that attempt's last point and does. The lna bench now keeps a direct attempt of 300 steps before gmin stepping (100 left one solve to the transient fall-back at ss_cold), the pga bench keeps its settings, and the loop bench's vbn search goes straight to gmin stepping while its `reset` restores the direct attempt for the cal-state and released solves. The lna bench takes about 52 s instead of 130 s at tt, and the loop bench about 20 s instead of 62 s.
+- With `option noopiter` for the whole deck, the lna, pga and loop block benches at ss_cold fell back to source stepping and a transient op. The pga bench then read 213 mV of released gate offset, a false solution. Gmin stepping from the nodesets alone does not converge there, while after a failed direct attempt it starts from that attempt's last point and does. The lna bench now keeps a direct attempt of 300 steps before gmin stepping (100 left one solve to the transient fall-back at ss_cold), the pga bench keeps its settings, and the loop bench's vbn search goes straight to gmin stepping with KLU while its `reset` restores the direct attempt for the cal-state and released solves. Rerun alone from the 9b13694 run's decks, the lna bench took 52 s of CPU instead of 109 s at tt, and the loop bench at ss_cold 60 s instead of the 212 s that its run folder shows.
 - KLU in the lna bench's vbn search at ss_cold left 14 solves to the transient fall-back and a cal-state supply of 5.95 uA against 6.00 uA, so that bench keeps the default solver.
-- KLU in the logic harness (cal bench at tt) stopped on a singular matrix at vbn and ran slower than the default solver, so the logic benches keep it.
+- KLU in the logic harness (cal bench at tt) warned of a singular matrix at vbn and ran longer than the default solver, so the logic benches keep the default solver.
 
-Every released solution now also writes the drain current of every device (`show all : id`), and `clinicfront/measure.py balance` compares the PMOS and NMOS cascode currents at each LNA and PGA output, read from the netlist that was simulated, so that the extracted core's renamed and swapped devices count. `show` prints six digits, so an imbalance under about 3e-4 % reads as zero. A false solution such as the pga bench's above, or the one with pw2dn junctions in the review, reads tens of per cent.
+Every released solution now also writes the drain current of every device (`show all : id`), and `clinicfront/measure.py balance` compares the PMOS and NMOS cascode currents at each LNA and PGA output, read from the netlist that was simulated, so that the extracted core's renamed and swapped devices count. `show` prints six digits, so an imbalance under about 3e-4 % reads as zero. The false solution in the review, with pw2dn junctions in the PGA, would read 65% (148.9 nA in through the PMOS cascode against 75.8 nA out through the NMOS).
+
+## Model bench runs
+
+The model bench ran twelve times, once for each corner and gain step, and each run simulated its own lna bench, although the LNA does not change with the PGA's step. It now runs once a corner. The lna bench runs once, without its open-loop copy of the core, which only the lna bench's own open-loop gain row reads and which doubled the core's devices in each of its 16 search solves. The pga bench, the fitted model and the channel's ac bench then run at each of the four steps, and the noise bench at 60 dB. Row `model_steps` holds the worst of the three lower steps' gain errors (`steps_gain_error_db`), with each step's own error printed beside it. Without the copy, the fitted LNA upper corner reads 123.062 kHz against 123.051 kHz at tt, because the copy shared the cascode and vbn lines.
+
+## Figures that moved with the faster solves
+
+Every row of CI's run on a fresh clone of c793601 was compared with a run of the same rows on 9b13694 on this machine (`signoff run --only spec` of the channel and dual), and every figure that the benches print was compared the same way in a fresh-clone run of 1de8b7a, which had the same solves before the model bench changed. The control codes, the logic, start-up, power, cal, function, step tone and gain change figures did not move, and nothing moved by more than these:
+
+| Figures | Largest move | Reason |
+|---|---|---|
+| Released gate offsets, core shift and LNA side current (ac, noise and cmrr benches, dual's ac, noise and mismatch benches) | 0.040 mV against 3 mV, 0.041 points against 1%, 0.031 points against 10% | The released gates hang on up to 1e15 ohm, and the solve stops anywhere within its tolerance there, so gmin stepping from the cal state and KLU land a few microvolts from where the direct attempt did. The baseline's own runs at other gain steps differ by as much. |
+| CMRR of each mismatch sample | 0.53 dB on a sample at 85 dB, 62.109 to 62.111 dB on the worst | The common-mode gain follows the released gate offsets above. |
+| Gain, upper and lower corners (channel and dual) | 0.003 dB (dual, ff_hot), 0.006 kHz, 0.0013 Hz | Rounding of the released solution, in the last printed digit. |
+| Crosstalk rows of dual | 1.0 dB at -230 dB, 0.4 dB at -210 dB | The simulator's numerical floor, with KLU in the ac bench. |
+| artifact_offset at ss_cold, settle_vbn, artifact_gain | 7.265 to 7.350 mV against 20 mV, 0.0008 mV, 0.0001 dB | The artifact bench's transient solves with KLU, whose steps fall slightly differently. |
+| supply_step_lna, hold_ss70 | 0.0007 points against 2%, 0.00002 points | Its search and cal state solve with KLU and gmin stepping. |
+| Model rows | 0.0002 dB of gain error at tt and ss_cold, 0.0022 points of upper-corner error at tt, 0.0015 points of noise error at tt | The lna bench without its open-loop copy, and the channel's released solution above. `model_steps` is now one figure a corner, the worst of the three lower steps: 0.0059 to 0.0102 dB against 0.0043 to 0.0104 dB per step before. |
