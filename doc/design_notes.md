@@ -275,3 +275,7 @@ Every row of CI's run on a fresh clone of c793601 was compared with a run of the
 | artifact_offset at ss_cold, settle_vbn, artifact_gain | 7.265 to 7.350 mV against 20 mV, 0.0008 mV, 0.0001 dB | The artifact bench's transient solves with KLU, whose steps fall slightly differently. |
 | supply_step_lna, hold_ss70 | 0.0007 points against 2%, 0.00002 points | Its search and cal state solve with KLU and gmin stepping. |
 | Model rows | 0.0002 dB of gain error at tt and ss_cold, 0.0022 points of upper-corner error at tt, 0.0015 points of noise error at tt | The lna bench without its open-loop copy, and the channel's released solution above. `model_steps` is now one figure a corner, the worst of the three lower steps: 0.0059 to 0.0102 dB against 0.0043 to 0.0104 dB per step before. |
+
+## Faults on shorter benches
+
+A fault reruns its row at every corner, so each one now points at the shortest bench that catches it. The missing C2 unit moved from the model bench's `model_midband` to the lna bench's new `lna_gain` row. The PGA switches on cal stay on `artifact_offset`: the gain_change bench, one run at tt with fast settle, read -0.8 mV of offset with that fault in place (`signoff sim signoff/channel.toml gain_change --corner tt` on a patched copy) and does not catch it. The PGA switch body on vss stays on the pga bench at ss 70 C, the two logic faults on the logic bench, and dual's shared PGA bias on dual's ac bench, the shortest dual bench that reads the PGA's reference current. The channel's five faults took 189 s in CI's run, against 712 s before.
