@@ -1,12 +1,6 @@
 * release of both channels from the seeded cal state at the searched code
 .control
-* cal state at the final code, set by alter as in the search; alterparam code holds it through the reset below
-let place = 1
-foreach source vd0 vd1 vd2 vd3 vd4 vd5 vd6 vd7
-  let level = vddv*(floor(code/place) - 2*floor(code/(2*place)))
-  alter $source dc = $&level
-  let place = 2*place
-end
+* cal state at the final code, which the search left on the code sources
 op
 let cal_supply = -i(vdd)
 set cal_supply = "$&cal_supply"

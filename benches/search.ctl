@@ -23,7 +23,15 @@ while weight >= 1
   end
   let weight = weight/2
 end
-* The code parameter carries the result through later resets.
+
+* The sources stay at the final code, the cal state that a release solves first, and the code parameter
+* carries it through later resets.
+let place = 1
+foreach source vd0 vd1 vd2 vd3 vd4 vd5 vd6 vd7
+  let level = vddv*(floor(code/place) - 2*floor(code/(2*place)))
+  alter $source dc = $&level
+  let place = 2*place
+end
 alterparam code = $&code
 echo "control_code = $&code"
 .endc

@@ -43,12 +43,13 @@ def main(argv):
     found = table(root)
     print("| Configuration | Bench | Runs | Seconds |")
     print("|---|---|---|---|")
-    totals = defaultdict(float)
+    totals = defaultdict(lambda: [0, 0.0])
     for (config, bench), (runs, seconds) in sorted(found.items(), key=lambda item: (item[0][0], -item[1][1])):
         print(f"| {config} | {bench} | {runs} | {seconds:.0f} |")
-        totals[config] += seconds
-    for config, seconds in sorted(totals.items()):
-        print(f"| {config} | all rows | {sum(runs for (name, _), (runs, _) in found.items() if name == config)} | {seconds:.0f} |")
+        totals[config][0] += runs
+        totals[config][1] += seconds
+    for config, (runs, seconds) in sorted(totals.items()):
+        print(f"| {config} | all rows | {runs} | {seconds:.0f} |")
 
 
 if __name__ == "__main__":
