@@ -245,7 +245,7 @@ One LNA side's ten w=100 l=1 input NMOS carry 3 uA as a diode, and the replica's
 
 The sign-off took over an hour on 8 cores, and most of it went into `op`. In the ac bench's search at tt one operating point took about 1700 Newton steps of dynamic gmin stepping, 3.7 s, after a direct Newton attempt that spent its whole itl1 (500 in the search, 10000 in the loop and pga benches) without converging. Each `reset` also set the circuit up again, about 1 s.
 
-- The search sets the eight code sources by `alter` between its trials and keeps the code in the `code` parameter for later resets. The release's cal state at the final code is set the same way.
+- The search sets the eight code sources by `alter` between its trials and keeps the code in the `code` parameter for later resets. The search leaves the sources at the final code, where the release solves its cal state.
 - The small-signal harness (`benches/static_drive.inc`) goes straight to gmin stepping (`option noopiter`) in every solve, search, release, analyses and transients alike.
 - KLU solves that operating point in 1.9 s instead of 3.7 s, to within 2 nV. It breaks `.noise`, so the search selects it in its control block and the release's `reset` brings the default solver back, and only the decks that run no noise analysis (ac, cmrr, artifact, hold, step_tone, supply_step and dual's ac, mismatch and power) select it for the whole deck.
 - The cmrr bench sets its common-mode drive by `alter` on the electrode sources instead of by a reset.
