@@ -26,7 +26,7 @@ The small-signal benches reach the calibrated state with the same search in thei
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml` in CI's run on a fresh clone of c793601 on 2026-12-24, which ended SIGNOFF PASS, over tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (2.0 V, 70 C) unless a row says otherwise. lna_core is simulated from its drawing, extracted by Magic with wiring capacitance (`signoff/lna_core.toml`); every other block is simulated from its schematic. The result is the worst corner. `doc/datasheet.md` gives every row at each corner.
+Figures from `signoff run signoff/channel.toml` in CI's run on a fresh clone of 45a6d80 on 2026-12-24, which ended SIGNOFF PASS, over tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (2.0 V, 70 C) unless a row says otherwise. lna_core is simulated from its drawing, extracted by Magic with wiring capacitance (`signoff/lna_core.toml`); every other block is simulated from its schematic. The result is the worst corner. `doc/datasheet.md` gives every row at each corner.
 
 | Figure | Specification | Result | Source |
 |---|---|---|---|
@@ -103,44 +103,44 @@ python3 -m pip install numpy pytest gdstk matplotlib
 | `make figures` | draws the datasheet's gain, gain-step, noise and trim-code plots into `doc/` from the run folders of the last `signoff run signoff/channel.toml`, and prints the table of the specification's rows at each corner and the gain-step table (matplotlib) |
 | `make crossings` | runs the block benches at ss 70 C 1.6 V, ff 0 C 2.0 V, ff 70 C 1.6 V and with the passives against the transistors, and writes `doc/crossings.md` (outside CI) |
 
-CI runs `bash .ci/run`, which checks that the tools are on the path, installs NumPy, pytest, gdstk and matplotlib, calls `make check`, then runs `make demo` and checks that it wrote its picture, and prints its wall time and the CPU time of everything it ran. On a fresh clone of c793601 with an empty HOME on 2026-12-24, on 8 cores, it took 23 min 21 s and 149 CPU-minutes (146 min 37 s user and 2 min 41 s system), and `signoff run` ended SIGNOFF PASS on the channel (rows 1115 s, five faults 189 s, on 6 cores), on dual (rows 994 s, its fault 73 s, on 3 cores) and on the drawn core (rows 91 s). The run before this release's changes, on 9b13694, took 61 min 54 s and 293 CPU-minutes.
+CI runs `bash .ci/run`, which checks that the tools are on the path, installs NumPy, pytest, gdstk and matplotlib, calls `make check`, then runs `make demo` and checks that it wrote its picture, and prints its wall time and the CPU time of everything it ran. On a fresh clone of 45a6d80 with an empty HOME on 2026-12-24, on 8 cores, it took 23 min 26 s and 150 CPU-minutes (147 min 28 s user and 2 min 43 s system), and `signoff run` ended SIGNOFF PASS on the channel (rows 1109 s, five faults 190 s, on 6 cores), on dual (rows 1027 s, its fault 59 s, on 3 cores) and on the drawn core (rows 91 s). Every row read as in the run on c793601 before it. The run before this release's changes, on 9b13694, took 61 min 54 s and 293 CPU-minutes.
 
 Each bench's time below is summed over its run folders, from the first file a run writes to its last, by `make runtime` (`python3 -m clinicfront.runtime build/signoff`) after that run. ngspice runs on one thread, so a run's time is its CPU time while it has a core to itself. The channel's six runs and dual's three shared 8 cores while both configurations ran, so those times read up to an eighth high. The faults' runs are not in the table, and `channel.sim.function` is the demo's run.
 
 | Configuration | Bench | Runs | Seconds |
 |---|---|---|---|
-| channel | ac | 37 | 1172 |
-| channel | cmrr | 20 | 809 |
-| channel | model | 3 | 672 |
-| channel | cal | 3 | 525 |
-| channel | noise | 15 | 508 |
-| channel | startup | 12 | 473 |
-| channel | function | 3 | 368 |
-| channel | artifact | 6 | 281 |
-| channel | power | 3 | 277 |
-| channel | loop | 6 | 229 |
-| channel | lna | 3 | 217 |
-| channel | step_tone | 4 | 204 |
-| channel | bias | 3 | 203 |
-| channel | flow | 1 | 106 |
-| channel | gain_change | 1 | 104 |
-| channel | supply_step | 3 | 93 |
-| channel | hold | 1 | 27 |
-| channel | logic | 1 | 8 |
-| channel | pga | 4 | 5 |
-| channel.sim.function | function | 1 | 82 |
-| dual | mismatch | 20 | 1071 |
-| dual | cal | 3 | 767 |
-| dual | ac | 9 | 453 |
-| dual | noise | 3 | 171 |
-| dual | function | 1 | 119 |
-| dual | power | 3 | 102 |
-| dual | startup | 3 | 91 |
-| lna_core | lna | 3 | 204 |
-| channel | all rows | 129 | 6281 |
-| channel.sim.function | all rows | 1 | 82 |
-| dual | all rows | 42 | 2774 |
-| lna_core | all rows | 3 | 204 |
+| channel | ac | 37 | 1297 |
+| channel | cmrr | 20 | 777 |
+| channel | model | 3 | 681 |
+| channel | noise | 15 | 515 |
+| channel | cal | 3 | 466 |
+| channel | startup | 12 | 459 |
+| channel | function | 3 | 333 |
+| channel | artifact | 6 | 295 |
+| channel | power | 3 | 244 |
+| channel | lna | 3 | 237 |
+| channel | bias | 3 | 226 |
+| channel | loop | 6 | 219 |
+| channel | step_tone | 4 | 169 |
+| channel | flow | 1 | 108 |
+| channel | gain_change | 1 | 101 |
+| channel | supply_step | 3 | 90 |
+| channel | hold | 1 | 32 |
+| channel | logic | 1 | 9 |
+| channel | pga | 4 | 4 |
+| channel.sim.function | function | 1 | 90 |
+| dual | mismatch | 20 | 985 |
+| dual | cal | 3 | 847 |
+| dual | ac | 9 | 515 |
+| dual | noise | 3 | 144 |
+| dual | function | 1 | 129 |
+| dual | power | 3 | 118 |
+| dual | startup | 3 | 95 |
+| lna_core | lna | 3 | 207 |
+| channel | all rows | 129 | 6263 |
+| channel.sim.function | all rows | 1 | 90 |
+| dual | all rows | 42 | 2832 |
+| lna_core | all rows | 3 | 207 |
 
 The time went into operating points, and `doc/design_notes.md` ("Operating points in the sign-off benches", "Model bench runs") gives what changed and the figures that moved with it.
 

@@ -264,7 +264,7 @@ The model bench ran twelve times, once for each corner and gain step, and each r
 
 ## Figures that moved with the faster solves
 
-Every row of CI's run on a fresh clone of c793601 was compared with a run of the same rows on 9b13694 on this machine (`signoff run --only spec` of the channel and dual), and every figure that the benches print was compared the same way in a fresh-clone run of 1de8b7a, which had the same solves before the model bench changed. The control codes, the logic, start-up, power, cal, function, step tone and gain change figures did not move, and nothing moved by more than these:
+Every row of CI's run on a fresh clone of c793601 was compared with a run of the same rows on 9b13694 on this machine (`signoff run --only spec` of the channel and dual), and every figure that the benches print was compared the same way in a fresh-clone run of 1de8b7a, which had the same solves before the model bench changed. CI's run on 45a6d80, after the search took over setting the final code, read every row as on c793601. The control codes, the logic, start-up, power, cal, function, step tone and gain change figures did not move, and nothing moved by more than these:
 
 | Figures | Largest move | Reason |
 |---|---|---|
@@ -278,4 +278,4 @@ Every row of CI's run on a fresh clone of c793601 was compared with a run of the
 
 ## Faults on shorter benches
 
-A fault reruns its row at every corner, so each one now points at the shortest bench that catches it. The missing C2 unit moved from the model bench's `model_midband` to the lna bench's new `lna_gain` row. The PGA switches on cal stay on `artifact_offset`: the gain_change bench, one run at tt with fast settle, read -0.8 mV of offset with that fault in place (`signoff sim signoff/channel.toml gain_change --corner tt` on a patched copy) and does not catch it. The PGA switch body on vss stays on the pga bench at ss 70 C, the two logic faults on the logic bench, and dual's shared PGA bias on dual's ac bench. Dual's power bench prints the same PGA reference current in about a third less time (34 s against 50 s a run in CI), but holds no row on it. The channel's five faults took 189 s in CI's run, against 712 s before.
+A fault reruns its row at every corner, so each one now points at the shortest bench that catches it. The missing C2 unit moved from the model bench's `model_midband` to the lna bench's new `lna_gain` row. The PGA switches on cal stay on `artifact_offset`: the gain_change bench, one run at tt with fast settle, read -0.8 mV of offset with that fault in place (`signoff sim signoff/channel.toml gain_change --corner tt` on a patched copy) and does not catch it. The PGA switch body on vss stays on the pga bench at ss 70 C, the two logic faults on the logic bench, and dual's shared PGA bias on dual's ac bench. Dual's power bench prints the same PGA reference current in about a third less time (34 s against 50 s a run in CI's run on c793601), but holds no row on it. The channel's five faults took 189 s in CI's run on c793601, against 712 s before.
