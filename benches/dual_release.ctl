@@ -1,16 +1,20 @@
 * release of both channels from the seeded cal state at the searched code
 .control
+* LNA supply current through its PMOS cascodes, named from the simulated netlist
+shell python3 $ROOT/clinicfront/measure.py probe cells.spice lna_probe.ctl lnaa:lna_core:xdu.xlnaa.xcore lnab:lna_core:xdu.xlnab.xcore
+source lna_probe.ctl
+
 * cal state at the final code, which the search left on the code sources
 op
 let cal_supply = -i(vdd)
 set cal_supply = "$&cal_supply"
 
 * each channel's LNA and PGA current, which cal does not switch: a false released solution shows here
-let core = i(v.xdu.xlnaa.vcore)
+let core = $lnaa_current
 let core = core + @m.xdu.xpgaa.xota.xnsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xdu.xpgaa.xota.xnsinkn.msky130_fd_pr__nfet_01v8[id]
 let core = core + @m.xdu.xpgaa.xcmfb.xncmfb.msky130_fd_pr__nfet_01v8[id] + @m.xdu.xpgaa.xcmfb.xndump.msky130_fd_pr__nfet_01v8[id]
 set cal_core_a = "$&core"
-let core = i(v.xdu.xlnab.vcore)
+let core = $lnab_current
 let core = core + @m.xdu.xpgab.xota.xnsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xdu.xpgab.xota.xnsinkn.msky130_fd_pr__nfet_01v8[id]
 let core = core + @m.xdu.xpgab.xcmfb.xncmfb.msky130_fd_pr__nfet_01v8[id] + @m.xdu.xpgab.xcmfb.xndump.msky130_fd_pr__nfet_01v8[id]
 set cal_core_b = "$&core"
@@ -69,11 +73,11 @@ let supply_ua = -i(vdd)*1e6
 let cal_supply_ua = $cal_supply*1e6
 echo "cal_supply_ua = $&cal_supply_ua"
 echo "supply_ua = $&supply_ua"
-let core = i(v.xdu.xlnaa.vcore)
+let core = $lnaa_current
 let core = core + @m.xdu.xpgaa.xota.xnsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xdu.xpgaa.xota.xnsinkn.msky130_fd_pr__nfet_01v8[id]
 let core = core + @m.xdu.xpgaa.xcmfb.xncmfb.msky130_fd_pr__nfet_01v8[id] + @m.xdu.xpgaa.xcmfb.xndump.msky130_fd_pr__nfet_01v8[id]
 let a_core_shift_pct = (core/$cal_core_a - 1)*100
-let a_lna_sides_ua = i(v.xdu.xlnaa.vcore)*1e6/2
+let a_lna_sides_ua = ($lnaa_current)*1e6/2
 let a_lna_side_error_pct = (a_lna_sides_ua/(2e6*i(virefsense)) - 1)*100
 let a_gn_offset_p_mv = (v(xdu.xlnaa.gnp) - v(xdu.vbn))*1e3
 let a_gn_offset_n_mv = (v(xdu.xlnaa.gnn) - v(xdu.vbn))*1e3
@@ -86,11 +90,11 @@ echo "a_gn_offset_p_mv = $&a_gn_offset_p_mv"
 echo "a_gn_offset_n_mv = $&a_gn_offset_n_mv"
 echo "a_pga_offset_p_mv = $&a_pga_offset_p_mv"
 echo "a_pga_offset_n_mv = $&a_pga_offset_n_mv"
-let core = i(v.xdu.xlnab.vcore)
+let core = $lnab_current
 let core = core + @m.xdu.xpgab.xota.xnsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xdu.xpgab.xota.xnsinkn.msky130_fd_pr__nfet_01v8[id]
 let core = core + @m.xdu.xpgab.xcmfb.xncmfb.msky130_fd_pr__nfet_01v8[id] + @m.xdu.xpgab.xcmfb.xndump.msky130_fd_pr__nfet_01v8[id]
 let b_core_shift_pct = (core/$cal_core_b - 1)*100
-let b_lna_sides_ua = i(v.xdu.xlnab.vcore)*1e6/2
+let b_lna_sides_ua = ($lnab_current)*1e6/2
 let b_lna_side_error_pct = (b_lna_sides_ua/(2e6*i(virefsense)) - 1)*100
 let b_gn_offset_p_mv = (v(xdu.xlnab.gnp) - v(xdu.vbn))*1e3
 let b_gn_offset_n_mv = (v(xdu.xlnab.gnn) - v(xdu.vbn))*1e3

@@ -10,12 +10,15 @@ clinicfront hold bench: LNA current 10 ms after release against its calibrated v
 alterparam code = $&code
 alterparam trelease = 1u
 reset
-save i(v.xch.xlna.vcore)
+* LNA supply current through its PMOS cascodes, named from the simulated netlist
+shell python3 $ROOT/clinicfront/measure.py probe cells.spice lna_probe.ctl lna:lna_core:xch.xlna.xcore
+source lna_probe.ctl
+save $lna_devices
 save v(cal) v(xch.vbn) v(xch.xlna.gnp) v(xch.xlna.gnn)
 
 * The released gates drift only through leakage, so the steps may grow to 100 us.
 tran 1u 10.001m 0 100u
-let lna = i(v.xch.xlna.vcore)
+let lna = $lna_current
 meas tran calibrated find lna at=0.9u
 meas tran held find lna at=10.001m
 meas tran gate_p find v(xch.xlna.gnp) at=10.001m

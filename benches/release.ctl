@@ -1,12 +1,16 @@
 * release from the seeded cal state at the searched code
 .control
+* LNA supply current through its PMOS cascodes, named from the simulated netlist
+shell python3 $ROOT/clinicfront/measure.py probe cells.spice lna_probe.ctl lna:lna_core:xch.xlna.xcore
+source lna_probe.ctl
+
 * cal state at the final code, which the search left on the code sources
 op
 let cal_supply = -i(vdd)
 set cal_supply = "$&cal_supply"
 
 * LNA and PGA current, which cal does not switch: a false released solution shows here
-let core = i(v.xch.xlna.vcore)
+let core = $lna_current
 let core = core + @m.xch.xpga.xota.xnsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xch.xpga.xota.xnsinkn.msky130_fd_pr__nfet_01v8[id]
 let core = core + @m.xch.xpga.xcmfb.xncmfb.msky130_fd_pr__nfet_01v8[id] + @m.xch.xpga.xcmfb.xndump.msky130_fd_pr__nfet_01v8[id]
 set cal_core = "$&core"
@@ -42,13 +46,13 @@ show all : id > released_id.txt
 unset altshow
 let supply_ua = -i(vdd)*1e6
 let cal_supply_ua = $cal_supply*1e6
-let core = i(v.xch.xlna.vcore)
+let core = $lna_current
 let core = core + @m.xch.xpga.xota.xnsinkp.msky130_fd_pr__nfet_01v8[id] + @m.xch.xpga.xota.xnsinkn.msky130_fd_pr__nfet_01v8[id]
 let core = core + @m.xch.xpga.xcmfb.xncmfb.msky130_fd_pr__nfet_01v8[id] + @m.xch.xpga.xcmfb.xndump.msky130_fd_pr__nfet_01v8[id]
 let core_ua = core*1e6
 let cal_core_ua = $cal_core*1e6
 let core_shift_pct = (core/$cal_core - 1)*100
-let lna_sides_ua = i(v.xch.xlna.vcore)*1e6/2
+let lna_sides_ua = ($lna_current)*1e6/2
 let lna_side_error_pct = (lna_sides_ua/(2e6*i(virefsense)) - 1)*100
 let gn_offset_p_mv = (v(xch.xlna.gnp) - v(xch.vbn))*1e3
 let gn_offset_n_mv = (v(xch.xlna.gnn) - v(xch.vbn))*1e3

@@ -11,10 +11,13 @@ clinicfront supply_step bench: LNA current after a supply step and fast settle
 * released at the searched code
 alterparam code = $&code
 reset
-save i(v.xch.xlna.vcore) v(xch.vbn) v(vdd)
+* LNA supply current through its PMOS cascodes, named from the simulated netlist
+shell python3 $ROOT/clinicfront/measure.py probe cells.spice lna_probe.ctl lna:lna_core:xch.xlna.xcore
+source lna_probe.ctl
+save $lna_devices v(xch.vbn) v(vdd)
 tran 1u 2.2m 0 10u
 
-let lna = i(v.xch.xlna.vcore)
+let lna = $lna_current
 meas tran before find lna at=0.99m
 meas tran stepped find lna at=1.105m
 meas tran recovered find lna at=2.12m

@@ -218,6 +218,40 @@ def tone(time, signal, frequency, amplitude, start, stop):
     return 20 * math.log10(output / amplitude), thd_pct(piece, step, frequency), output
 
 
+def harmonic_fit(time, signal, frequency, harmonics=5, drift=3):
+    """Amplitudes of a tone and its harmonics over whole periods, fitted together with a polynomial baseline.
+
+    The baseline takes up the slow decay that a lower corner leaves after a tone starts, which a plain DFT
+    would spread into the harmonics' bins at low frequency."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 4 * (harmonics + drift + 1):
+        raise MeasureError("too few points for a harmonic fit")
+    omega = 2 * math.pi * frequency
+    middle = (time[0] + time[-1]) / 2
+    span = max((time[-1] - time[0]) / 2, 1e-30)
+    columns = []
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * omega * time), np.sin(order * omega * time)]
+    columns += [((time - middle) / span) ** power for power in range(drift + 1)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), signal, rcond=None)
+    return [math.hypot(solution[2 * k], solution[2 * k + 1]) for k in range(harmonics)]
+
+
+def low_tone(time, signal, frequency, start, periods):
+    """Output amplitude and THD (%) of a tone over a whole number of periods from start."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    stop = start + periods / frequency
+    if time.size < 2 or time[0] > start or time[-1] < stop - 1.5 * (time[-1] - time[-2]):
+        raise MeasureError("the record does not hold the periods asked for")
+    inside = (time >= start - 1e-12) & (time < stop - 1e-12)
+    amplitudes = harmonic_fit(time[inside], signal[inside], frequency)
+    if amplitudes[0] <= 0:
+        raise MeasureError("the tone is missing")
+    return amplitudes[0], math.sqrt(sum(value ** 2 for value in amplitudes[1:])) / amplitudes[0] * 100
+
+
 def crosstalk_db(time, driven, idle, frequency):
     """The idle channel's tone over the driven channel's, in dB: the idle output referred to its input,
     over the driven input, where both channels have the same gain. Each baseline may drift."""
@@ -356,8 +390,44 @@ def output_balance(currents, ports, devices, path, gates=("vcn", "vcp"), outputs
         found[output] = ((branch["pfet"] - branch["nfet"]) / mean * 100, mean)
     return found
 
+
+def supply_cascodes(ports, devices, path, gate="vcp", outputs=("outp", "outn")):
+    """ngspice names of the drain currents of the PMOS cascodes of one instance, which carry its whole supply
+    current into the outputs: a PMOS with its gate on vcp and its drain or source on an output."""
+    for output in outputs:
+        if output not in ports:
+            raise MeasureError(f"the cell has no port {output}")
+    names = [f"@m.{path}.{name}.m{model}[id]" for name, drain, device_gate, source, model in devices
+             if "pfet" in model and device_gate == gate and {drain, source} & set(outputs) and drain != source]
+    if not names:
+        raise MeasureError(f"{path}: no PMOS cascode with its gate on {gate}")
+    return names
+
+
+def probe_script(probes):
+    """An ngspice script that sets LABEL_devices to the list of saved vectors and LABEL_current to their sum,
+    for each (label, names) pair. Every finger counts by its magnitude, as in output_balance."""
+    lines = ["*ng_script", ".control"]
+    for label, names in probes:
+        lines.append(f"set {label}_devices = ( {' '.join(names)} )")
+        lines.append(f"set {label}_current = \"{' + '.join(f'abs({name})' for name in names)}\"")
+    return "\n".join(lines + [".endc", ""])
+
+
+def instances(netlist, items):
+    """For each LABEL:CELL:PATH item, its label, instance path, and the cell's ports and MOS devices."""
+    found = []
+    for item in items:
+        try:
+            label, cell, path = item.split(":")
+        except ValueError:
+            raise SystemExit(f"{item} is not LABEL:CELL:PATH")
+        found.append((label, path.lower(), *subckt_devices(netlist, cell.lower())))
+    return found
+
+
 def main(argv):
-    """Print the figures of one wrdata file: `band FILE MIDBAND_HZ [PREFIX]` or `noise FILE [NAME ...]`, one name a column, the first also split into its 1/f and white parts, `cmrr FILE`, `margin FILE NAME ...` (real and imaginary loop gain, one name a pair), `sine FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S`, `recovery FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S EVENT_S SETTLED_S [AMPLITUDE_AFTER]`, `tone FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S STOP_S`, `settle FILE RAMP_END_S TOLERANCE [COLUMNS]`, or `balance SHOWN NETLIST LABEL:CELL:PATH ...`."""
+    """Print the figures of one wrdata file: `band FILE MIDBAND_HZ [PREFIX]` or `noise FILE [NAME ...]`, one name a column, the first also split into its 1/f and white parts, `cmrr FILE`, `margin FILE NAME ...` (real and imaginary loop gain, one name a pair), `sine FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S`, `recovery FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S EVENT_S SETTLED_S [AMPLITUDE_AFTER]`, `tone FILE FREQUENCY_HZ INPUT_AMPLITUDE START_S STOP_S`, `lowtone FILE FREQUENCY_HZ SETTLE_PERIODS PERIODS [PREFIX]` (three columns: the output, the LNA's and the source), `settle FILE RAMP_END_S TOLERANCE [COLUMNS]`, `balance SHOWN NETLIST LABEL:CELL:PATH ...`, or `probe NETLIST SCRIPT LABEL:CELL:PATH ...`, which writes an ngspice script naming each instance's PMOS cascode currents."""
     if len(argv) < 2:
         raise SystemExit("usage: measure.py band FILE MIDBAND_HZ [PREFIX] | noise FILE [NAME ...] | cmrr FILE | margin FILE NAME ... | sine FILE ... | recovery FILE ... | settle FILE ...")
     if argv[0] == "band":
@@ -422,6 +492,21 @@ def main(argv):
         print(f"gain_db = {gain:.4f}")
         print(f"thd_pct = {distortion:.4g}")
         print(f"out_amplitude_v = {output:.4g}")
+    elif argv[0] == "lowtone":
+        if len(argv) < 5:
+            raise SystemExit("usage: measure.py lowtone FILE FREQUENCY_HZ SETTLE_PERIODS PERIODS [PREFIX]")
+        prefix = argv[5] if len(argv) > 5 else ""
+        time, data = read_wrdata(argv[1], 3)
+        frequency = spice_number(argv[2])
+        start, periods = int(argv[3]) / frequency, int(argv[4])
+        output, distortion = low_tone(time, data[:, 0], frequency, start, periods)
+        _, lna_distortion = low_tone(time, data[:, 1], frequency, start, periods)
+        source, _ = low_tone(time, data[:, 2], frequency, start, periods)
+        print(f"{prefix}in_amplitude_mv = {source * 1e3:.4g}")
+        print(f"{prefix}gain_db = {20 * math.log10(output / source):.4f}")
+        print(f"{prefix}thd_pct = {distortion:.4g}")
+        print(f"{prefix}lna_thd_pct = {lna_distortion:.4g}")
+        print(f"{prefix}out_amplitude_v = {output:.4g}")
     elif argv[0] == "settle":
         if len(argv) < 4:
             raise SystemExit("usage: measure.py settle FILE RAMP_END_S TOLERANCE [COLUMNS]")
@@ -434,18 +519,20 @@ def main(argv):
             raise SystemExit("usage: measure.py balance SHOWN NETLIST LABEL:CELL:PATH ...")
         currents = read_shown(argv[1])
         worst_all = 0.0
-        for item in argv[3:]:
-            try:
-                label, cell, path = item.split(":")
-            except ValueError:
-                raise SystemExit(f"balance: {item} is not LABEL:CELL:PATH")
-            ports, devices = subckt_devices(argv[2], cell.lower())
-            found = output_balance(currents, ports, devices, path.lower())
+        for label, path, ports, devices in instances(argv[2], argv[3:]):
+            found = output_balance(currents, ports, devices, path)
             worst_one = worst_signed(value for value, _ in found.values())
             worst_all = worst_signed([worst_all, worst_one])
             print(f"{label}_balance_pct = {worst_one:.4g}")
             print(f"{label}_branch_ua = {min(branch for _, branch in found.values()) * 1e6:.4g}")
         print(f"balance_pct = {worst_all:.4g}")
+    elif argv[0] == "probe":
+        if len(argv) < 4:
+            raise SystemExit("usage: measure.py probe NETLIST SCRIPT LABEL:CELL:PATH ...")
+        probes = [(label, supply_cascodes(ports, devices, path))
+                  for label, path, ports, devices in instances(argv[1], argv[3:])]
+        with open(argv[2], "w") as handle:
+            handle.write(probe_script(probes))
     else:
         raise SystemExit(f"unknown measurement {argv[0]}")
 

@@ -67,7 +67,12 @@ def run_deck(folder, text):
     """Run one deck in its own folder; any ngspice error, crash or failed measure raises."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    # The release and cal scripts name the LNA's cascodes from cells.spice in the run folder, with $ROOT.
+    cells, netlist = folder / "cells.spice", os.environ.get("SIGNOFF_NETLIST")
+    if netlist and not cells.exists():
+        cells.symlink_to(netlist)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, ROOT=str(ROOT)))
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0:

@@ -43,7 +43,7 @@ Review of the plan
    * - R6
      - Comparator mirror drain mismatch, PMOS leakage on NMOS gates, short switches, asynchronous en release, a floating comparator node and fixed bridge levels.
      - minor
-     - Cascoded mirrors, NMOS switches only on NMOS gates, long switches in the PGA (the LNA's are w=1 l=1, with both ends at one voltage once released), synchronised en release, a clamped comparator node, bridges at {vdd} through the kit's buffer cells.
+     - Cascoded mirrors, NMOS shorting switches on every LNA and PGA gate, each in its own p-well with its body on the driven end, long switches in the PGA (the LNA's are w=0.5 l=0.5, with both ends at one voltage once released), synchronised en release, a clamped comparator node, bridges at {vdd} through the kit's buffer cells.
      - The cal bench at every corner and the power bench, which averages its current from 0.2 to 1.2 ms after release. The logic bench's reset test in Icarus (row ``logic_reset``) and its testbench (row ``logic_bench``), which checks every bit of the search against cmp as the synchroniser saw it.
 
 Review of the first block cuts
@@ -134,7 +134,7 @@ The channel that met every row was run beyond its rows: artifacts and electrode-
    * - D1
      - After a 50 mV, 0.5 ms differential artifact the output was still -466 mV at 100 ms at tt, and a 10 mV electrode-offset step left it beyond 0.1 V for 5 s, because the gates pumped while the outputs clipped drain through 4e13 to 1.6e15 ohm.
      - major
-     - Fast settle: the LNA and PGA switches move to a new input ``short``, which cal_sar drives from cal or from its new input ``settle`` once the code is held. The PGA's switches open about 45 us after the LNA's, so the PGA takes up what the LNA moves while the electrodes give back the charge that closing the LNA's switches passed them.
+     - Fast settle: the LNA and PGA switches move to a new input ``short``, which cal_sar drives from cal or from its new input ``settle`` once the code is held. The PGA's switches open 16 us after the LNA's (16.3 us at tt, pga_release bench, 2026-12-24), so the PGA takes up what the LNA moves while the electrodes give back the charge that closing the LNA's switches passed them.
      - The artifact bench at every corner, rows ``artifact_offset`` and ``artifact_gain`` (50 mV pulse) and ``offset_step_offset`` and ``offset_step_gain`` (10 mV step), with row ``settle_vbn`` on vbn through fast settle. The planted fault ``tests/faults/pga_switches_on_cal.patch`` leaves the PGA on cal, and row ``artifact_offset`` catches it. ``make artifact-record`` runs the bench without fast settle, recorded in the datasheet.
    * - D2
      - On a 1 ms supply ramp the reference node sat at vdd until vdd reached 1.4 V, because the reference diode's cascode gate was vcn. The supply peaked at 416 uA and vbn overshot by 92 mV at ss_cold.
@@ -214,18 +214,18 @@ The second release was run beyond its rows in copies of its benches, with lna_co
    * - E1
      - The junctions across C4 and C2 distort low-frequency signals at 70 C: 6.6% THD at 30 Hz at the PGA's 60 dB step, against 0.50% at 1 kHz.
      - major
-     - Not built. Every junction and pseudo-resistor across C4 and C2 held in its linear range over the stated output swing.
-     - Not built: THD of a 30 Hz tone at each step's stated input range, at every corner and at 0 and 70 C, and the datasheet's input range as the worst over the band.
+     - Not fixed. At 70 C the feedback resistance is the zero-bias junctions on each gate node, not the pseudo-resistor's channels, and a junction is linear over about 34 mV only. Three attempts are recorded in the rows ``lf_thd_42_70`` to ``lf_thd_60_70``, and ``doc/design_notes.md`` gives the analysis. A reference for each gate that follows its output's DC and not its signal, such as a DC servo, is the way left.
+     - Rows ``lf_thd_42`` to ``lf_thd_60`` (lf_thd bench, THD of a 30 Hz tone at each step's input range within 1%, tt and ss_cold) pass: 0.68 to 0.81% at tt and 0.21% at most at ss_cold. Rows ``lf_thd_42_70`` to ``lf_thd_60_70`` (every corner at 70 C) read 6.9 to 8.2% and stand unmet in ``signoff/pending``. ``make input-range`` now sweeps 10 Hz to 10 kHz on the same bench.
    * - E2
      - Isolated p-wells carry no junction to their deep n-well, and a pga bench with those junctions added converged to a point that broke Kirchhoff's current law at an output by 73 nA, which the supply check did not see.
      - major
-     - The current-balance check is built: every released solution writes the drain current of every device (``show all : id``), and ``clinicfront/measure.py balance`` compares the PMOS and NMOS cascode currents at each LNA and PGA output, read from the netlist that was simulated, extracted or not. The junctions themselves are not built.
-     - Rows ``balance_ac``, ``balance_ac_temps``, ``balance_noise``, ``balance_cmrr`` (20 samples) and ``balance_loop`` in ``signoff/channel.toml``, and ``balance_ac``, ``balance_noise`` and ``balance_mismatch`` (20 samples) in ``signoff/dual.toml``, each within 0.1% of the branch current. Not built: the pw2dn junctions and their true solution.
+     - Every isolated p-well now carries its junction to the deep n-well at vdd, and each deep n-well its junction to the substrate: the PGA's gain and shorting switches (areas estimated), and the LNA's four switches (areas from the drawing), whose diode_pd2nw lines are gone. The combined library's diode_pw2dn carries 9e-10 ohm of series resistance, which made the false solution, so the kit's no-resistor form of the same junction is used. Every released solution writes the drain current of every device (``show all : id``), and ``clinicfront/measure.py balance`` compares the PMOS and NMOS cascode currents at each LNA and PGA output, read from the netlist that was simulated, extracted or not.
+     - Rows ``balance_ac``, ``balance_ac_temps``, ``balance_noise``, ``balance_cmrr`` (20 samples) and ``balance_loop`` in ``signoff/channel.toml``, and ``balance_ac``, ``balance_noise`` and ``balance_mismatch`` (20 samples) in ``signoff/dual.toml``, each within 0.1% of the branch current, with the junctions in place.
    * - E3
      - The PGA's release delay is 15.7 us at tt and 17.5 us at ss_cold, where a comment and this table stated 45 us, and no row holds it.
      - minor
-     - Not built. The ramp source sized for the delay wanted, with one stated figure.
-     - Not built: a row on the PGA release delay at every corner.
+     - The delay stays at 16 us, which leaves under 1 mV of the electrode's return at the output and stores less of the input than a longer one. The ramp source is a w=5 l=5 low-threshold PMOS carrying 25 nA at every corner into 0.6 pF, and the netlist, the datasheet and this table give the same figure.
+     - Row ``pga_release_delay`` at every corner (pga_release bench, 12 to 21 us): 16.3 us at tt, 16.8 us at ss_cold and 15.6 us at ff_hot (2026-12-24).
    * - E4
      - ``ready`` rises before the supply is final on a 100 ms ramp, and a dip to 1.5 V leaves it high with the LNA current 9.7% off.
      - major
@@ -244,8 +244,8 @@ The second release was run beyond its rows in copies of its benches, with lna_co
    * - E7
      - Smaller faults: an ideal 0 V source inside the LNA subcircuit, documents that disagree with the netlists, the gain_change bench's early en, and ``make demo`` failing on a fresh machine for want of matplotlib.
      - minor
-     - ``.ci/run`` installs matplotlib and runs ``make demo`` after ``make check``. The rest is not built.
-     - ``make demo`` on the fresh clone in CI, which must write ``build/demo/function_tt.png``. Not built: reading of the netlists and documents, the current read from devices, and the gain_change bench's sequence.
+     - ``.ci/run`` installs matplotlib and runs ``make demo`` after ``make check``. The zero-volt source is gone, and the benches read the LNA's current from its PMOS cascodes, named from the simulated netlist (``clinicfront/measure.py probe``). The documents were read against the netlists and benches and corrected. The gain_change bench raises en 50 ms after the supply.
+     - ``make demo`` on the fresh clone in CI, which must write ``build/demo/function_tt.png``. The LNA side and shift rows of the cal, hold and supply_step benches and of dual's cal bench, and the core shift rows of the small-signal benches, on the cascode currents. Rows ``gain_change_before``, ``gain_change_after`` and ``gain_change_offset`` with en at 50 ms.
    * - E8
      - Crosstalk rows read the simulator's floor with ideal rails, and differential PSRR (66.3 dB worst of 8 samples at tt) has no row.
      - minor

@@ -1,13 +1,14 @@
 * LNA, core with C1 input and C2 feedback arrays
 .subckt lna inp inn outp outn vbn vcn vcp short vdd vss
-XCORE gnp gpp outp gnn gpn outn vbn vcn vcp short vddcore vss lna_core
-* Zero-volt probe of the core's supply, which carries both sides' current: the extracted core renames its devices.
-Vcore vdd vddcore 0
-* The drawn core's switch p-well junctions to deep n-well are not extracted, so they stand here.
-XDWNp vss vbn sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
-XDWPp vss outp sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
-XDWNn vss vbn sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
-XDWPn vss outn sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
+XCORE gnp gpp outp gnn gpn outn vbn vcn vcp short vdd vss lna_core
+* switch wells of the drawn core, which extraction leaves out
+* Each side has one deep n-well at vdd, 9.9 by 11.4 um, with a p-well of 7.5 by 3.5 um for each switch.
+DPWNp vbn vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=26.25 pj=22
+DPWPp outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=26.25 pj=22
+XDNWp vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=112.86 perim=42.6
+DPWNn vbn vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=26.25 pj=22
+DPWPn outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=26.25 pj=22
+XDNWn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=112.86 perim=42.6
 
 * side p: C1 arrays, 50 units of 200 fF
 * Units of 9.85 um square give 200 fF with the perimeter term at tt.

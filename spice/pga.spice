@@ -106,6 +106,14 @@ XDWSP vss outn sky130_fd_pr__model__parasitic__diode_pd2nw area=12 perim=14
 XDWSN vss outp sky130_fd_pr__model__parasitic__diode_pd2nw area=12 perim=14
 XDWSM vss vocm sky130_fd_pr__model__parasitic__diode_pd2nw area=20 perim=18
 
+* isolated p-wells of the NMOS switches, over one deep n-well at vdd
+* Areas are estimates for a layout not yet drawn: on each output the three gain switches and the
+* shorting switch, on vocm the six gain switches, and a deep n-well 1.2 um beyond them.
+DPWSP outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=16 pj=16
+DPWSN outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=16 pj=16
+DPWSM vocm vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=20 pj=18
+XDNW vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=110 perim=44
+
 * gain decoder: group 1 is on below 60 dB, group 2 below 54 dB, group 4 at 42 dB, and every group while short is high
 * With the gates tied to their outputs, every free plate then follows the output, and vocm carries none of the
 * unselected units' 2.8 pF as the outputs come up at power-up. The unselected plates move to vocm as short falls,
@@ -149,26 +157,28 @@ XDWP2 vss outn sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
 XDWN1 vss outp sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
 XDWN2 vss outp sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
 
-* shorting switches, closed from the rise of short until 16 to 18 us after its fall
+* shorting switches, closed from the rise of short until 16 us after its fall
 * Each switch sits in its own p-well over deep n-well with its body on the driven output, so its
 * junction on the gate has no bias. Long channel keeps the channel leakage under 1% of the pseudo-resistor
-* current, but the zero-bias drain junction conducts about as much as the pseudo-resistors at 70 C.
+* current. Its zero-bias drain junction and the pseudo-resistor's gate-side junction carry most of the feedback
+* current at 70 C, and they distort a low-frequency swing there (lf_thd bench).
 XSWP gp pshort outn outn sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XSWN gn pshort outp outp sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * switch release delay
 * Closing the LNA's switches after an artifact moves its gates, and C1 passes that charge to the electrode,
-* which gives it back through its own 10 kohm and 1 nF over about 10 us. The PGA stays shorted 16 to 18 us
-* longer (tt and ss_cold in the channel), while a 25th of the PGA's bias current charges 1 pF, and so takes
-* up what the LNA's output moves meanwhile. A rising short closes the switches at once.
-XPrs rs ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ a 25th of the reference diode
+* which gives it back through its 10 kohm and 1 nF. The PGA stays shorted 16 us longer, so it takes up what
+* the LNA's output moves meanwhile. A rising short closes the switches at once.
+* We keep the delay between 12 and 21 us. The return seen at the output decays with about 5 us, so about 1 mV
+* of it is left at 12 us, and each microsecond of delay stores another 0.3 mV of a 100 uVpp 1 kHz input at 60 dB.
+* The corners give 16.3 (tt), 16.8 (ss_cold) and 15.6 us (ff_hot). The inverter's threshold follows the
+* supply, which takes the delay from 12.8 us at ff 1.6 V to 20.3 us at ss 2.0 V.
+XPrs rs ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58   $ 25 nA within 2% at every corner, 28 mV under the diode's threshold where a w=2 device sat 50 mV under
 XPrw ramp short rs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XNrr ramp short vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCr1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCr1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85   $ 0.6 pF, 0.52 to 0.68 pF over the corners
 XCr2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCr3 ramp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCr4 ramp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCr5 ramp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XPsh pshort ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   $ long channel, the ramp crosses it slowly
 XNsh pshort ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 

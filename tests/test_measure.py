@@ -331,6 +331,23 @@ def test_balance_refuses_an_unknown_cell():
         measure.subckt_devices(BALANCE / "cells.spice", "nocell")
 
 
+def test_probe_names_the_pmos_cascodes_either_way(tmp_path):
+    ports, devices = measure.subckt_devices(BALANCE / "cells.spice", "stage")
+    names = measure.supply_cascodes(ports, devices, "xch.xa")
+    assert names == ["@m.xch.xa.x2.msky130_fd_pr__pfet_01v8[id]", "@m.xch.xa.x4.msky130_fd_pr__pfet_01v8[id]"]
+    script = tmp_path / "probe.ctl"
+    measure.main(["probe", str(BALANCE / "cells.spice"), str(script), "lna:stage:xch.xa"])
+    lines = script.read_text().split("\n")
+    assert lines[0] == "*ng_script"
+    assert f"set lna_devices = ( {names[0]} {names[1]} )" in lines
+    assert f'set lna_current = "abs({names[0]}) + abs({names[1]})"' in lines
+
+
+def test_probe_refuses_a_cell_without_cascodes():
+    with pytest.raises(measure.MeasureError):
+        measure.supply_cascodes(["outp", "outn", "vcp"], [], "xa")
+
+
 def test_worst_signed_in_both_orders():
     assert measure.worst_signed([0.02, -0.05]) == -0.05
     assert measure.worst_signed([-0.05, 0.02]) == -0.05
@@ -347,3 +364,20 @@ def test_shown_with_a_garbled_current_fails(tmp_path):
     shown.write_text("vdd:\n    model = V\n         id             ?????????\n")
     with pytest.raises(measure.MeasureError):
         measure.read_shown(shown)
+
+
+def test_low_tone_sees_harmonics_through_a_decaying_baseline():
+    frequency = 30.0
+    time = np.arange(0, 10 / frequency, 1 / (600 * frequency))
+    omega = 2 * math.pi * frequency
+    signal = (0.4 * np.sin(omega * time) + 0.004 * np.sin(3 * omega * time + 0.3)
+              + 0.002 * np.cos(2 * omega * time) + 0.05 * np.exp(-time / 0.07) + 0.01)
+    amplitude, distortion = measure.low_tone(time, signal, frequency, 6 / frequency, 4)
+    assert amplitude == pytest.approx(0.4, rel=1e-3)
+    assert distortion == pytest.approx(math.hypot(0.004, 0.002) / 0.4 * 100, rel=0.02)
+
+
+def test_low_tone_refuses_a_short_record():
+    time = np.arange(0, 0.1, 1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.low_tone(time, np.sin(2 * math.pi * 30 * time), 30, 0.05, 4)

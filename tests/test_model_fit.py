@@ -129,6 +129,6 @@ def test_lna_deck_for_the_model_leaves_out_the_open_loop_copy():
     kept = model_bench.without_open_loop(body)
     assert "XOL" in body and "lna_aol_db" in body
     assert "XOL" not in kept and "outol" not in kept and "lna_aol_db" not in kept
-    assert "meas ac lna_gain_db" in kept and "XLNA " in kept and "noise v(outp,outn)" in kept
+    assert "meas ac lna_gain_db" in kept and "benches/lna_load.inc" in kept and "noise v(outp,outn)" in kept
     with pytest.raises(MeasureError):
         model_bench.without_open_loop(kept)

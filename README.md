@@ -46,12 +46,12 @@ Figures from `signoff run signoff/channel.toml` in CI's run on a fresh clone of 
 | Start-up on 5 us, 1 ms and 10 ms ramps (rows of our own) | vbn overshoot at most 50 mV, peak supply at most twice the cal-state supply, ready after the bias settles | 0.80 mV, 1.42 times (ff_hot, 5 us), ready 2.6 us after the bias at the least (tt, 5 us) | startup bench, extracted core |
 | Output 1 ms after fast settle (rows of our own) | within 20 mV, tone gain within 1 dB of before | 8.1 mV after a 50 mV pulse (tt), -11.9 mV after a 10 mV step (tt), gain within 0.06 dB | artifact bench, extracted core |
 | vbn through fast settle (row of our own) | within 0.5 mV | 0.021 mV worst | artifact bench, extracted core |
-| LNA current after a 100 mV supply step and fast settle (row of our own) | within 2% | 1.67% worst (ss_cold) | supply_step bench, extracted core |
+| LNA current after a 100 mV supply step and fast settle (row of our own) | within 2% | 1.17% worst (ff_hot, `signoff sim` on 2026-12-24) | supply_step bench, extracted core |
 | Gain at the 42, 48 and 54 dB steps (rows of our own) | nominal within 1.5 dB | 41.59 to 41.60, 47.59 to 47.60, 53.56 to 53.57 dB | ac bench, extracted core |
 | Upper corner, lower corner at 0 and 70 C, noise at the lower steps (rows of our own) | at least 10 kHz, at most 10 Hz, at most 6 uVrms | 28.0 kHz (54 dB, ss_cold), 3.39 Hz (54 dB, ff_hot 70 C), 3.64 uVrms (ff_hot) | ac and noise benches, extracted core |
 | PGA phase margin at 42 dB (row of our own) | at least 45 degrees | 107 degrees worst (ff_hot) | loop bench, extracted core |
 | Gain of a 1 mVpp tone in transient at ss_cold, each step (rows of our own) | nominal within 1.5 dB | 41.59, 47.59, 53.56, 59.49 dB | step_tone bench, extracted core |
-| Gain change from 60 to 42 dB in fast settle with the logic, tt (rows of our own) | both gains within 1.5 dB, offset within 20 mV | 59.44 and 41.60 dB, 3.05 mV | gain_change bench, extracted core |
+| Gain change from 60 to 42 dB in fast settle with the logic, en 50 ms after the supply, tt (rows of our own) | both gains within 1.5 dB, offset within 20 mV | 59.49 and 41.60 dB, 3.06 mV (`signoff sim` on 2026-12-24) | gain_change bench, extracted core |
 | Model gain at the lower steps against the transistors (row of our own) | within 0.5 dB | 0.010 dB worst (ss_cold) | model bench |
 | Current balance of every released solution, PMOS against NMOS cascode at each LNA and PGA output (rows of our own) | within 0.1% of the branch current | 0.0072% worst (tt, 0 C), 0.0007% over the cmrr bench's 20 samples | ac, noise, cmrr and loop benches, extracted core |
 | LNA block gain into the PGA (row of our own) | 34 dB within 1 dB | 33.65 to 33.67 dB | lna bench, extracted core |
@@ -69,7 +69,7 @@ Figures from `signoff run signoff/channel.toml` in CI's run on a fresh clone of 
 | Start-up after a 5 us ramp | at most 20 us | 15.0 us worst (ss_cold) | startup bench of dual |
 | Power of dual at 1.8 V, 27 C | at most 60 uW | 43.1 uW worst (ff process), 21.6 uW a channel | power bench of dual |
 
-The drawn core (17,269 um2, `doc/lna_core.png`) passes the kit's KLayout DRC deck and Magic's full rules with no error, and its extraction matches the schematic in netgen. The sign-off plants seven faults in copies of the project, and each is caught: a PGA switch body on vss (row `pga_gate_offset_p_ss70`), a missing C2 unit in the LNA (row `lna_gain`, on the lna bench's gain), PGA switches left on cal, so that fast settle resets only the LNA (row `artifact_offset`), a dropped gate contact in the drawn core (LVS), a search that reads cmp before its synchroniser (row `logic_bench`), a gain word passed to the channel while the gates are released (row `logic_bench`), and, in dual, both PGAs fed from one bias line (row `pga_bias_a`, since neither crosstalk nor gain can see it; see `doc/design_notes.md`). `signoff/pending` lists the parts that are not built yet: the drawn PGA amplifier and comparator, and the junctions, linearity, release-delay, supply-range, edge-order and PSRR parts of the third release. The design failures are in `doc/design_notes.md`, the review findings with the bench that covers each in `doc/design_review.rst`, and the block benches at the crossings of supply, temperature and passives in `doc/crossings.md`.
+The drawn core (17,269 um2, `doc/lna_core.png`) passes the kit's KLayout DRC deck and Magic's full rules with no error, and its extraction matches the schematic in netgen. The sign-off plants seven faults in copies of the project, and each is caught: a PGA switch body on vss (row `pga_gate_offset_p_ss70`), a missing C2 unit in the LNA (row `lna_gain`, on the lna bench's gain), PGA switches left on cal, so that fast settle resets only the LNA (row `artifact_offset`), a dropped gate contact in the drawn core (LVS), a search that reads cmp before its synchroniser (row `logic_bench`), a gain word passed to the channel while the gates are released (row `logic_bench`), and, in dual, both PGAs fed from one bias line (row `pga_bias_a`, since neither crosstalk nor gain can see it; see `doc/design_notes.md`). `signoff/pending` lists what is not built or not met: the drawn PGA amplifier and comparator, the supply-range, edge-order and PSRR parts of the third release, and the distortion of a 30 Hz tone at 70 C (rows `lf_thd_42_70` to `lf_thd_60_70`, 6.9 to 8.2% against 1%), which stands unmet with three recorded attempts and so has no fault yet to guard a fix (see `doc/design_notes.md`, "Feedback paths at low frequency"). The design failures are in `doc/design_notes.md`, the review findings with the bench that covers each in `doc/design_review.rst`, and the block benches at the crossings of supply, temperature and passives in `doc/crossings.md`.
 
 ## Tools
 
@@ -88,7 +88,7 @@ python3 -m pip install numpy pytest gdstk matplotlib
 | `make check` | builds the Verilator library for d_cosim, runs pytest, runs `signoff run` on each configuration in `signoff/` (the channel's on three quarters of the cores, dual's and the drawn core's in turn on three eighths), and prints `signoff/pending` |
 | `make logic-test` | runs the logic testbench and the reset test in Icarus on the RTL and on a Yosys generic gate netlist, as the sign-off's logic bench does (a few seconds) |
 | `make demo` | draws lna_core and runs the whole channel at typical: supply ramp, 50 ms with en low, calibration by the logic through d_cosim, and a 1 kHz tone (the function bench); it prints the run's figures and draws supply, cal, code and output tone into `build/demo/function_tt.png` (matplotlib) |
-| `make input-range` | runs the step_tone bench at typical at 1.8 V 27 C and at 1.6 V 70 C over eight tone amplitudes at each gain step, and prints each step's input range at 1% THD and the output swing there into `build/input_range/table.md` (outside CI) |
+| `make input-range` | runs the lf_thd bench at typical at 1.8 V 27 C and at 1.6 V 70 C over eight tone amplitudes at 10 Hz, 30 Hz, 100 Hz, 1 kHz and 10 kHz, and prints each step's input range at 1% THD at each frequency, the worst over the band and the output swing there into `build/input_range/table.md` (outside CI) |
 | `make artifact-record` | runs the artifact bench at typical without fast settle into `build/artifact_record`, the record of recovery without it in the datasheet (outside CI) |
 | `make gmid` | regenerates the gm/ID tables in `gmid/` from ngspice sweeps |
 | `make model` | compiles the channel's Verilog-A model with OpenVAF into `build/model/channel.osdi` (run by `make check` before the sign-off) |

@@ -138,28 +138,32 @@ The figures below come from the same sign-off run as the characteristics above, 
 | 54 dB | 53.57, 53.56, 53.57 | 30.0, 28.0, 31.6 | 2.93, 2.55, 3.39 | 3.33, 3.14, 3.64 |
 | 60 dB | 59.50, 59.49, 59.49 | 19.6, 18.3, 20.5 | 4.37, 3.81, 5.05 | 3.33, 3.14, 3.64 |
 
-The limits are those of the 60 dB step, each step's gain within 1.5 dB of its nominal value. The PGA loop keeps 107 to 110 degrees of phase margin at 42 dB, where its feedback factor is largest. The model's gain at each step lies within 0.018 dB of the transistors'. At ss_cold a 1 mVpp tone in transient reads 41.59, 47.59, 53.56 and 59.49 dB at the four steps (step_tone bench). In the gain_change bench at tt the logic powers up and calibrates at 60 dB with a 0.625 mVpp tone (59.44 dB), gain_in moves to 42 dB, and a 10 us fast settle takes it. The output then reads 3.05 mV of offset 1 ms later, and a 6.8 mVpp tone reads 41.60 dB.
+The limits are those of the 60 dB step, each step's gain within 1.5 dB of its nominal value. The PGA loop keeps 107 to 110 degrees of phase margin at 42 dB, where its feedback factor is largest. The model's gain at each step lies within 0.018 dB of the transistors'. At ss_cold a 1 mVpp tone in transient reads 41.59, 47.59, 53.56 and 59.49 dB at the four steps (step_tone bench). In the gain_change bench the logic powers up, en rises 50 ms after the supply as in the power-up sequence, and the channel calibrates at 60 dB with a 0.625 mVpp tone. gain_in then moves to 42 dB, and a 10 us fast settle takes it. At tt, ss_cold and ff_hot the tone reads 59.49, 59.49 and 59.48 dB before the change, the output reads 3.06, 3.43 and -0.57 mV of offset 1 ms after fast settle, and a 6.8 mVpp tone reads 41.60, 41.59 and 41.60 dB (`signoff sim signoff/channel.toml gain_change` on 2026-12-24).
 
 ![Differential gain of the four steps at tt](gain_steps.png)
 
-The input range of each step is the differential tone amplitude at 1% THD, found by `make input-range` on 2026-12-23. That run came just before the decoder began to select every group while `short` is high, which leaves the released circuit that it measures unchanged. It runs the step_tone bench at the tt process, released at the searched code, over eight amplitudes around the planned range at each step, with lna_core from its schematic, and reads the THD over four periods of a 1 kHz tone.
+The input range of each step is the differential tone amplitude at 1% THD, worst over 10 Hz to 10 kHz. `make input-range` found it on 2026-12-24 with the lf_thd bench at the tt process, which drives the LNA through matched electrodes into the PGA as in the channel, over eight amplitudes at each of five frequencies. Each entry is in mVpp, "over" where the largest amplitude of the sweep stayed under 1%.
 
-| Step | Input range at 1.8 V, 27 C | Output there | Input range at 1.6 V, 70 C | Output there |
-|---|---|---|---|---|
-| 42 dB | 13.6 mVpp | 1.64 Vpp | 10.2 mVpp | 1.22 Vpp |
-| 48 dB | 5.66 mVpp | 1.35 Vpp | 4.41 mVpp | 1.05 Vpp |
-| 54 dB | 2.61 mVpp | 1.24 Vpp | 1.97 mVpp | 0.93 Vpp |
-| 60 dB | 1.25 mVpp | 1.17 Vpp | 0.92 mVpp | 0.85 Vpp |
+| Step | Condition | 10 Hz | 30 Hz | 100 Hz | 1 kHz | 10 kHz | Input range | Output there |
+|---|---|---|---|---|---|---|---|---|
+| 42 dB | 1.8 V, 27 C | 9.08 | 10.7 | 12.1 | over 12.8 | over 12.8 | 9.08 mVpp | 1.10 Vpp |
+| 42 dB | 1.6 V, 70 C | 3.52 | 5.07 | 6.98 | 10.6 | over 12.8 | 3.52 mVpp | 0.42 Vpp |
+| 48 dB | 1.8 V, 27 C | 4.11 | 4.76 | over 5.51 | over 5.51 | over 5.51 | 4.11 mVpp | 1.00 Vpp |
+| 48 dB | 1.6 V, 70 C | 1.56 | 2.24 | 3.11 | 4.75 | over 5.51 | 1.56 mVpp | 0.37 Vpp |
+| 54 dB | 1.8 V, 27 C | 1.82 | 2.11 | 2.38 | over 2.46 | over 2.46 | 1.82 mVpp | 0.88 Vpp |
+| 54 dB | 1.6 V, 70 C | 0.627 | 0.92 | 1.32 | 2.12 | over 2.46 | 0.627 mVpp | 0.29 Vpp |
+| 60 dB | 1.8 V, 27 C | 0.815 | 0.956 | 1.08 | over 1.15 | over 1.15 | 0.815 mVpp | 0.78 Vpp |
+| 60 dB | 1.6 V, 70 C | 0.251 | 0.368 | 0.551 | 0.942 | over 1.15 | 0.251 mVpp | 0.21 Vpp |
 
-The output figures are differential peak-to-peak. The output at 1% THD falls from 1.64 Vpp at 42 dB to 1.17 Vpp at 60 dB, so the range shrinks by a little more than the 6 dB steps. The PGA's loop gain falls with its feedback factor at the higher steps, which is the likely cause, but this run did not separate the PGA's share of the distortion from the LNA's. At 1.6 V and 70 C the range is about three quarters of that at 1.8 V and 27 C.
+The output figures are differential peak-to-peak. At 1 kHz the ranges agree with the whole channel's step_tone bench, which read 13.6, 5.66, 2.61 and 1.25 mVpp at 1.8 V and 27 C, and 10.2, 4.41, 1.97 and 0.92 mVpp at 1.6 V and 70 C (`make input-range` on 2026-12-23). Below 1 kHz the range falls, most at 70 C, to about a third of the 1 kHz figure at 10 Hz. There the feedback current across C4 and C2 flows mostly through the junctions on each amplifier's gate node, which are linear over a few tens of millivolts only, and C4 carries less of the current as the frequency falls. Local field potentials at 70 C therefore need a lower step than the 1 kHz ranges suggest. The rows on a 30 Hz tone at each step's 1 kHz range (lf_thd bench) pass at tt and ss_cold, with 0.81% at most, and read 6.9 to 8.2% at 70 C, so they stand unmet in `signoff/pending`. `doc/design_notes.md` ("Feedback paths at low frequency") gives the analysis and the attempts.
 
 ## Fast settle
 
 A stimulation pulse or an electrode-offset step drives the channel's outputs into the rails, and while they clip the pseudo-resistors pump charge onto the released gates. Those gates then drain through 1e13 to 1e15 ohm, so without help the channel stays blind for seconds. Fast settle closes the signal path's switches again with the code held, which ties every LNA gate to vbn or to its own output through a few kohm, and every PGA gate to its output. No search runs, and the clock may be stopped.
 
-Raise `settle` on cal_sar once the event is over, for at least 10 us, and lower it again. cal_sar passes it straight to `short`, without the clock. The LNA's switches open as `short` falls, and the PGA's switches 16 to 18 us later. Closing the LNA's switches moves its gates, and C1 hands that charge to the electrode, which gives it back through its own series resistance and capacitance over some tens of microseconds. The PGA's reset takes up what the LNA's outputs move meanwhile. The follower stays in its released mode, and vbn moves by less than 0.1 mV.
+Raise `settle` on cal_sar once the event is over, for at least 10 us, and lower it again. cal_sar passes it straight to `short`, without the clock. The LNA's switches open as `short` falls, and the PGA's switches 16 us later (16.3 us at tt, 16.8 us at ss_cold and 15.6 us at ff_hot, pga_release bench, 2026-12-24). Closing the LNA's switches moves its gates, and C1 hands that charge to the electrode, which gives it back through its own series resistance and capacitance over some tens of microseconds. The PGA's reset takes up what the LNA's outputs move meanwhile. The follower stays in its released mode, and vbn moves by less than 0.1 mV.
 
-The input present as the PGA's switches open, 16 to 18 us after `settle` falls, is stored as the new zero. A signal at that instant therefore shows at the output as an offset of the gain times its value, which decays only with the channel's lower corner. The artifact bench ends fast settle as its test tone crosses zero for that reason, and the tone's movement over the PGA's delay still accounts for about 5 mV of the offsets below. The electrode's own slow recovery after a pulse, through its 10 Mohm and 1 nF, still reaches the output for a few milliseconds.
+The input present as the PGA's switches open, 16 us after `settle` falls, is stored as the new zero. A signal at that instant therefore shows at the output as an offset of the gain times its value, which decays only with the channel's lower corner. The artifact bench ends fast settle as its test tone crosses zero for that reason, and the tone's movement over the PGA's delay still accounts for about 5 mV of the offsets below. The electrode's own slow recovery after a pulse, through its 10 Mohm and 1 nF, still reaches the output for a few milliseconds.
 
 The figures below come from the artifact and supply_step benches in `signoff run signoff/channel.toml` on 2026-12-23, with lna_core extracted and every other block from its schematic. The artifact bench calibrates the channel, releases it with a 100 uVpp tone at 1 kHz, applies the event at 5 ms through the electrodes, and raises fast settle for 10 us from 0.1 ms after the pulse ends.
 
@@ -167,9 +171,9 @@ The figures below come from the artifact and supply_step benches in `signoff run
 |---|---|---|---|
 | 50 mV differential pulse, 0.5 ms | 8.1, 7.1, 6.9 | 0.002, 0.002, -0.054 | 20 mV, 1 dB |
 | 10 mV differential electrode-offset step | -11.9, -11.3, -10.2 | -0.001, -0.001, -0.057 | 20 mV, 1 dB |
-| vdd step of 100 mV in 10 us (LNA current 1 ms after fast settle) | 0.95, 1.67, 1.56% | | 2% |
+| vdd step of 100 mV in 10 us (LNA current 1 ms after fast settle) | 0.13, 1.08, 1.17% | | 2% |
 
-Each cell gives tt, ss_cold and ff_hot in that order. vbn moves by -0.005, 0.021 and -0.021 mV through fast settle (limit 0.5 mV). The supply steps toward the middle of the supply range, down at tt and ff_hot and up at ss_cold, and fast settle starts 0.1 ms after it.
+Each cell gives tt, ss_cold and ff_hot in that order. vbn moves by -0.005, 0.021 and -0.021 mV through fast settle (limit 0.5 mV). The supply steps toward the middle of the supply range, down at tt and ff_hot and up at ss_cold, and fast settle starts 0.1 ms after it. The supply-step figures read the LNA's PMOS cascodes (`signoff sim signoff/channel.toml supply_step` on 2026-12-24).
 
 Without fast settle the same bench at tt reads an output offset of -753 mV at the same instant after the pulse, with the tone's gain 2.9 dB low because the outputs still clip, and -382 mV after the step (`make artifact-record`, run on 2026-12-23 with the design above). The channel then recovers only through its pseudo-resistors, over seconds.
 

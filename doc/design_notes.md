@@ -16,7 +16,7 @@ The transient benches stopped at about 0.36 us into the supply ramp with a times
 
 ## What the default gmin does to the ac bench
 
-The ac bench at tt was run once by hand with `gmin=1e-18` taken out of its deck, so that ngspice's default of 1e-12 S sat across every junction. The gain read 59.55 dB either way and the released gates stayed within 0.02 mV of their cal-state voltages, because the released solve starts from them. The lower corner read 1.80 Hz against 0.042 Hz, since gmin then conducts far more than the pseudo-resistors. Every configuration and deck keeps `gmin=1e-18`.
+The ac bench at tt was run once by hand with `gmin=1e-18` taken out of its deck, so that ngspice's default of 1e-12 S sat across every junction. The gain read 59.55 dB either way and the released gates stayed within 0.02 mV of their cal-state voltages, because the released solve starts from them. The lower corner read 1.80 Hz against 0.042 Hz, since gmin then conducts far more than the pseudo-resistors. Every configuration sets `gmin=1e-18`, and the benches that raise it to 1e-14 S are listed under "Operating points at 0 C".
 
 ## Released current against the cal state
 
@@ -28,7 +28,7 @@ With the clock running through the whole function bench, its edges set the times
 
 ## PGA switch bodies and wells
 
-With the switch bodies on vss, the drain junction of each switch on a released gate pulled the PGA gates low, and the second pseudo-resistor's well on the floating midpoint leaked into it (81 mV at tt, 123 mV at ff_hot, 149 mV at ss 70 C, pga bench). Every well of a feedback path and each switch body now sit on the driven output, and the gates sit within 0.3 mV of the outputs at every corner. The kit's p-well to deep n-well diode from the output to vdd was tried and gave a false cal-state solution with no warning (outputs at 0.28 V), so it is left out. Its current flows into the driven output.
+With the switch bodies on vss, the drain junction of each switch on a released gate pulled the PGA gates low, and the second pseudo-resistor's well on the floating midpoint leaked into it (81 mV at tt, 123 mV at ff_hot, 149 mV at ss 70 C, pga bench). Every well of a feedback path and each switch body now sit on the driven output, and the gates sit within 0.3 mV of the outputs at every corner. The kit's p-well to deep n-well diode from the output to vdd was tried then and gave a false cal-state solution with no warning (outputs at 0.28 V). It is now in place, in the form described under "Junctions of the isolated p-wells".
 
 The price is the lower corner at 70 C. The zero-bias junctions of the gate-side pseudo-resistor and the switch now sit across C4 and conduct about 2e-12 S there, so the PGA's feedback resistance falls to about 1.9e11 ohm and its own lower corner to 4.2 Hz at ff_hot (pga bench), against the 6e11 ohm planned. The channel's lower corner still meets 10 Hz. A bootstrapped well or a gate-side segment with less diffusion would recover it.
 
@@ -66,7 +66,12 @@ At tt and ff 0 C the small-signal benches fail their gmin and source stepping, a
 | `rshunt=1e20` (1e-5 of a pseudo-resistor's conductance) | no change |
 | `optran 0 0 0 1u 200u 0` with `.ic` on the released nodes | converges to a false point: LNA current 90% low |
 
-The homotopies that ngspice offers (gmin stepping, source stepping, a transient from power-up) all start from a circuit without bias and reach the released gates only through leakage that takes hours at 0 C, and a plain Newton solve from seeds fails once the released gates hang on 1e15 ohm. With the core extracted, the released solve at ss_cold fails too, where the schematic converged by a narrow margin. Stepping gmin by hand showed the way out: at 1e-14 S the released solve converges to the right point at every corner and at 0 C. Every junction on a released node sits on its driven end, so gmin there only parallels the pseudo-resistors: it moves no released gate, and it raises the lower corner where the pseudo-resistors exceed 1e13 ohm, at 27 C and below (0.042 Hz became 0.064 Hz at tt, ac bench), which reads on the safe side. The small-signal benches therefore solve at 1e-14 S (`benches/channel_static.inc`, and the lna bench's released solve), while the configuration keeps 1e-18 S for the transient benches. No ac or noise log at 0 C shows a transient op since.
+The homotopies that ngspice offers (gmin stepping, source stepping, a transient from power-up) all start from a circuit without bias and reach the released gates only through leakage that takes hours at 0 C, and a plain Newton solve from seeds fails once the released gates hang on 1e15 ohm. With the core extracted, the released solve at ss_cold fails too, where the schematic converged by a narrow margin. Stepping gmin by hand showed the way out: at 1e-14 S the released solve converges to the right point at every corner and at 0 C. Every junction on a released node sits on its driven end, so gmin there only parallels the pseudo-resistors: it moves no released gate, and it raises the lower corner where the pseudo-resistors exceed 1e13 ohm, at 27 C and below (0.042 Hz became 0.064 Hz at tt, ac bench), which reads on the safe side. The benches on the static harness (`benches/static_drive.inc`, which both `benches/channel_static.inc` and `benches/dual_static.inc` include) therefore solve at 1e-14 S, their transients too, and so do the lna bench's released solve and the pga bench's band. No ac or noise log at 0 C shows a transient op since.
+
+| gmin | Benches |
+|---|---|
+| 1e-14 S | ac, noise, cmrr, artifact, hold, supply_step and step_tone of channel, and ac, noise, mismatch and power of dual (static harness); the lna bench's released solve and the pga bench's gain and band |
+| 1e-18 S | cal, power, function, startup and gain_change of channel, and cal, function and startup of dual (logic harness, `benches/logic_drive.inc`); the bias, comp and loop benches; the lna and pga benches up to the steps above |
 
 ## Follower offset at release under mismatch
 
@@ -127,7 +132,7 @@ Joined to the LNA, vbn missed two rows that the bias bench alone met: 1.3 to 3.0
 
 ## Common-mode loop margin
 
-The PGA's common-mode loop has 57 to 61 degrees of phase margin over the corners (loop bench), above the 45 degree limit but short of the 60 degree target.
+The PGA's common-mode loop has 55.4, 57.0 and 53.4 degrees of phase margin at 60 dB at tt, ss_cold and ff_hot, and 69.1, 71.8 and 66.1 degrees at 42 dB (loop bench, `signoff sim signoff/channel.toml loop` on 2026-12-24, which reads as the sign-off run of 2026-12-23 in the datasheet). That is above the 45 degree limit but short of the 60 degree target at 60 dB. The 57 to 61 degrees first written here came from a loop bench run of 2026-12-22, before the gain steps and before lna_core was extracted.
 
 ## Drawing lna_core
 
@@ -135,7 +140,11 @@ Input arrays of 50 um fingers with only outer guard rings failed Magic's latch-u
 
 ## Extracted core renames its devices
 
-Magic numbers the extracted devices (X0 to X147) and may swap a drain and a source, so the benches' device probes on the cascodes and the noise bench's sums over the named input devices no longer resolve. The LNA's supply now passes a zero-volt probe in `spice/lna.spice`, which carries both sides' current, and the noise bench splits the input noise into its 1/f and white parts by a fit of the density (`clinicfront/measure.py`). Rows on the LNA side current therefore take the mean of the two sides.
+Magic numbers the extracted devices (X0 to X147) and may swap a drain and a source, so the benches' device probes on the cascodes and the noise bench's sums over the named input devices no longer resolve. The benches that print the LNA's current read the drain currents of its two PMOS cascodes, which carry the whole supply current of both sides. Before the analysis each of these decks runs `clinicfront/measure.py probe` on the netlist that it simulates (`cells.spice` in its run folder), which names every PMOS with its gate on vcp and its drain or source on an output, and sources the ngspice script that it writes. The noise bench splits the input noise into its 1/f and white parts by a fit of the density (`clinicfront/measure.py`). Rows on the LNA side current take the mean of the two sides.
+
+## Zero-volt probe rang in transient
+
+The LNA's supply current was first read from a zero-volt source in `spice/lna.spice` between vdd and the core, an ideal element in the IP. In transient its current alternated by 69 nA from one step to the next, 1.2% of the 5.9 uA that both sides draw at tt, because trapezoidal integration rings in the current of an ideal source that feeds the core's supply capacitance. The supply_step bench read whichever phase fell on its instants, and printed an LNA shift of 0.945% at tt where the cascodes read 0.133%, and at ss_cold and ff_hot the row's 1.67% and 1.56% of the sign-off run of 2026-12-23 read 1.08% and 1.17% on the cascodes. With Gear integration the source and the cascodes agreed within 1e-13 A, and in every operating point they agree to seven digits (5.969477 uA in the cal state and 5.970617 uA released, supply_step harness at tt on 2026-12-24). The source is removed, and the benches read the cascodes as above.
 
 ## Cal bench carried a second channel
 
@@ -165,7 +174,11 @@ The first artifact runs read -25.6 mV of output offset 1 ms after fast settle at
 
 ## Electrode charge after fast settle
 
-With every switch on `short`, the artifact bench read -397 mV at ss_cold after the 50 mV pulse, and +291 mV at tt after the 10 mV step, where the other cases read under 10 mV. Closing the LNA's switches moves its pumped gates back, and C1 passes that charge to the input node, which the electrode's 10 kohm and 1 nF return over about 10 us. After 10 us of fast settle some 0.1 to 0.2 mV was still left on the inputs, and the released channel amplified its return by 944. The PGA's switches now open 16 to 18 us after the LNA's, through a ramp of a 25th of the PGA's bias current into 1 pF in `spice/pga.spice`, so the PGA's reset takes up what the LNA moves while the inputs settle. The delay was first written down as 45 us, from 20 nA to half the supply; measured in the channel it is 15.7 us at tt (gain_change bench) and 17.5 us at ss_cold (artifact bench). The two cases now read 9.7 mV and -12.3 mV (artifact bench).
+With every switch on `short`, the artifact bench read -397 mV at ss_cold after the 50 mV pulse, and +291 mV at tt after the 10 mV step, where the other cases read under 10 mV. Closing the LNA's switches moves its pumped gates back, and C1 passes that charge to the input node, which the electrode's 10 kohm and 1 nF return over about 10 us. After 10 us of fast settle some 0.1 to 0.2 mV was still left on the inputs, and the released channel amplified its return by 944. The PGA's switches now open 16 us after the LNA's, through a 25 nA ramp into 0.6 pF in `spice/pga.spice`, so the PGA's reset takes up what the LNA moves while the inputs settle (16.3 us at tt, pga_release bench, 2026-12-24). The two cases now read 9.7 mV and -12.3 mV (artifact bench).
+
+## PGA release delay
+
+The release delay was first written down as 45 us, from a 25th of the PGA's 0.5 uA into 1 pF up to half the supply. The ramp source, w=2 l=2 against the reference diode's w=50 l=2, carried 45 nA instead of 20 nA, because a 2 um wide low-threshold PMOS has a threshold about 50 mV under the wide diode's. The inverter also switches near 0.68 V rather than at half the supply, and the delay was 15.3 us at tt in the pga_release bench. A w=2 l=4 source gave the intended 18 nA and 37 us, but the artifact bench's offset after the pulse rose from 8.1 to 13.8 mV at tt. Nearly all of that was the test tone, which the PGA stores at 0.3 mV a microsecond at 60 dB, while the electrode's return moved it by under 1 mV. With a third run at 8.6 us, the return seen at the output decays with about 5 us, so the delay stays at 16 us. The source is now w=5 l=5, whose threshold sits 28 mV under the diode's at every corner, and it carries 25.0 to 25.4 nA into three capacitor units (0.6 pF). The delay reads 16.3 us at tt, 16.8 us at ss_cold and 15.6 us at ff_hot (pga_release bench, 2026-12-24), and 12.8 to 20.3 us over 1.6 to 2.0 V, because the inverter's threshold follows the supply.
 
 ## Reference diode on vcn
 
@@ -213,6 +226,12 @@ With the unselected units' plates on vocm at all times, the first sign-off run w
 ## Gain change with a tone
 
 The gain_change bench first read 30.6 mV of output offset 1 ms after the fast settle that takes the 42 dB step. The tone rose to its 42 dB amplitude as settle fell, at a zero crossing, but the PGA's switches open about 16 us later and store the input present then as the new zero. The LNA's output had moved by 18 mV by then. The bench now raises the tone at the next zero crossing after the PGA's release, and reads 3.0 mV (gain_change bench, schematic core, with the tones of 0.625 and 6.8 mVpp that the input-range run set). The artifact bench's offsets carry the same effect at about 5 mV, since its tone has moved for 17 us when the PGA releases. Half a period on, the second tone source started with the wrong sign and cancelled the first, which read 38.96 dB at 42 dB until the sign was turned.
+
+## Gain change raised en too early
+
+The gain_change bench raised en 0.3 ms after the supply, where the power-up sequence asks for 50 ms, so the LNA was released while the electrodes were still returning the charge that the C1 arrays drew at power-up. The tone before the change read 59.44 dB at tt and 59.05 dB at ff_hot, against 59.50 and 59.49 dB in the ac bench. Rerun at ff_hot with the LNA outputs saved, the old bench read 59.07 dB: the inputs' common mode still stood at 12.8 mV at the start of the fit and 8.7 mV at its end, the pseudo-differential LNA carried it to its outputs, whose common mode rose from 1.48 to 1.60 V, and the gain fitted over each millisecond fell from 59.54 to 58.96 dB as the outputs neared the supply. The bench now raises en 50 ms after the supply and reads 59.49, 59.49 and 59.48 dB before the change at tt, ss_cold and ff_hot (`signoff sim signoff/channel.toml gain_change` on 2026-12-24).
+
+Held to 5 us steps throughout, the 61.3 ms run took 224 s at tt, against 131 s for the old 11.6 ms. Nothing but the electrode charge moves before en, so the deck starts the transient with no maximum step and `nostepsizelimit` set, which lets ngspice take steps up to a fiftieth of the run, and stops 0.1 ms before en. It then unsets the variable and resumes, and ngspice, which sets the step limit up again on resume, holds the steps to tstep (5 us) from there. The run takes 107 s at tt and reads within 0.0002 dB and 0.02 mV of the run at 5 us throughout.
 
 ## Gain latch in the logic
 
@@ -279,3 +298,28 @@ Every row of CI's run on a fresh clone of c793601 was compared with a run of the
 ## Faults on shorter benches
 
 A fault reruns its row at every corner, so each one now points at the shortest bench that catches it. The missing C2 unit moved from the model bench's `model_midband` to the lna bench's new `lna_gain` row. The PGA switches on cal stay on `artifact_offset`: the gain_change bench, one run at tt with fast settle, read -0.8 mV of offset with that fault in place (`signoff sim signoff/channel.toml gain_change --corner tt` on a patched copy) and does not catch it. The PGA switch body on vss stays on the pga bench at ss 70 C, the two logic faults on the logic bench, and dual's shared PGA bias on dual's ac bench. Dual's power bench prints the same PGA reference current in about a third less time (34 s against 50 s a run in CI's run on c793601), but holds no row on it. The channel's five faults took 189 s in CI's run on c793601, against 712 s before.
+
+## Junctions of the isolated p-wells
+
+Every NMOS with its body off vss sits in a p-well over deep n-well: the PGA's gain switches (bodies on an output or vocm) and shorting switches, and the LNA's four switches (bodies on vbn or an output). Each p-well now carries diode_pw2dn to the deep n-well at vdd, and each deep n-well diode_ps2dn to the substrate. The LNA's areas come from the drawing (a 7.5 by 3.5 um p-well per switch in a 9.9 by 11.4 um deep n-well a side), and the PGA's are estimates until its layout exists. The LNA's diode_pd2nw lines from vss to vbn and the outputs are gone.
+
+The combined library's diode_pw2dn gave the false solution again. It carries a series resistance of 9e-10 ohm, which puts a conductance near 1e10 S beside nodes whose own conductance is 1e-9 S or less, far beyond double precision. A node of 1 Gohm with this diode alone is a singular matrix in ngspice, and in the pga bench at tt the cal-state solve converged with the outputs 678 mV above vocm and the released gates 594 mV off, where the circuit without the diode reads 1.5 mV and 0.01 mV. The same diode with the resistance at zero gives the true point, and the kit ships that form as diode_pw2dn_noresistor. `benches/junctions.inc` sets its two capacitance factors from the combined corner's own parameters, so that it matches the combined diode in everything but the resistance, and each configuration includes the kit's model file after it. The diode_ps2dn and diode_pd2nw lines keep the combined form, because their anode sits on vss, where the same resistance does no harm.
+
+With the junctions, the pga, lna and ac benches read as before to printed precision at every corner and temperature, and every current-balance row passes (`signoff sim signoff/channel.toml pga lna ac`, 2026-12-24). The one move is the lna bench's vbn search at ss_cold, which now ends at 6.000 uA of calibrated supply against 6.013 uA, the nearer to its 6 uA target.
+
+## Feedback paths at low frequency
+
+The lf_thd bench drives the LNA through matched electrodes with the PGA as its load, as in the channel, and reads the THD of a 30 Hz tone at each step's stated input range (10.2, 4.41, 1.97 and 0.92 mVpp) at the PGA's outputs and the LNA's. At tt the four steps read 0.75, 0.68, 0.71 and 0.81%, and at ss_cold 0.21% at most. At 70 C they read 6.9 to 8.2% at every corner (2026-12-24), the LNA's own share 1.35 to 1.72% at 42 dB and under 0.25% at the other steps.
+
+At 70 C the feedback resistance of the PGA is not the pseudo-resistor's channels but the zero-bias junctions on each gate node: the p+ of the gate-side pseudo-resistor in its well on the output, and the shorting switch's drain in its p-well on the output. With both junction areas set to zero, the pga bench's lower corner at ff_hot fell from 4.24 to 0.55 Hz, so what remains, the gate-side device's channel into the junctions of the chain's inner nodes, is about 1.4e12 ohm. A junction is linear over about nVt, 34 mV at 70 C, while each output swings 0.23 V from its gate at the 60 dB step and 0.32 V at 42 dB. At 30 Hz the 60 dB step's C4 of 200 fF passes 8.7 pA at 0.23 V, and a junction of 2e-12 S at zero bias conducts some 60 pA when that swing biases it forward.
+
+Three attempts, each on the PGA alone at 60 dB and ff_hot with 0.46 V differential peak out (pga bench and its 30 Hz copy):
+
+| Attempt | THD at 30 Hz | Why it fails |
+|---|---|---|
+| Wells of the feedback pseudo-resistors and the switch bodies on vocm | 0.12% | The junctions then tie each gate to vocm with about a thousand times the conductance left to its output (the lower corner fell to 1.2 mHz), so the amplifier loses its DC feedback. Three mismatch samples at tt 70 C read released gate offsets of -369 to +372 mV. |
+| No junction area on the gate node, a bound that cannot be drawn | 3.4% | The pseudo-resistor's inner nodes still sit on the output through their own junctions, so the device next to the gate sees the whole swing. |
+| Gate-side pseudo-resistor's well on the chain's midpoint | 5.4% | The well's leakage through the chain sets the released gate offset to -9.2 mV at 70 C, against the 3 mV row. |
+
+A well on any node other than the output leaks into a gate that hangs on 1e12 ohm or more, and a well on the output carries the swing. What the gate needs is a reference that follows its own output's DC exactly and not its signal, which only an active loop gives, such as a DC servo on each amplifier or an auto-zeroed well driver. That is a new block, not built here. The 70 C rows stand unmet in `signoff/pending` with these attempts, and the datasheet gives the figures.
+
