@@ -1,8 +1,10 @@
 * the search with the logic, read from the cal benches' transient: the logic's code, the replica against
 * the reference just before cal falls, vbn at each decision, and vbn's shift at release
 .control
+* cal can ripple through half the supply as the buffers come up with the ramp, so the search's end is its
+* last fall
 let half = v(vlg)[length(v(vlg))-1]/2
-meas tran calfall when v(lgcal)=half fall=1
+meas tran calfall when v(lgcal)=half fall=last
 
 * logic's code and the replica at the end of the last search cycle
 let code = 0

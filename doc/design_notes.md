@@ -323,3 +323,7 @@ Three attempts, each on the PGA alone at 60 dB and ff_hot with 0.46 V differenti
 
 A well on any node other than the output leaks into a gate that hangs on 1e12 ohm or more, and a well on the output carries the swing. What the gate needs is a reference that follows its own output's DC exactly and not its signal, which only an active loop gives, such as a DC servo on each amplifier or an auto-zeroed well driver. That is a new block, not built here. The 70 C rows stand unmet in `signoff/pending` with these attempts, and the datasheet gives the figures.
 
+## End of the search in the cal benches
+
+The cal benches take the end of the search as the fall of cal through half the supply. With the junctions in place, dual's cal bench at ss_cold read the search's end at 2.9 us, during the 5 us supply ramp, where cal rippled through 0.8 V as the standard-cell buffers came up with the supply. Every figure after it was then read at the wrong time (replica current zero, LNA sides 151% high), though the logic found its usual code of 104 and cal fell at 63.0 us. The benches now take the last fall of cal, which is the search's end in every cal bench.
+
