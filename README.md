@@ -26,7 +26,7 @@ The small-signal benches reach the calibrated state with the same search in thei
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml` in CI's run on a fresh clone of 45a6d80 on 2026-12-24, which ended SIGNOFF PASS, over tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (2.0 V, 70 C) unless a row says otherwise. lna_core is simulated from its drawing, extracted by Magic with wiring capacitance (`signoff/lna_core.toml`); every other block is simulated from its schematic. The result is the worst corner. `doc/datasheet.md` gives every row at each corner.
+Figures from `signoff run signoff/channel.toml` in CI's run on a fresh clone of 94b9f4f on 2026-12-24, which ended SIGNOFF OPEN with only the four rows of low-frequency distortion at 70 C open (`signoff/pending`), over tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C) and ff_hot (2.0 V, 70 C) unless a row says otherwise. lna_core is simulated from its drawing, extracted by Magic with wiring capacitance (`signoff/lna_core.toml`); every other block is simulated from its schematic. The result is the worst corner. `doc/datasheet.md` gives every row at each corner.
 
 | Figure | Specification | Result | Source |
 |---|---|---|---|
@@ -34,8 +34,8 @@ Figures from `signoff run signoff/channel.toml` in CI's run on a fresh clone of 
 | Input noise, 10 Hz to 10 kHz | at most 6 uVrms | 3.64 uVrms worst (ff_hot), 3.33 at tt | noise bench, extracted core |
 | Upper corner | at least 10 kHz | 18.3 kHz worst (ss_cold) | ac bench, extracted core |
 | Lower corner, also at 0 and 70 C | at most 10 Hz | 5.05 Hz worst (ff_hot 70 C), 0.060 Hz at tt | ac bench, extracted core; below 27 C it reads high, see `doc/design_notes.md` |
-| Calibration error | within 10% | 1.44% worst (ss_cold); 2.68% worst over 21 values of iref at each corner | cal bench with the logic, extracted core; `doc/calibration.md` |
-| CMRR at 1 kHz, worst of 20 | at least 50 dB | 62.1 dB at tt | cmrr bench, extracted core |
+| Calibration error | within 10% | 1.62% worst (ss_cold); 2.68% worst over 21 values of iref at each corner (`make cal-sweep` on 2026-12-23) | cal bench with the logic, extracted core; `doc/calibration.md` |
+| CMRR at 1 kHz, worst of 20 | at least 50 dB | 59.4 dB at tt, on new mismatch draws (`doc/design_notes.md`, "Mismatch draws") | cmrr bench, extracted core |
 | Power at 1.8 V, 27 C | at most 30 uW | 24.7 uW worst (ff process), and 2.17 uW in the logic | power bench with the logic, extracted core; flow bench |
 | Gain in transient with the logic | 60 dB within 1.5 dB | 59.48 dB worst | function bench, extracted core |
 | Phase margin, LNA, PGA, CMFB | at least 45 degrees | 114, 102 and 53 degrees worst | loop bench, extracted core |
@@ -45,15 +45,17 @@ Figures from `signoff run signoff/channel.toml` in CI's run on a fresh clone of 
 | Logic routing and DRC violations, worst slack | none, at least 0 ns | none, 99.73 ns setup and 0.11 ns hold | flow bench, stock OpenROAD flow on sky130hd |
 | Start-up on 5 us, 1 ms and 10 ms ramps (rows of our own) | vbn overshoot at most 50 mV, peak supply at most twice the cal-state supply, ready after the bias settles | 0.80 mV, 1.42 times (ff_hot, 5 us), ready 2.6 us after the bias at the least (tt, 5 us) | startup bench, extracted core |
 | Output 1 ms after fast settle (rows of our own) | within 20 mV, tone gain within 1 dB of before | 8.1 mV after a 50 mV pulse (tt), -11.9 mV after a 10 mV step (tt), gain within 0.06 dB | artifact bench, extracted core |
-| vbn through fast settle (row of our own) | within 0.5 mV | 0.021 mV worst | artifact bench, extracted core |
-| LNA current after a 100 mV supply step and fast settle (row of our own) | within 2% | 1.17% worst (ff_hot, `signoff sim` on 2026-12-24) | supply_step bench, extracted core |
+| vbn through fast settle (row of our own) | within 0.5 mV | 0.031 mV worst | artifact bench, extracted core |
+| LNA current after a 100 mV supply step and fast settle (row of our own) | within 2% | 1.21% worst (ff_hot) | supply_step bench, extracted core |
 | Gain at the 42, 48 and 54 dB steps (rows of our own) | nominal within 1.5 dB | 41.59 to 41.60, 47.59 to 47.60, 53.56 to 53.57 dB | ac bench, extracted core |
 | Upper corner, lower corner at 0 and 70 C, noise at the lower steps (rows of our own) | at least 10 kHz, at most 10 Hz, at most 6 uVrms | 28.0 kHz (54 dB, ss_cold), 3.39 Hz (54 dB, ff_hot 70 C), 3.64 uVrms (ff_hot) | ac and noise benches, extracted core |
 | PGA phase margin at 42 dB (row of our own) | at least 45 degrees | 107 degrees worst (ff_hot) | loop bench, extracted core |
 | Gain of a 1 mVpp tone in transient at ss_cold, each step (rows of our own) | nominal within 1.5 dB | 41.59, 47.59, 53.56, 59.49 dB | step_tone bench, extracted core |
-| Gain change from 60 to 42 dB in fast settle with the logic, en 50 ms after the supply, tt (rows of our own) | both gains within 1.5 dB, offset within 20 mV | 59.49 and 41.60 dB, 3.06 mV (`signoff sim` on 2026-12-24) | gain_change bench, extracted core |
+| Gain change from 60 to 42 dB in fast settle with the logic, en 50 ms after the supply, tt (rows of our own) | both gains within 1.5 dB, offset within 20 mV | 59.50 and 41.60 dB, 3.30 mV | gain_change bench, extracted core |
 | Model gain at the lower steps against the transistors (row of our own) | within 0.5 dB | 0.010 dB worst (ss_cold) | model bench |
-| Current balance of every released solution, PMOS against NMOS cascode at each LNA and PGA output (rows of our own) | within 0.1% of the branch current | 0.0072% worst (tt, 0 C), 0.0007% over the cmrr bench's 20 samples | ac, noise, cmrr and loop benches, extracted core |
+| Current balance of every released solution, PMOS against NMOS cascode at each LNA and PGA output, with every junction modelled (rows of our own) | within 0.1% of the branch current | 0.0039% worst (ss_cold, 70 C), 0 over the cmrr bench's 20 samples | ac, noise, cmrr and loop benches, extracted core |
+| THD of a 30 Hz tone at each step's input range (rows of our own) | at most 1% | 0.81% worst at tt, 0.21% at ss_cold; 6.9 to 8.2% at 70 C, unmet and pending | lf_thd bench, extracted core |
+| PGA release delay after fast settle (row of our own) | 12 to 21 us | 15.6 to 16.8 us | pga_release bench |
 | LNA block gain into the PGA (row of our own) | 34 dB within 1 dB | 33.65 to 33.67 dB | lna bench, extracted core |
 | LNA open-loop gain, drawn core alone | at least 72 dB (row of our own) | 73.37 dB worst (ff_hot); `signoff run signoff/lna_core.toml` ends SIGNOFF PASS | lna bench, extracted core |
 
@@ -62,8 +64,8 @@ Figures from `signoff run signoff/channel.toml` in CI's run on a fresh clone of 
 | Figure of dual | Limit | Result | Source |
 |---|---|---|---|
 | Each channel's gain, upper corner, lower corner at 0 and 70 C, noise | as for channel | 59.49 dB, 18.3 kHz (ss_cold), 5.05 Hz (ff_hot 70 C), 3.63 uVrms (ff_hot) worst, both channels alike | ac and noise benches of dual |
-| Crosstalk at 1 kHz, each way | at most -60 dB | -209.5 dB worst over the corners, -196.0 dB worst over 20 mismatch samples at tt, -110.3 dB in transient with the logic at tt | ac, mismatch and function benches of dual |
-| Each channel's LNA current after one search | within 10% of twice iref | -3.00 to +1.77% over 20 mismatch samples at tt; -0.45 to +2.37% with the logic at the corners | mismatch and cal benches of dual |
+| Crosstalk at 1 kHz, each way | at most -60 dB | -209.5 dB worst over the corners, -196.7 dB worst over 20 mismatch samples at tt, -110.4 dB in transient with the logic at tt | ac, mismatch and function benches of dual |
+| Each channel's LNA current after one search | within 10% of twice iref | -3.48 to +6.06% over 20 mismatch samples at tt, on new draws; -0.45 to +2.37% with the logic at the corners | mismatch and cal benches of dual |
 | vbn error at each decision, shift at release and through fast settle | at most 0.4 mV, within 0.5 mV | 0.34 mV (ss_cold), 0.0005 mV, 0.003 mV worst | cal bench of dual, with the logic |
 | Current balance of every released solution, both channels (rows of our own) | within 0.1% of the branch current | 0.0006% worst, over the corners and 20 mismatch samples | ac, noise and mismatch benches of dual |
 | Start-up after a 5 us ramp | at most 20 us | 15.0 us worst (ss_cold) | startup bench of dual |
@@ -103,44 +105,46 @@ python3 -m pip install numpy pytest gdstk matplotlib
 | `make figures` | draws the datasheet's gain, gain-step, noise and trim-code plots into `doc/` from the run folders of the last `signoff run signoff/channel.toml`, and prints the table of the specification's rows at each corner and the gain-step table (matplotlib) |
 | `make crossings` | runs the block benches at ss 70 C 1.6 V, ff 0 C 2.0 V, ff 70 C 1.6 V and with the passives against the transistors, and writes `doc/crossings.md` (outside CI) |
 
-CI runs `bash .ci/run`, which checks that the tools are on the path, installs NumPy, pytest, gdstk and matplotlib, calls `make check`, then runs `make demo` and checks that it wrote its picture, and prints its wall time and the CPU time of everything it ran. On a fresh clone of 45a6d80 with an empty HOME on 2026-12-24, on 8 cores, it took 23 min 26 s and 150 CPU-minutes (147 min 28 s user and 2 min 43 s system), and `signoff run` ended SIGNOFF PASS on the channel (rows 1109 s, five faults 190 s, on 6 cores), on dual (rows 1027 s, its fault 59 s, on 3 cores) and on the drawn core (rows 91 s). Every row read as in the run on c793601 before it. The run before this release's changes, on 9b13694, took 61 min 54 s and 293 CPU-minutes.
+CI runs `bash .ci/run`, which checks that the tools are on the path, installs NumPy, pytest, gdstk and matplotlib, calls `make check`, then runs `make demo` and checks that it wrote its picture, and prints its wall time and the CPU time of everything it ran. On a fresh clone of 94b9f4f with an empty HOME on 2026-12-24, on 8 cores, it took 33 min 31 s and 220 CPU-minutes (217 min 2 s user and 3 min 19 s system). `signoff run` ended SIGNOFF OPEN on the channel, whose only open rows are the four 70 C distortion rows in `signoff/pending` (rows 1646 s, five faults 216 s, on 6 cores), and SIGNOFF PASS on dual (rows 1334 s, its fault 100 s, on 3 cores) and on the drawn core (rows 145 s). The same run on 45a6d80 took 23 min 26 s and 150 CPU-minutes. The new benches (lf_thd and pga_release) add 475 s, and the machine ran slower that day: the ac bench at tt took 3 min 30 s before these changes and 3 min 31 s after them, run side by side. The cal bench did slow down with these changes, from 3 min 21 s to 6 min 28 s at ss_cold side by side, with the same number of time points. With either kind of well junction left out it took 4 min 25 s to 4 min 53 s, and with both left out 4 min 28 s, so the share of each is not yet resolved.
 
 Each bench's time below is summed over its run folders, from the first file a run writes to its last, by `make runtime` (`python3 -m clinicfront.runtime build/signoff`) after that run. ngspice runs on one thread, so a run's time is its CPU time while it has a core to itself. The channel's six runs and dual's three shared 8 cores while both configurations ran, so those times read up to an eighth high. The faults' runs are not in the table, and `channel.sim.function` is the demo's run.
 
 | Configuration | Bench | Runs | Seconds |
 |---|---|---|---|
-| channel | ac | 37 | 1297 |
-| channel | cmrr | 20 | 777 |
-| channel | model | 3 | 681 |
-| channel | noise | 15 | 515 |
-| channel | cal | 3 | 466 |
-| channel | startup | 12 | 459 |
-| channel | function | 3 | 333 |
-| channel | artifact | 6 | 295 |
-| channel | power | 3 | 244 |
-| channel | lna | 3 | 237 |
-| channel | bias | 3 | 226 |
-| channel | loop | 6 | 219 |
-| channel | step_tone | 4 | 169 |
-| channel | flow | 1 | 108 |
-| channel | gain_change | 1 | 101 |
-| channel | supply_step | 3 | 90 |
-| channel | hold | 1 | 32 |
+| channel | ac | 37 | 1700 |
+| channel | cmrr | 20 | 1160 |
+| channel | cal | 3 | 915 |
+| channel | model | 3 | 856 |
+| channel | startup | 12 | 734 |
+| channel | noise | 15 | 715 |
+| channel | loop | 6 | 696 |
+| channel | function | 3 | 659 |
+| channel | lf_thd | 5 | 471 |
+| channel | power | 3 | 426 |
+| channel | artifact | 6 | 343 |
+| channel | bias | 3 | 241 |
+| channel | step_tone | 4 | 234 |
+| channel | lna | 3 | 233 |
+| channel | flow | 1 | 115 |
+| channel | gain_change | 1 | 113 |
+| channel | supply_step | 3 | 98 |
+| channel | hold | 1 | 46 |
 | channel | logic | 1 | 9 |
-| channel | pga | 4 | 4 |
-| channel.sim.function | function | 1 | 90 |
-| dual | mismatch | 20 | 985 |
-| dual | cal | 3 | 847 |
-| dual | ac | 9 | 515 |
-| dual | noise | 3 | 144 |
-| dual | function | 1 | 129 |
-| dual | power | 3 | 118 |
-| dual | startup | 3 | 95 |
-| lna_core | lna | 3 | 207 |
-| channel | all rows | 129 | 6263 |
-| channel.sim.function | all rows | 1 | 90 |
-| dual | all rows | 42 | 2832 |
-| lna_core | all rows | 3 | 207 |
+| channel | pga | 4 | 5 |
+| channel | pga_release | 3 | 4 |
+| channel.sim.function | function | 1 | 130 |
+| dual | mismatch | 20 | 1424 |
+| dual | cal | 3 | 906 |
+| dual | ac | 9 | 667 |
+| dual | noise | 3 | 270 |
+| dual | function | 1 | 181 |
+| dual | power | 3 | 108 |
+| dual | startup | 3 | 94 |
+| lna_core | lna | 3 | 310 |
+| channel | all rows | 137 | 9775 |
+| channel.sim.function | all rows | 1 | 130 |
+| dual | all rows | 42 | 3649 |
+| lna_core | all rows | 3 | 310 |
 
 The time went into operating points, and `doc/design_notes.md` ("Operating points in the sign-off benches", "Model bench runs") gives what changed and the figures that moved with it.
 

@@ -77,23 +77,23 @@ Each cell gives tt, ss_cold and ff_hot in that order. On the 5 us ramp `ready` r
 
 ## Characteristics
 
-All figures come from `signoff run signoff/channel.toml` on 2026-12-23, which ended SIGNOFF PASS. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot (ff, 2.0 V, 70 C, resistors and capacitors low). The transistor rows simulate lna_core extracted from its drawing by Magic with wiring capacitance, and every other block from its schematic with estimated wire loads. The table gives the worst figure at each corner, printed by `make figures` from the run's folders.
+All figures come from `signoff run signoff/channel.toml` in CI's run on 94b9f4f on 2026-12-24, which ended SIGNOFF OPEN with only the four rows of low-frequency distortion at 70 C open (see "Gain steps"). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot (ff, 2.0 V, 70 C, resistors and capacitors low). The transistor rows simulate lna_core extracted from its drawing by Magic with wiring capacitance, and every other block from its schematic with estimated wire loads. The table gives the worst figure at each corner, printed by `make figures` from the run's folders.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
 | Midband gain at 1 kHz | 58.5 to 61.5 dB | 59.50 | 59.49 | 59.49 | ac bench, extracted core |
 | Input noise, 10 Hz to 10 kHz | at most 6 uVrms | 3.33 | 3.14 | 3.64 | noise bench, extracted core |
-| Upper -3 dB corner into 2 pF | at least 10 kHz | 19.6 | 18.3 | 20.5 | ac bench, extracted core |
+| Upper -3 dB corner into 2 pF | at least 10 kHz | 19.5 | 18.2 | 20.5 | ac bench, extracted core |
 | Lower -3 dB corner, worst of 0, 27 and 70 C | at most 10 Hz | 4.37 | 3.81 | 5.05 | ac bench, extracted core |
-| Replica current against iref after calibration | within 10% | 0.02 | 1.44 | 0.65 | cal bench with the logic, extracted core |
-| CMRR at 1 kHz, worst of 20 mismatch samples | at least 50 dB | 62.1 | | | cmrr bench, extracted core |
+| Replica current against iref after calibration | within 10% | 0.02 | 1.62 | 0.55 | cal bench with the logic, extracted core |
+| CMRR at 1 kHz, worst of 20 mismatch samples | at least 50 dB | 59.4 | | | cmrr bench, extracted core |
 | Supply power at 1.8 V and 27 C | at most 30 uW | 24.4 | 24.2 | 24.7 | power bench with the logic, extracted core |
 | Gain of a 1 kHz tone after power-up and calibration | 58.5 to 61.5 dB | 59.48 | 59.48 | 59.51 | function bench with the logic, extracted core |
-| LNA loop phase margin | at least 45 degrees | 115 | 116 | 114 | loop bench, extracted core |
+| LNA loop phase margin | at least 45 degrees | 115 | 116 | 113 | loop bench, extracted core |
 | PGA loop phase margin | at least 45 degrees | 102 | 102 | 102 | loop bench, extracted core |
-| PGA common-mode loop phase margin | at least 45 degrees | 55.4 | 57.0 | 53.4 | loop bench, extracted core |
+| PGA common-mode loop phase margin | at least 45 degrees | 55.5 | 57.1 | 53.5 | loop bench, extracted core |
 | Bias settled after a 5 us supply ramp from 0 V | at most 20 us | 11.1 | 17.5 | 8.4 | startup bench, extracted core |
-| Model midband gain against the transistors | within 0.5 dB | 0.014 | 0.018 | 0.011 | model bench, model against extracted core |
+| Model midband gain against the transistors | within 0.5 dB | 0.014 | 0.018 | 0.008 | model bench, model against extracted core |
 | Logic testbench failures | 0 | 0 | | | logic bench, RTL and gates in Icarus |
 | Unknown logic outputs after reset | 0 | 0 | | | logic bench, RTL and gates in Icarus |
 | Routing and DRC violations of the logic | 0 | 0 | | | flow bench, OpenROAD |
@@ -165,15 +165,15 @@ Raise `settle` on cal_sar once the event is over, for at least 10 us, and lower 
 
 The input present as the PGA's switches open, 16 us after `settle` falls, is stored as the new zero. A signal at that instant therefore shows at the output as an offset of the gain times its value, which decays only with the channel's lower corner. The artifact bench ends fast settle as its test tone crosses zero for that reason, and the tone's movement over the PGA's delay still accounts for about 5 mV of the offsets below. The electrode's own slow recovery after a pulse, through its 10 Mohm and 1 nF, still reaches the output for a few milliseconds.
 
-The figures below come from the artifact and supply_step benches in `signoff run signoff/channel.toml` on 2026-12-23, with lna_core extracted and every other block from its schematic. The artifact bench calibrates the channel, releases it with a 100 uVpp tone at 1 kHz, applies the event at 5 ms through the electrodes, and raises fast settle for 10 us from 0.1 ms after the pulse ends.
+The figures below come from the artifact and supply_step benches in CI's `signoff run signoff/channel.toml` on 94b9f4f on 2026-12-24, with lna_core extracted and every other block from its schematic. The artifact bench calibrates the channel, releases it with a 100 uVpp tone at 1 kHz, applies the event at 5 ms through the electrodes, and raises fast settle for 10 us from 0.1 ms after the pulse ends.
 
 | Event | Output offset 1 ms after fast settle, mV | Tone gain 2 to 6 ms after, against before, dB | Limit |
 |---|---|---|---|
-| 50 mV differential pulse, 0.5 ms | 8.1, 7.1, 6.9 | 0.002, 0.002, -0.054 | 20 mV, 1 dB |
-| 10 mV differential electrode-offset step | -11.9, -11.3, -10.2 | -0.001, -0.001, -0.057 | 20 mV, 1 dB |
-| vdd step of 100 mV in 10 us (LNA current 1 ms after fast settle) | 0.13, 1.08, 1.17% | | 2% |
+| 50 mV differential pulse, 0.5 ms | 8.1, 7.3, 6.9 | 0.002, 0.002, -0.052 | 20 mV, 1 dB |
+| 10 mV differential electrode-offset step | -11.9, -10.4, -9.0 | -0.001, -0.001, -0.055 | 20 mV, 1 dB |
+| vdd step of 100 mV in 10 us (LNA current 1 ms after fast settle) | 0.14, 1.07, 1.21% | | 2% |
 
-Each cell gives tt, ss_cold and ff_hot in that order. vbn moves by -0.005, 0.021 and -0.021 mV through fast settle (limit 0.5 mV). The supply steps toward the middle of the supply range, down at tt and ff_hot and up at ss_cold, and fast settle starts 0.1 ms after it. The supply-step figures read the LNA's PMOS cascodes (`signoff sim signoff/channel.toml supply_step` on 2026-12-24).
+Each cell gives tt, ss_cold and ff_hot in that order. vbn moves by -0.008, 0.031 and -0.027 mV through fast settle (limit 0.5 mV). The supply steps toward the middle of the supply range, down at tt and ff_hot and up at ss_cold, and fast settle starts 0.1 ms after it. The supply-step figures read the LNA's PMOS cascodes.
 
 Without fast settle the same bench at tt reads an output offset of -753 mV at the same instant after the pulse, with the tone's gain 2.9 dB low because the outputs still clip, and -382 mV after the step (`make artifact-record`, run on 2026-12-23 with the design above). The channel then recovers only through its pseudo-resistors, over seconds.
 

@@ -327,3 +327,7 @@ A well on any node other than the output leaks into a gate that hangs on 1e12 oh
 
 The cal benches take the end of the search as the fall of cal through half the supply. With the junctions in place, dual's cal bench at ss_cold read the search's end at 2.9 us, during the 5 us supply ramp, where cal rippled through 0.8 V as the standard-cell buffers came up with the supply. Every figure after it was then read at the wrong time (replica current zero, LNA sides 151% high), though the logic found its usual code of 104 and cal fell at 63.0 us. The benches now take the last fall of cal, which is the search's end in every cal bench.
 
+## Mismatch draws
+
+The release ramp lost two of its capacitor units, and every MIM capacitor draws its own mismatch, so every device after them in the netlist draws other numbers in each of the 20 samples. The cmrr bench's samples at tt read 59.4 to 87.8 dB against 62.1 to 98.1 dB before, and no sample kept its figure, and dual's LNA side error over its samples spans -3.48 to +6.06% against -3.00 to +1.77% (CI's run on 94b9f4f). The spreads are alike, so we read both as new draws rather than a change in the circuit. This was not checked by rerunning the old netlist with the new draws. Both stay well inside their limits of 50 dB and 10%.
+
