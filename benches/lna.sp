@@ -1,8 +1,9 @@
 LNA block bench
 .option num_threads=1
 * With the PGA as the load, the cal-state solves at ss_cold need a direct Newton attempt before gmin stepping.
-* 100 steps of it left one solve to the transient fall-back there, and 300 left none.
-.option itl1=300
+* 100 steps of it left one solve to the transient fall-back there. With the switch-well junctions, 300 left
+* four search trials of the lna_core configuration to it, which then ended 7% low, and 1000 leave none.
+.option itl1=1000
 .include spice/lna.spice
 .include spice/pga.spice
 

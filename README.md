@@ -55,7 +55,7 @@ Figures from `signoff run signoff/channel.toml` in CI's run on a fresh clone of 
 | Model gain at the lower steps against the transistors (row of our own) | within 0.5 dB | 0.010 dB worst (ss_cold) | model bench |
 | Current balance of every released solution, PMOS against NMOS cascode at each LNA and PGA output, with every junction modelled (rows of our own) | within 0.1% of the branch current | 0.0039% worst (ss_cold, 70 C), 0 over the cmrr bench's 20 samples | ac, noise, cmrr and loop benches, extracted core |
 | THD of a 30 Hz tone at each step's input range (rows of our own) | at most 1% | 0.81% worst at tt, 0.21% at ss_cold; 6.9 to 8.2% at 70 C, unmet and pending | lf_thd bench, extracted core |
-| PGA release delay after fast settle (row of our own) | 12 to 21 us | 15.6 to 16.8 us | pga_release bench |
+| PGA release delay after fast settle (row of our own) | 12 to 21 us | 15.6 to 16.8 us | pga_release bench, PGA from its schematic |
 | LNA block gain into the PGA (row of our own) | 34 dB within 1 dB | 33.65 to 33.67 dB | lna bench, extracted core |
 | LNA open-loop gain, drawn core alone | at least 72 dB (row of our own) | 73.37 dB worst (ff_hot); `signoff run signoff/lna_core.toml` ends SIGNOFF PASS | lna bench, extracted core |
 

@@ -142,7 +142,7 @@ The limits are those of the 60 dB step, each step's gain within 1.5 dB of its no
 
 ![Differential gain of the four steps at tt](gain_steps.png)
 
-The input range of each step is the differential tone amplitude at 1% THD, worst over 10 Hz to 10 kHz. `make input-range` found it on 2026-12-24 with the lf_thd bench at the tt process, which drives the LNA through matched electrodes into the PGA as in the channel, over eight amplitudes at each of five frequencies. Each entry is in mVpp, "over" where the largest amplitude of the sweep stayed under 1%.
+The input range of each step is the differential tone amplitude at 1% THD, worst over 10 Hz to 10 kHz. `make input-range` found it on 2026-12-24 with the lf_thd bench at the tt process, with lna_core extracted and the PGA from its schematic, which drives the LNA through matched electrodes into the PGA as in the channel, over eight amplitudes at each of five frequencies. Each entry is in mVpp, "over" where the largest amplitude of the sweep stayed under 1%.
 
 | Step | Condition | 10 Hz | 30 Hz | 100 Hz | 1 kHz | 10 kHz | Input range | Output there |
 |---|---|---|---|---|---|---|---|---|

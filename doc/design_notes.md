@@ -331,3 +331,7 @@ The cal benches take the end of the search as the fall of cal through half the s
 
 The release ramp lost two of its capacitor units, and every MIM capacitor draws its own mismatch, so every device after them in the netlist draws other numbers in each of the 20 samples. The cmrr bench's samples at tt read 59.4 to 87.8 dB against 62.1 to 98.1 dB before, and no sample kept its figure, and dual's LNA side error over its samples spans -3.48 to +6.06% against -3.00 to +1.77% (CI's run on 94b9f4f). The spreads are alike, so we read both as new draws rather than a change in the circuit. This was not checked by rerunning the old netlist with the new draws. Both stay well inside their limits of 50 dB and 10%.
 
+## Direct Newton steps in the lna bench
+
+With the switch-well junctions in place, the lna bench of `signoff/lna_core.toml` at ss_cold, where the pseudo-resistors are extracted too, left four of its vbn search's trial solves to the transient fall-back with 300 direct Newton steps. The search then ended at 5.58 uA of calibrated supply against 6.00 uA, though every row of that configuration still passed. The channel's own lna bench had no fall-back. With 1000 steps, as before the faster solves, no solve falls back and the search ends at 6.00037 uA, as on the commit before the junctions (`signoff sim signoff/lna_core.toml lna --corner ss_cold`, 2026-12-24). The bench takes about 3 min 50 s at ss_cold.
+
