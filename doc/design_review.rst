@@ -251,5 +251,10 @@ The second release was run beyond its rows in copies of its benches, with lna_co
      - minor
      - Not built. A PSRR bench, and dual's benches on a shared supply and ground resistance.
      - Not built: PSRR rows at 1 kHz, worst of 20 samples at tt and nominal at every corner, and the crosstalk rows on shared rails.
+   * - E9
+     - ``ready`` guards the search only with iref already up as the supply ramps, and the PGA's common-mode loop needs its 2 pF load; the documents claimed more.
+     - minor
+     - The datasheet and README state both conditions.
+     - None: documents only.
 
 The sign-off itself took over an hour on 8 cores. Its small-signal benches now set the trim code by ``alter`` between the search's trials instead of setting the circuit up again, every ``op`` goes straight to gmin stepping (``option noopiter``), the cmrr bench's common-mode drive is set by ``alter``, the model bench fits all four gain steps in one run per corner from one lna bench, and the fault of a missing C2 unit is caught by the lna bench's gain row instead of by the model bench. The README gives CI's time and each bench's share.

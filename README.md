@@ -16,7 +16,7 @@ The IP has two analog tops. `channel` (`spice/channel.spice`) is one channel wit
 
 ## Operation
 
-After the supply comes up, en must stay low for at least 50 ms, five time constants of the electrode (10 kohm in series with 1 nF parallel to 10 Mohm), so that the charge drawn by the C1 arrays has decayed before the switches open. The channel raises `ready` once its bias is valid, from any supply ramp of 5 us to 10 ms, and the logic stays in reset while `ready` or en is low, holding code 128 with cal and short high. A rising en starts the search on the 1 MHz clock: four cycles a bit, MSB first, then eight settle cycles, and cal falls 40 cycles after the search starts. The code is then held until en falls, and the clock may stop.
+After the supply has reached its final value, en must stay low for at least 50 ms, five time constants of the electrode (10 kohm in series with 1 nF parallel to 10 Mohm), so that the charge drawn by the C1 arrays has decayed before the switches open. With iref already up as the supply ramps, full once the pin has about 0.15 V of headroom, the channel raises `ready` once its bias is valid, from any supply ramp of 5 us to 10 ms, and the logic stays in reset while `ready` or en is low, holding code 128 with cal and short high. A reference that only reaches its value as the supply rises can let `ready` rise before the bias has settled on ramps of 1 ms and longer at ff and 2.0 V, and a search that en already allows then runs on the ramp and ends far from its trim, which the wait of 50 ms after the final supply avoids. A rising en starts the search on the 1 MHz clock: four cycles a bit, MSB first, then eight settle cycles, and cal falls 40 cycles after the search starts. The code is then held until en falls, and the clock may stop.
 
 After a stimulation artifact or an electrode-offset step, a pulse of at least 10 us on the logic's `settle` input closes the signal path's switches again with the code held (fast settle). The channel recovers within a millisecond, where its released gates would otherwise take seconds.
 
@@ -39,7 +39,7 @@ Figures from `signoff run signoff/channel.toml` in CI's run on a fresh clone of 
 | Power at 1.8 V, 27 C | at most 30 uW | 24.7 uW worst (ff process), and 2.17 uW in the logic | power bench with the logic, extracted core; flow bench |
 | Gain in transient with the logic | 60 dB within 1.5 dB | 59.48 dB worst | function bench, extracted core |
 | Phase margin, LNA, PGA, CMFB | at least 45 degrees | 114, 102 and 53 degrees worst | loop bench, extracted core |
-| Start-up from a 0 V supply, 5 us ramp | at most 20 us | 17.5 us worst (ss_cold) | startup bench, extracted core |
+| Start-up from a 0 V supply, from the end of a 5 us ramp | at most 20 us | 17.5 us worst (ss_cold) | startup bench, extracted core |
 | Model midband gain against the transistors | within 0.5 dB | 0.018 dB worst (ss_cold) | model bench, model fitted from the block benches |
 | Logic testbench failures and unknown outputs after reset | none | none | logic bench, RTL and gates in Icarus |
 | Logic routing and DRC violations, worst slack | none, at least 0 ns | none, 99.73 ns setup and 0.11 ns hold | flow bench, stock OpenROAD flow on sky130hd |

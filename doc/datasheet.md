@@ -1,6 +1,6 @@
 # clinicfront neural recording channel
 
-clinicfront is a fully differential recording channel for neural signals on SKY130. It takes two electrode inputs and drives the 2 pF sampling capacitors of an on-chip ADC with 42, 48, 54 or 60 dB of gain over 10 Hz to 10 kHz, at 3.3 uVrms of input noise and 25 uW. A current-reuse inverter LNA (34 dB) feeds a folded-cascode PGA (8 to 26 dB in 6 dB steps). Every bias and feedback resistor is a pseudo-resistor, which the channel shorts while it calibrates. At power-up the calibration logic trims the LNA's bias with an 8-bit DAC until a half-size replica of one LNA side carries the reference current, so noise and bandwidth hold from 0 to 70 C and from 1.6 to 2.0 V.
+clinicfront is a fully differential recording channel for neural signals on SKY130. It takes two electrode inputs and drives an on-chip ADC, loaded by 2 pF on each output, with 42, 48, 54 or 60 dB of gain over 10 Hz to 10 kHz, at 3.3 uVrms of input noise and 25 uW. A current-reuse inverter LNA (34 dB) feeds a folded-cascode PGA (8 to 26 dB in 6 dB steps). Every bias and feedback resistor is a pseudo-resistor, which the channel shorts while it calibrates. At power-up the calibration logic trims the LNA's bias with an 8-bit DAC until a half-size replica of one LNA side carries the reference current, so noise and bandwidth hold from 0 to 70 C and from 1.6 to 2.0 V.
 
 The channel comes as two parts. `channel` is the analog macro (`spice/channel.spice` with its blocks, lna_core drawn in `layout/lna_core.py`), and `cal_sar` is the calibration logic (`rtl/cal_sar.sv`), which goes through the standard-cell flow. A Verilog-A model of the calibrated signal path (`model/channel.va`) stands in for the channel in long system simulations.
 
@@ -11,8 +11,8 @@ The channel comes as two parts. `channel` is the analog macro (`spice/channel.sp
 | channel pin | Direction | Description |
 |---|---|---|
 | inp, inn | input | electrode inputs, AC coupled through 10 pF on each LNA gate |
-| outp, outn | output | differential output, common mode near 0.7 V, for a 2 pF load on each side |
-| iref | input | reference current of 1.5 uA into the channel, from vdd |
+| outp, outn | output | differential output, common mode near 0.7 V, for a 2 pF load on each side, connected at all times |
+| iref | input | reference current of 1.5 uA into the channel, from vdd, already up as the supply ramps: full once the supply gives the pin about 0.15 V of headroom |
 | d0 to d7 | input | bias code from cal_sar, d7 the most significant bit |
 | cal | input | high while calibrating: replica, comparator and the follower's extra segments on |
 | short | input | high closes the LNA and PGA shorting switches, during calibration and fast settle |
@@ -43,21 +43,25 @@ cal_sar's code, cal, short and gain drive the channel's d0 to d7, cal, short, ga
 |---|---|
 | Supply vdd | 1.6 to 2.0 V, from any ramp of 5 us to 10 ms |
 | Temperature | 0 to 70 C |
-| Reference current iref | 1.5 uA; the calibration holds within 10% from 1.2 to 1.8 uA |
+| Reference current iref | 1.5 uA, reached as soon as the supply gives the pin about 0.15 V of headroom during the ramp, as from a reference that is already up; the calibration holds within 10% from 1.2 to 1.8 uA |
 | Clock | 1 MHz with edges of 5 ns or less |
-| Load | 2 pF on each output |
+| Load | 2 pF on each output, connected at all times |
 | Electrode | 10 kohm in series with 1 nF parallel to 10 Mohm, on each input |
-| Wait from the supply to the rising en | at least 50 ms |
+| Wait from the supply's final value to the rising en | at least 50 ms |
 | Fast settle, settle high | at least 10 us |
 | Common-mode interference at the electrodes | below 5 mV peak |
 
-The wait before en is five time constants of the electrode. While en is low the switches are closed and the supply's rise charges both C1 arrays of each side through the electrode, about 15 pC, which is a 15 mV common-mode step on a 1 nF electrode. Released before that step has decayed, the pseudo-differential LNA would amplify its tail by 50 and clip its outputs. An electrode with a longer time constant needs a wait of five of its own time constants.
+The wait before en is five time constants of the electrode. While en is low the switches are closed and the supply's rise charges both C1 arrays of each side through the electrode, about 15 pC, which is a 15 mV common-mode step on a 1 nF electrode. Released before that step has decayed, the pseudo-differential LNA would amplify its tail by 50 and clip its outputs. An electrode with a longer time constant needs a wait of five of its own time constants, and with any electrode en rises only once the supply has reached its final value ("Power-up").
+
+The PGA is compensated by its load: with the outputs unloaded its common-mode loop is close to oscillation, so an ADC that disconnects its sampling capacitors between samples needs a fixed capacitor beside them.
 
 ## Power-up
 
-The reference diode takes iref on its own, and the follower's lines stay off until the reference is up, so the bias comes up from any supply ramp without a surge. The channel raises `ready` once the bias has settled. cal_sar holds its reset while `ready` is low, whatever en does, so a search never starts on an unsettled bias, and its outputs sit at code 128 with cal and short high from the first moment of power-up. If en is already high when `ready` rises, the search starts on the clock. en should still rise 50 ms after the supply, so that the electrode charge has decayed.
+The reference diode takes iref on its own, and the follower's lines stay off until the reference is up, so the bias comes up from any supply ramp without a surge. With iref already up as the supply ramps, the channel raises `ready` once the bias has settled, on any ramp of 5 us to 10 ms. cal_sar holds its reset while `ready` is low, whatever en does, so with such a reference a search never starts on an unsettled bias, and its outputs sit at code 128 with cal and short high from the first moment of power-up. If en is already high when `ready` rises, the search starts on the clock.
 
-On each ramp `ready` rises after vbn, vcn, vocm and vdd minus vcp have all settled within 1% of their final values. On a slow ramp `ready` waits past the end of the ramp, because vcp follows the supply until then. The figures come from the startup bench in `signoff run signoff/channel.toml` on 2026-12-23, with en held low, lna_core extracted and every other block from its schematic.
+A reference that only reaches its value as the supply rises can let `ready` rise before the bias has settled, on ramps of 1 ms and longer at ff and 2.0 V. A search that en already allows then runs on the ramp and ends far from its trim. en must therefore rise only once the supply has reached its final value, and for the specified electrode at least 50 ms after it, so that the electrode charge has also decayed. The transient benches feed iref only from a reference that is already up, 95% of 1.5 uA at 0.15 V of headroom and 99% at 0.23 V (`benches/logic_drive.inc`).
+
+On each ramp `ready` rises after vbn, vcn, vocm and vdd minus vcp have all settled within 1% of their final values. The figures come from the startup bench in `signoff run signoff/channel.toml` on 2026-12-23, with en held low, lna_core extracted and every other block from its schematic.
 
 | Supply ramp | vbn overshoot, mV | Peak supply against the cal-state supply | ready after the bias settled | Limit |
 |---|---|---|---|---|
@@ -65,12 +69,12 @@ On each ramp `ready` rises after vbn, vcn, vocm and vdd minus vcp have all settl
 | 1 ms | 0.74, 0.67, 0.80 | 1.16, 1.09, 1.24 | 0.54, 0.67, 0.44 ms | 50 mV, 2, after |
 | 10 ms | 0.69, 0.66, 0.13 | 1.01, 1.07, 1.00 | 3.1, 4.8, 1.7 ms | 50 mV, 2, after |
 
-Each cell gives tt, ss_cold and ff_hot in that order. On the 5 us ramp `ready` rises 16.0, 21.7 and 18.5 us after the ramp starts, and on the 10 ms ramp up to 4.8 ms after the ramp ends.
+Each cell gives tt, ss_cold and ff_hot in that order. On the 5 us ramp `ready` rises 16.0, 21.7 and 18.5 us after the ramp starts. On the 10 ms ramp it rises 1.49 and 4.37 ms after the ramp ends at tt and ss_cold, and at ff_hot 0.71 ms before the ramp ends, 1.71 ms after the bias has settled (`signoff sim signoff/channel.toml startup --at tramp=1e-2` on 2026-12-24, lna_core extracted).
 
 ## Calibration sequence
 
-1. Apply vdd and iref with en low. cal_sar holds code 128 with cal and short high from the start, so the shorting switches are closed, and the bias settles within 18 us of a 5 us ramp.
-2. Keep en low for at least 50 ms, then raise it. The clock must run from then on.
+1. Apply vdd with iref already up and en low. cal_sar holds code 128 with cal and short high from the start, so the shorting switches are closed, and the bias settles within 18 us after a 5 us ramp (start-up row under "Characteristics").
+2. Keep en low until the supply has reached its final value and for at least 50 ms after that, then raise it. The clock must run from then on.
 3. The logic leaves reset on the second clock edge after both en and `ready` are high, and runs an MSB-first search, four cycles a bit. Each trial bit is kept when cmp, sampled two cycles after the code change, is low.
 4. Eight cycles settle the LNA at the final code. Cal falls at cycle 40, the switches open, the replica and comparator turn off, and done rises.
 5. The code is held while en and `ready` stay high, and the clock may stop. To calibrate again, take en low and raise it again.
@@ -92,7 +96,7 @@ All figures come from `signoff run signoff/channel.toml` in CI's run on 94b9f4f 
 | LNA loop phase margin | at least 45 degrees | 115 | 116 | 113 | loop bench, extracted core |
 | PGA loop phase margin | at least 45 degrees | 102 | 102 | 102 | loop bench, extracted core |
 | PGA common-mode loop phase margin | at least 45 degrees | 55.5 | 57.1 | 53.5 | loop bench, extracted core |
-| Bias settled after a 5 us supply ramp from 0 V | at most 20 us | 11.1 | 17.5 | 8.4 | startup bench, extracted core |
+| Bias and output common mode settled after a 5 us supply ramp from 0 V, counted from the end of the ramp | at most 20 us | 11.1 | 17.5 | 8.4 | startup bench, extracted core |
 | Model midband gain against the transistors | within 0.5 dB | 0.014 | 0.018 | 0.008 | model bench, model against extracted core |
 | Logic testbench failures | 0 | 0 | | | logic bench, RTL and gates in Icarus |
 | Unknown logic outputs after reset | 0 | 0 | | | logic bench, RTL and gates in Icarus |
@@ -184,7 +188,7 @@ Without fast settle the same bench at tt reads an output offset of -753 mV at th
 | dual pin | Direction | Description |
 |---|---|---|
 | inpa, inna, inpb, innb | input | electrode inputs of channel a and channel b |
-| outpa, outna, outpb, outnb | output | differential outputs of channel a and channel b, each for a 2 pF load on each side |
+| outpa, outna, outpb, outnb | output | differential outputs of channel a and channel b, each for a 2 pF load on each side, connected at all times |
 | iref, d0 to d7, cal, short, gain0, gain1 | input | as on channel, shared by both channels |
 | cmp, ready | output | as on channel |
 | vdd, vss | supply | 1.6 to 2.0 V |

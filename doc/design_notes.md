@@ -192,7 +192,7 @@ Follower lines gated from copies of the DAC unit woke with the DAC output alread
 
 ## When the bias counts as valid
 
-The DAC's start-up detector trips long before a slow ramp ends, and on a 10 ms ramp it trips near 1.1 V. vcp follows the supply by design, and vdd minus vcp still creeps by 3 to 4.5 mV per 100 mV of supply through the vcp sink's output conductance, so no supply level marks the bias as settled. It lies within 1% only above 1.50 to 1.53 V, and at ss_cold the vcp branch's knee sits 70 mV below 1.6 V. ready therefore needs the detector, vcp some 50 mV off the rail, a fixed wait of about 8 us, and a hold-off that charges 2.5 pF while vcp is starved and drains it at about a fifth of that rate, so that ready rises after the end of a slow ramp. The slips on the way:
+The DAC's start-up detector trips long before a slow ramp ends, and on a 10 ms ramp it trips near 1.1 V. vcp follows the supply by design, and vdd minus vcp still creeps by 3 to 4.5 mV per 100 mV of supply through the vcp sink's output conductance, so no supply level marks the bias as settled. It lies within 1% only above 1.50 to 1.53 V, and at ss_cold the vcp branch's knee sits 70 mV below 1.6 V. ready therefore needs the detector, vcp some 50 mV off the rail, a fixed wait of about 8 us, and a hold-off that charges 2.5 pF while vcp is starved and drains it at about a fifth of that rate, so that ready waits on a slow ramp until the bias has settled. The slips on the way:
 
 | Attempt | Result |
 |---|---|
@@ -203,7 +203,7 @@ The DAC's start-up detector trips long before a slow ramp ends, and on a 10 ms r
 | positive feedback on the output stage | it latched ready high at power-up, and is removed |
 | w=0.42 l=20 timer devices | a fatal BSIM parameter error at ss; w=1 l=20 is used |
 
-On the 5 us ramp ready rises 2.5 us after the bias has settled at the least (ss_cold), and on the 10 ms ramp up to 4.8 ms after the ramp ends (startup bench). The bias block draws about 32 nA more for it.
+On the 5 us ramp ready rises 2.5 us after the bias has settled at the least (ss_cold), and on the 10 ms ramp 1.7 ms after it at the least (ff_hot), with iref already up as the supply ramps (startup bench). The bias block draws about 32 nA more for it.
 
 ## Cal bench at ss_cold stops on a clock edge
 
