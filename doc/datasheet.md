@@ -51,7 +51,7 @@ cal_sar's code, cal, short and gain drive the channel's d0 to d7, cal, short, ga
 | Fast settle, settle high | at least 10 us |
 | Common-mode interference at the electrodes | below 5 mV peak |
 
-The wait before en is five time constants of the electrode. While en is low the switches are closed and the supply's rise charges both C1 arrays of each side through the electrode, about 15 pC, which is a 15 mV common-mode step on a 1 nF electrode. Released before that step has decayed, the pseudo-differential LNA would amplify its tail by 50 and clip its outputs. An electrode with a longer time constant needs a wait of five of its own time constants, and with any electrode en rises only once the supply has reached its final value ("Power-up").
+The wait before en is five time constants of the electrode. While en is low the switches are closed and the supply's rise charges both C1 arrays of each side through the electrode, about 15 pC, which is a 15 mV common-mode step on a 1 nF electrode. Released before that step has decayed, the pseudo-differential LNA would amplify its tail by 50 and clip its outputs. An electrode with a longer time constant needs a wait of five of its own time constants.
 
 The PGA is compensated by its load: with the outputs unloaded its common-mode loop is close to oscillation, so an ADC that disconnects its sampling capacitors between samples needs a fixed capacitor beside them.
 
